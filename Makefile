@@ -1,0 +1,57 @@
+# ============================================================================
+# Makefile    build, test and sign-off of titrate
+# ============================================================================
+
+PYTHON_BASE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+DESIGN      := designs/wakeup_40mhz.toml
+SIGNOFF     := signoff/wakeup_clock.toml
+TEMPLATES   := $(wildcard titrate/templates/*.j2)
+STAGES      := ring_stage ring_stage_high
+NETLISTS    := $(STAGES:%=build/netlist/%.spice)
+LAYOUTS     := $(STAGES:%=build/gds/%.gds)
+
+.PHONY: all venv netlists layouts build signoff test clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(DESIGN) $(TEMPLATES) titrate/netlist.py $(VENV)/.installed
+	$(PYTHON) -m titrate.netlist $(DESIGN) build/netlist
+
+layouts: $(LAYOUTS)
+
+$(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/netlist.py $(VENV)/.installed
+	$(PYTHON) -m titrate.layout $(DESIGN) build/gds
+
+build: netlists layouts
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+
+signoff: build
+	signoff run $(SIGNOFF)
+
+test: signoff
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,231 @@
+.. ============================================================================
+.. design_review.rst    review findings, their fixes and coverage
+.. ============================================================================
+
+==========================
+wakeup_clock design review
+==========================
+
+--------
+1 Design
+--------
+
+The wakeup_clock block is a five-stage current-starved ring oscillator on IHP SG13G2 at 1.2 V. A
+bias generator sets the starving current from rppd resistors, and a latch-based clock gate passes
+whole ring periods to clk_out and always stops it low. A Verilog controller in the always-on domain
+sequences bias_en, ring_en and gate_en and raises clk_ready after 16 rising edges of clk_ring.
+
+Of the block, only the ring stage cell is built. Its netlist is generated from a template for a
+stage that resets low (an nmos to vss) or high (a pmos to vdd). The reset device on the output is
+gated by the ring enable, and a cap_cmim timing capacitor loads the output. The layout carries Via1
+to Via4 and TopVia1 stacks to both plates. The runs that cover the cell are listed in the following
+table. The tests are in ``tests/test_ring_stage.py`` and run ngspice at tt, 27 C and 1.2 V on
+both reset variants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Run
+     - Check
+   * - ``test_stage_inverts``
+     - The output inverts the input.
+   * - ``test_delay_matches_charge_estimate``
+     - Both delays with an ideal starving current are within 25 % of C_node * (VDD / 2) / I_starve.
+   * - ``test_reset_holds_output_on_rail``
+     - With the ring enable low, the output is within 50 mV of its reset rail (DC operating point).
+   * - sign-off run
+     - DRC, LVS and PEX of the cell ring_stage in CI (``signoff run signoff/wakeup_clock.toml``).
+
+-----------------
+2 Review findings
+-----------------
+
+The findings of the design review are listed in the following table with the fix now in the
+architecture and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 33 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - L1, B2, O1
+     - With bias_en and ring_en low the nodes of stages 2 to 5 float, and the tap buffer draws 3.7
+       to 17.7 uA at tt and ff. The nodes drift slowly, so a short transient misses it.
+     - high
+     - Every ring node has a reset device to its held rail, gated by ring_en, and the tap buffer
+       starts with a NAND on ring_en (the architecture, section 1.2).
+     - Partly covered by the stage reset test. The sleep bench at every process corner and a test of
+       every macro node against its rail are not yet built.
+   * - L1
+     - R_bias conducts from vdd in sleep (9.8 uA at ff and 1.32 V). The start-up device conducts
+       whenever the loop is off, which includes sleep.
+     - high
+     - A pmos switch is placed in series with R_bias at vdd, and the start-up device is gated by
+       bias_en (the architecture, section 1.2).
+     - Not yet covered. The sleep bench and the sleep budget will cover it.
+   * - L2, O3
+     - With an odd ring tap the ungated_output fault shows no runt and min_pulse does not fail,
+       because the ring stops cleanly when ring_en falls at a fixed phase. An even tap would give a
+       runt, but also one on clk_ring at every stop.
+     - high
+     - Tap and stop are chosen on merit. The quiet row counts clk_out rises while clk_ready is low,
+       and the unlatched_enable fault must fail min_pulse (the architecture, section 4.3).
+     - Not yet covered. The ungated_output and unlatched_enable faults in sign-off will cover it.
+   * - L3
+     - An en pulse shorter than the bias start left the controller waiting for clk_ring edges, so
+       bias_en stayed on (about 10 uA). Re-enable near a stop was undefined.
+     - medium
+     - A state table gives the effect of en in every state, and the stop waits for gate_open and
+       clk_ring low, with no edge count (the architecture, section 1.2).
+     - Not yet covered. The modes bench with its stopped row and the Icarus testbench of the
+       controller over every state and en transition will cover it.
+   * - L4
+     - A voltage detector on the pmos mirror gate sees only 19 to 31 mV between a stuck and a
+       running threshold loop. With the loop stuck the ring runs 17 to 37 % slow while bias_ok
+       rises.
+     - medium
+     - bias_ok compares a copy of the loop current against a sink of about half its nominal value
+       (the architecture, section 1.3).
+     - Not yet covered. A test with the start-up device held off, in which bias_ok must stay low and
+       ring_en never rise, will cover it.
+   * - L5
+     - If halve_starving_nmos halves a shared unit width, the reference diode halves too, so the ss
+       frequency falls only 2 % and freq_corners passes.
+     - low
+     - Separate sized keys for the reference diode, the mirror input and the ring starving devices,
+       of which the patch halves only the last (the architecture, section 4.3).
+     - Not yet covered. The fault halve_starving_nmos at the extracted ss corners will cover it.
+   * - B1
+     - A 4 us run of a stand-in ring took 57.7 s of one core, so about 90 runs would nearly fill the
+       CI time. At a 0.5 ns step a 135 ps edge reads 610 ps.
+     - high
+     - The bench is split into run (about 1.2 us, 20 s) and modes (60 s). Each bench cost is
+       measured on the first extracted netlist (the architecture, sections 4.2 and 5).
+     - Not yet covered. A timing record of one extracted run bench and a test of the edge against a
+       20 ps step will cover it.
+   * - B3, O2
+     - At fixed starving current the frequency rises 6 to 13 % at 1.08 V and falls 8 to 11 % at 1.32
+       V, so V_trip follows VDD rather than a threshold. The summed bias with equal resistors gives
+       -12.5 % at ss, -40 C and 1.08 V and fails drift.
+     - high
+     - V_trip comes from stage tables and I_ref is made proportional to VDD. The sizer holds drift
+       to 5 % with the resistor ratio, densities, input width and headroom (the architecture,
+       section 1.3).
+     - Partly covered by the stage delay test of the charge model. The drift constraint of the sizer
+       and the drift row are not yet covered.
+   * - O4
+     - An asynchronous drop of gate_en races the latch. At ss, -40 C and 1.08 V a fall 25 ps before
+       the clock edge gave a 0.31 ns runt, a window that a few fixed disable instants miss.
+     - medium
+     - en passes a two-flop synchroniser on clk_ring, and gate_en changes only just after a rising
+       edge, while the latch is opaque (the architecture, section 1.2).
+     - Not yet covered. The Icarus testbench case that gate_en changes only after a rising edge of
+       clk_ring, the modes bench and the unlatched_enable fault will cover it.
+   * - O5
+     - The cap_cmim PCell has PLUS on TopMetal1 and MINUS on Metal5, so routing on Metal1 and Metal2
+       alone leaves every timing capacitor open in LVS.
+     - low
+     - Via1 to Via4 and TopVia1 stacks at each capacitor (the architecture, section 3.5).
+     - Covered for the ring stage cell by its LVS in sign-off. The NAND stage and the block will be
+       covered by their own LVS.
+   * - B4
+     - Period jitter from the starving devices alone is about 22 ps at 4 uA a stage. Bias-line noise
+       common to every stage brings it to about 30 ps against the 25 ps stretch row.
+     - low
+     - None yet, because the row is a stretch goal. More starving current and capacitance or
+       filtered bias lines are held in reserve (the architecture, section 5).
+     - Not yet covered. The jitter bench and its check against .noise will cover it.
+
+---------------------
+3 Smaller corrections
+---------------------
+
+The smaller corrections of the design review are listed in the following table, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - leakage table
+     - The nmos off currents were up to 2.7 times too high and the minimum-length pmos entry low.
+     - low
+     - The table gives a range, and a sleep budget is kept (the architecture, section 1.4).
+     - Not yet covered. The sleep budget and the sleep bench will cover it.
+   * - area budget
+     - rppd and cap_cmim were budgeted at 300 and 50 um2 instead of 450 and 100 um2.
+     - low
+     - Budget raised within the 2500 um2 target (the architecture, section 5).
+     - Not yet covered. The area row on the block layout will cover it.
+   * - bias current
+     - The bias draws 13 to 19 uA once the loop branches count, above its budget.
+     - low
+     - Budget raised to 19 uA within the 80 uA row (the architecture, section 5).
+     - Not yet covered. The supply row of the run bench will cover it.
+   * - default PDK
+     - The default PDK of the machine is another kit.
+     - low
+     - titrate.kit sets PDK to ihp-sg13g2 itself (the architecture, section 3).
+     - Covered by ``tests/test_kit.py``, which checks that the run environment sets PDK to
+       ihp-sg13g2 and that another kit name is refused.
+
+------------------
+4 Controller cases
+------------------
+
+The cases of a second review of the architecture are listed in the following table. All concern the controller,
+which is not built, so each row gives the rule that the controller must follow and the testbench
+case that will check it, each held as a row of the pending list. The rules for S2 and S3
+amend the abort of COUNT and the joint drop of gate_en and clk_ready in the architecture, section
+1.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Rule for the controller
+     - Coverage
+   * - S1
+     - Without a reset the flops wake in any state at power-up, and a low en clears RUN only through
+       the synchroniser on clk_ring. Waking in RUN raises clk_ready and runs clk_out with no
+       request. Waking with gate_en and clk_ready high and ring_en low stops clk_ring, so clk_ready
+       stays high for good. Verilator starts registers at 0, which hides it in d_cosim.
+     - high
+     - An active-low asynchronous reset forces OFF. The always-on domain holds it asserted at
+       power-up.
+     - Not built yet. A testbench case that starts from each register state, asserts the reset and
+       checks that OFF is reached (pending row titrate:controller:power_up_reset).
+   * - S2
+     - en falling within about 100 ps of the 16th clk_ring edge in COUNT races the asynchronous
+       abort against entry to RUN. A shortened clear can reset ring_en and leave gate_en and
+       clk_ready set, and RUN waits for en on the stopped clk_ring, so clk_ready and the bias stay
+       on. At best clk_ready carries a runt. Zero-delay RTL hides it.
+     - medium
+     - The first clk_ring edge sets a busy flop that holds bias_en and ring_en. Once busy is set, en
+       acts only through the synchroniser, and the count ends in RUN if the synchronised en is high
+       and in STOP otherwise.
+     - Not built yet. A testbench case that sweeps the en drop across the 16th clk_ring edge and
+       checks that clk_ready is never high with the ring stopped (pending row
+       titrate:controller:count_abort_race).
+   * - S3
+     - The clk_ring rise that drops gate_en and clk_ready also makes the last clk_out pulse, because
+       the latch is still open. That rise lags by the NAND, inverter and driver (about 0.4 ns at a
+       slow corner), while clk_ready can fall in 0.2 ns, so the quiet row fails. A 1 ns controller
+       delay in d_cosim hides it.
+     - high
+     - gate_en falls as planned, but clk_ready stays high until gate_open falls (clk_ready = gate_en
+       OR gate_open).
+     - Not built yet. A testbench case with a slow-corner gate model, checking that clk_ready falls
+       only after gate_open (pending row titrate:controller:ready_after_last_edge).

@@ -1,0 +1,2 @@
+[sizing.ring_stage
+starve_current_ua = 4.0

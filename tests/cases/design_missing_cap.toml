@@ -1,0 +1,12 @@
+# ============================================================================
+# design_missing_cap.toml    ring stage sizes without a timing capacitor
+# ============================================================================
+
+[sizing.ring_stage]
+starve_current_ua = 4.0
+starve_nmos = { w = 0.5, l = 1.0  }
+starve_pmos = { w = 1.5, l = 1.0  }
+inv_nmos    = { w = 0.5, l = 0.13 }
+inv_pmos    = { w = 1.0, l = 0.13 }
+reset_nmos  = { w = 0.3, l = 0.13 }
+reset_pmos  = { w = 0.3, l = 0.13 }

@@ -1,0 +1,160 @@
+# ============================================================================
+# test_ring_stage.py    starved ring stage against ngspice at tt
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from titrate import netlist
+from titrate.kit import find_kit
+from titrate.spice import run
+
+DESIGN_PATH     = Path(__file__).resolve().parents[1] / "designs" / "wakeup_40mhz.toml"
+VDD             = 1.2
+TEMP            = 27
+CMIM_FF_PER_UM2 = 1.5
+DELAY_TOLERANCE = 0.25
+RAIL_TOLERANCE  = 0.05
+EDGE_TIME       = 20e-12
+RISE_AT         = 5e-9
+FALL_AT         = 25e-9
+STOP_TIME       = 45e-9
+STAGE           = "stage"
+
+# Reset rail and rst level by variant
+RESET_RAIL   = {"low": 0.0, "high": VDD}
+RST_ACTIVE   = {"low": VDD, "high": 0.0}
+RST_INACTIVE = {"low": 0.0, "high": VDD}
+
+
+def design():
+    return netlist.load_design(DESIGN_PATH)
+
+
+def sizes():
+    return design()["sizing"]["ring_stage"]
+
+
+def deck(title, reset, body, control):
+    return "\n".join([
+        title,
+        *find_kit().corner_lines(process="tt", res="typ", cap="typ"),
+        netlist.ring_stage(design(), reset, STAGE, DESIGN_PATH.name),
+        f".temp {TEMP}",
+        f"vdd   vdd  0  {VDD}",
+        "vss   vss  0  0",
+        *body,
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ])
+
+
+def bias_lines():
+    starve_nmos = sizes()["starve_nmos"]
+    starve_pmos = sizes()["starve_pmos"]
+    current = sizes()["starve_current_ua"]
+    return [
+        f"ibn   vdd  vbn  {current:g}u",
+        f"xmbn  vbn  vbn  vss  vss  sg13_lv_nmos  "
+        f"w={starve_nmos['w']:g}u  l={starve_nmos['l']:g}u  ng=1",
+        f"ibp   vbp  vss  {current:g}u",
+        f"xmbp  vbp  vbp  vdd  vdd  sg13_lv_pmos  "
+        f"w={starve_pmos['w']:g}u  l={starve_pmos['l']:g}u  ng=1",
+    ]
+
+
+def charge_delay():
+    stage = sizes()
+    capacitor = stage["timing_cap"]
+    node_ff = CMIM_FF_PER_UM2 * capacitor["w"] * capacitor["l"] + stage["parasitic_ff"]
+    return node_ff * 1e-15 * (VDD / 2) / (stage["starve_current_ua"] * 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Inversion
+# ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("reset", ["low", "high"])
+def test_stage_inverts(tmp_path, reset):
+    body = [
+        f"vrst  rst  0  {RST_INACTIVE[reset]}",
+        *bias_lines(),
+        "vlow  in_low   0  0",
+        f"vhigh in_high  0  {VDD}",
+        f"xlow  in_low   out_in_low   vbn  vbp  rst  vdd  vss  {STAGE}",
+        f"xhigh in_high  out_in_high  vbn  vbp  rst  vdd  vss  {STAGE}",
+    ]
+    control = ["op", "print v(out_in_low) v(out_in_high)"]
+    figures = run(deck("ring stage inversion", reset, body, control), tmp_path / "inverts",
+                  figures=("v(out_in_low)", "v(out_in_high)"))
+
+    assert figures["v(out_in_low)"] > VDD - RAIL_TOLERANCE
+    assert figures["v(out_in_high)"] < RAIL_TOLERANCE
+
+
+# ----------------------------------------------------------------------------
+# Starved delay
+# ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("reset", ["low", "high"])
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_delay_matches_charge_estimate(tmp_path, reset, edge):
+    trigger = "rise" if edge == "fall" else "fall"
+    half = VDD / 2
+    body = [
+        f"vrst  rst  0  {RST_INACTIVE[reset]}",
+        *bias_lines(),
+        f"vin   in   0  pwl(0 0  {RISE_AT:g} 0  {RISE_AT + EDGE_TIME:g} {VDD}  "
+        f"{FALL_AT:g} {VDD}  {FALL_AT + EDGE_TIME:g} 0)",
+        f"xdut  in   out   vbn  vbp  rst  vdd  vss  {STAGE}",
+        f"xload out  next  vbn  vbp  rst  vdd  vss  {STAGE}",
+    ]
+    control = [
+        f"tran 5p {STOP_TIME:g}",
+        f"meas tran delay trig v(in) val={half:g} {trigger}=1 targ v(out) val={half:g} {edge}=1",
+    ]
+    figures = run(deck(f"ring stage {edge} delay", reset, body, control),
+                  tmp_path / f"delay_{edge}", figures=("delay",))
+
+    expected = charge_delay()
+    measured = figures["delay"]
+    assert measured == pytest.approx(expected, rel=DELAY_TOLERANCE), (
+        f"{edge} delay {measured * 1e9:.3f} ns against {expected * 1e9:.3f} ns from "
+        f"C_node * VDD/2 / I_starve")
+
+
+# ----------------------------------------------------------------------------
+# Reset hold
+# ----------------------------------------------------------------------------
+
+# A held input drives the inverter toward the reset rail, the opposite input
+# makes it fight the reset device through the starving devices, which are off.
+INPUT_LEVEL = {
+    ("low", "held"):      VDD,
+    ("low", "opposite"):  0.0,
+    ("high", "held"):     0.0,
+    ("high", "opposite"): VDD,
+}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("reset", ["low", "high"])
+@pytest.mark.parametrize("input_state", ["held", "opposite"])
+def test_reset_holds_output_on_rail(tmp_path, reset, input_state):
+    body = [
+        f"vrst  rst  0  {RST_ACTIVE[reset]}",
+        "vbn   vbn  0  0",
+        f"vbp   vbp  0  {VDD}",
+        f"vin   in   0  {INPUT_LEVEL[(reset, input_state)]}",
+        f"xdut  in   out  vbn  vbp  rst  vdd  vss  {STAGE}",
+    ]
+    control = ["op", "print v(out)"]
+    figures = run(deck("ring stage reset", reset, body, control),
+                  tmp_path / f"reset_{input_state}", figures=("v(out)",))
+
+    assert abs(figures["v(out)"] - RESET_RAIL[reset]) < RAIL_TOLERANCE

@@ -1,0 +1,44 @@
+# titrate
+
+titrate sizes, draws and signs off a duty-cycled wake-up clock on the IHP
+SG13G2 1.2 V CMOS process: a five-stage current-starved ring oscillator with
+its bias generator, enable, a glitch-free clock gate and a Verilog controller.
+The first block is `wakeup_clock`, a 40 MHz clock into 50 fF, specified in
+`signoff/wakeup_clock.limits.toml`.
+
+## 1 Use
+
+After a clone, two commands are needed.
+
+    make          # virtual environment, netlists and layouts, sign-off
+    make test     # the same, then every test
+
+The sign-off is `signoff run signoff/wakeup_clock.toml`. Only a report whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in `signoff/pending`, a row each with its reason.
+
+## 2 Requirements
+
+The following tools must be installed. `.ci/run` checks for each and installs
+the Debian packages and the Python environment itself.
+
+| Tool            | Use |
+|-----------------|-----|
+| `signoff`       | the project's sign-off: the kit's KLayout DRC, Magic extraction with netgen LVS, R-C extraction and the benches |
+| IHP SG13G2 PDK  | `$PDK_ROOT/ihp-sg13g2`, with its ngspice models and KLayout PCell library SG13_dev |
+| ngspice         | schematic simulations of the tests (with `PDK=ihp-sg13g2`, set by `titrate.kit`) |
+| Python 3.11     | named by `PYTHON_EXE`; Jinja2, NumPy, SciPy, klayout and pytest are pinned in `pyproject.toml` |
+| GNU make        | the build |
+
+## 3 Layout of the repository
+
+| Path                | Contents |
+|---------------------|----------|
+| `titrate/`          | the Python package |
+| `titrate/templates/`| Jinja2 netlist templates |
+| `designs/`          | target files and sizes |
+| `signoff/`          | sign-off configuration, locked limits and the pending list |
+| `tests/`            | pytest tests, with own inputs in `tests/cases/` |
+| `doc/`              | design review |
+
+Generated netlists and layouts are written under `build/` and never committed.

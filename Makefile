@@ -33,13 +33,13 @@ $(VENV)/.installed: pyproject.toml
 
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(DESIGN) $(TEMPLATES) titrate/netlist.py $(VENV)/.installed
-	$(PYTHON) -m titrate.netlist $(DESIGN) build/netlist
+$(NETLISTS) &: $(DESIGN) $(TEMPLATES) titrate/netlist.py titrate/cli.py $(VENV)/.installed
+	$(VENV)/bin/titrate netlist $(DESIGN) build/netlist
 
 layouts: $(LAYOUTS)
 
-$(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/netlist.py $(VENV)/.installed
-	$(PYTHON) -m titrate.layout $(DESIGN) build/gds
+$(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/netlist.py titrate/cli.py $(VENV)/.installed
+	$(VENV)/bin/titrate layout $(DESIGN) build/gds
 
 build: netlists layouts
 

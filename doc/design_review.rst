@@ -32,6 +32,9 @@ both reset variants.
      - The output inverts the input.
    * - ``test_delay_matches_charge_estimate``
      - Both delays with an ideal starving current are within 25 % of C_node * (VDD / 2) / I_starve.
+   * - ``test_extracted_delay_matches_charge_estimate``
+     - The same delays on the R-C netlist of the sign-off run are within 25 % of the estimate with
+       the extracted output wiring added to C_node.
    * - ``test_reset_holds_output_on_rail``
      - With the ring enable low, the output is within 50 mV of its reset rail (DC operating point).
    * - sign-off run

@@ -2,6 +2,7 @@
 # test_ring_stage.py    starved ring stage against ngspice at tt
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,9 @@ from titrate import netlist
 from titrate.kit import find_kit
 from titrate.spice import run
 
-DESIGN_PATH     = Path(__file__).resolve().parents[1] / "designs" / "wakeup_40mhz.toml"
+ROOT            = Path(__file__).resolve().parents[1]
+DESIGN_PATH     = ROOT / "designs" / "wakeup_40mhz.toml"
+EXTRACTED       = ROOT / "build" / "signoff" / "wakeup_clock" / "netlists"
 VDD             = 1.2
 TEMP            = 27
 CMIM_FF_PER_UM2 = 1.5
@@ -36,11 +39,13 @@ def sizes():
     return design()["sizing"]["ring_stage"]
 
 
-def deck(title, reset, body, control):
+def deck(title, reset, body, control, stage=None):
+    if stage is None:
+        stage = netlist.ring_stage(design(), reset, STAGE, DESIGN_PATH.name)
     return "\n".join([
         title,
         *find_kit().corner_lines(process="tt", res="typ", cap="typ"),
-        netlist.ring_stage(design(), reset, STAGE, DESIGN_PATH.name),
+        stage,
         f".temp {TEMP}",
         f"vdd   vdd  0  {VDD}",
         "vss   vss  0  0",
@@ -66,11 +71,29 @@ def bias_lines():
     ]
 
 
-def charge_delay():
+def charge_delay(wiring=False):
     stage = sizes()
     capacitor = stage["timing_cap"]
-    node_ff = CMIM_FF_PER_UM2 * capacitor["w"] * capacitor["l"] + stage["parasitic_ff"]
+    node_ff = CMIM_FF_PER_UM2 * capacitor["w"] * capacitor["l"] + stage["device_ff"]
+    if wiring:
+        node_ff += stage["wiring_ff"]
     return node_ff * 1e-15 * (VDD / 2) / (stage["starve_current_ua"] * 1e-6)
+
+
+def extracted_stage(reset):
+    # The sign-off run leaves the R-C netlist of each cell; make test runs
+    # the sign-off before pytest.
+    cell = next(name for name, rail in netlist.STAGE_CELLS.items() if rail == reset)
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path}: no extracted netlist, make signoff writes it")
+    text = path.read_text()
+    if not re.search(rf"^\.subckt {cell} ", text, re.MULTILINE | re.IGNORECASE):
+        pytest.fail(f"{path}: no subcircuit {cell}")
+    text = re.sub(rf"^\.subckt {cell} ", f".subckt {STAGE} ", text,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    return re.sub(rf"^\.ends {cell}\b", f".ends {STAGE}", text,
+                  flags=re.MULTILINE | re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
@@ -100,10 +123,7 @@ def test_stage_inverts(tmp_path, reset):
 # Starved delay
 # ----------------------------------------------------------------------------
 
-@pytest.mark.ngspice
-@pytest.mark.parametrize("reset", ["low", "high"])
-@pytest.mark.parametrize("edge", ["fall", "rise"])
-def test_delay_matches_charge_estimate(tmp_path, reset, edge):
+def delay_figure(tmp_path, reset, edge, stage=None):
     trigger = "rise" if edge == "fall" else "fall"
     half = VDD / 2
     body = [
@@ -118,14 +138,33 @@ def test_delay_matches_charge_estimate(tmp_path, reset, edge):
         f"tran 5p {STOP_TIME:g}",
         f"meas tran delay trig v(in) val={half:g} {trigger}=1 targ v(out) val={half:g} {edge}=1",
     ]
-    figures = run(deck(f"ring stage {edge} delay", reset, body, control),
+    figures = run(deck(f"ring stage {edge} delay", reset, body, control, stage),
                   tmp_path / f"delay_{edge}", figures=("delay",))
+    return figures["delay"]
 
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("reset", ["low", "high"])
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_delay_matches_charge_estimate(tmp_path, reset, edge):
     expected = charge_delay()
-    measured = figures["delay"]
+    measured = delay_figure(tmp_path, reset, edge)
     assert measured == pytest.approx(expected, rel=DELAY_TOLERANCE), (
         f"{edge} delay {measured * 1e9:.3f} ns against {expected * 1e9:.3f} ns from "
         f"C_node * VDD/2 / I_starve")
+
+
+# Both stages of the bench are the extracted cell, so the load carries its
+# own wiring as a ring neighbour would.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("reset", ["low", "high"])
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_extracted_delay_matches_charge_estimate(tmp_path, reset, edge):
+    expected = charge_delay(wiring=True)
+    measured = delay_figure(tmp_path, reset, edge, extracted_stage(reset))
+    assert measured == pytest.approx(expected, rel=DELAY_TOLERANCE), (
+        f"extracted {edge} delay {measured * 1e9:.3f} ns against {expected * 1e9:.3f} ns "
+        f"from C_node * VDD/2 / I_starve with the extracted wiring")
 
 
 # ----------------------------------------------------------------------------

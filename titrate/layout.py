@@ -2,17 +2,15 @@
 # layout.py    ring stage layout from the kit's PCells
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 from titrate import netlist
+from titrate.kit import KitError, find_kit
 
 # ----------------------------------------------------------------------------
 # Kit PCell library
 # ----------------------------------------------------------------------------
-
-KIT = "ihp-sg13g2"
 
 
 class LayoutError(Exception):
@@ -20,10 +18,11 @@ class LayoutError(Exception):
 
 
 def load_pcells():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LayoutError("PDK_ROOT is not set")
-    python = Path(pdk_root) / KIT / "libs.tech" / "klayout" / "python"
+    try:
+        kit = find_kit()
+    except KitError as error:
+        raise LayoutError(str(error)) from None
+    python = kit.root / "libs.tech" / "klayout" / "python"
     api = python / "pycell4klayout-api" / "source" / "python"
     for folder in (python, api):
         if not folder.is_dir():
@@ -310,20 +309,3 @@ def build(design_path, out_dir):
         written.append(target)
     return written
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m titrate.layout DESIGN OUT_DIR", file=sys.stderr)
-        return 2
-    try:
-        for path in build(argv[0], argv[1]):
-            print(f"wrote {path}")
-    except (LayoutError, netlist.NetlistError) as error:
-        print(f"titrate: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

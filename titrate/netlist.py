@@ -2,7 +2,6 @@
 # netlist.py    SPICE netlists of the clock's cells from templates
 # ============================================================================
 
-import sys
 import tomllib
 from pathlib import Path
 
@@ -90,20 +89,3 @@ def build(design_path, out_dir):
         written.append(target)
     return written
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m titrate.netlist DESIGN OUT_DIR", file=sys.stderr)
-        return 2
-    try:
-        for path in build(argv[0], argv[1]):
-            print(f"wrote {path}")
-    except NetlistError as error:
-        print(f"titrate: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

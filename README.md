@@ -13,6 +13,10 @@ After a clone, two commands are needed.
     make          # virtual environment, netlists and layouts, sign-off
     make test     # the same, then every test
 
+The views are written under `build/` by the `titrate` command, which `make`
+calls as `titrate netlist DESIGN build/netlist` and `titrate layout DESIGN
+build/gds`.
+
 The sign-off is `signoff run signoff/wakeup_clock.toml`. Only a report whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`, a row each with its reason.

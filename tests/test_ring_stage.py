@@ -77,7 +77,8 @@ def charge_delay(wiring=False):
     node_ff = CMIM_FF_PER_UM2 * capacitor["w"] * capacitor["l"] + stage["device_ff"]
     if wiring:
         node_ff += stage["wiring_ff"]
-    return node_ff * 1e-15 * (VDD / 2) / (stage["starve_current_ua"] * 1e-6)
+    swing = stage["vtrip_fraction"] * VDD
+    return node_ff * 1e-15 * swing / (stage["starve_current_ua"] * 1e-6)
 
 
 def extracted_stage(reset):

@@ -9,21 +9,13 @@ from titrate import layout, netlist
 from titrate.kit import KitError
 
 
-def build_netlists(arguments):
-    return netlist.build(arguments.design, arguments.out)
-
-
-def build_layouts(arguments):
-    return layout.build(arguments.design, arguments.out)
-
-
 def parser():
     top = argparse.ArgumentParser(prog="titrate",
                                   description="sizes, draws and signs off the wake-up clock")
     commands = top.add_subparsers(dest="command", required=True)
     for name, action, about in (
-        ("netlist", build_netlists, "write the cell netlists of a design"),
-        ("layout",  build_layouts,  "draw the cell layouts of a design"),
+        ("netlist", netlist.build, "write the cell netlists of a design"),
+        ("layout",  layout.build,  "draw the cell layouts of a design"),
     ):
         command = commands.add_parser(name, help=about)
         command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
@@ -35,7 +27,7 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        for path in arguments.action(arguments):
+        for path in arguments.action(arguments.design, arguments.out):
             print(f"wrote {path}")
     except (netlist.NetlistError, layout.LayoutError, KitError) as error:
         print(f"titrate: {error}", file=sys.stderr)

@@ -154,8 +154,7 @@ def drain(x, entry):
 
 def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     sizes = netlist.stage_sizes(design)
-    if reset not in netlist.RESETS:
-        raise LayoutError(f"reset rail must be one of {netlist.RESETS}, not {reset!r}")
+    netlist.check_reset(reset)
     reset_device = sizes["reset_nmos"] if reset == "low" else sizes["reset_pmos"]
     starve_n, starve_p = sizes["starve_nmos"], sizes["starve_pmos"]
     inv_n, inv_p = sizes["inv_nmos"], sizes["inv_pmos"]

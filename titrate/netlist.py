@@ -70,9 +70,13 @@ def environment():
     )
 
 
-def ring_stage(design, reset="low", name="ring_stage", source="the design file"):
+def check_reset(reset):
     if reset not in RESETS:
         raise NetlistError(f"reset rail must be one of {RESETS}, not {reset!r}")
+
+
+def ring_stage(design, reset="low", name="ring_stage", source="the design file"):
+    check_reset(reset)
     template = environment().get_template("ring_stage.sp.j2")
     return template.render(name=name, reset=reset, s=stage_sizes(design, source),
                            um=micro, source=source)

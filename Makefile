@@ -12,7 +12,7 @@ STAGES      := ring_stage ring_stage_high
 NETLISTS    := $(STAGES:%=build/netlist/%.spice)
 LAYOUTS     := $(STAGES:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts build signoff test clean
+.PHONY: all venv netlists layouts build tables check signoff test clean
 
 all: signoff
 
@@ -44,13 +44,25 @@ $(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/netlist.py titrate/cli.py $(VE
 build: netlists layouts
 
 # ----------------------------------------------------------------------------
+# Device tables and the gain check
+# ----------------------------------------------------------------------------
+
+# titrate rebuilds a table that is older than titrate/tables.py or swept at
+# another corner, so this target runs every time and is quick when current.
+tables: $(VENV)/.installed
+	$(VENV)/bin/titrate tables
+
+check: tables
+	$(VENV)/bin/titrate check $(DESIGN)
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
 signoff: build
 	signoff run $(SIGNOFF)
 
-test: signoff
+test: signoff check
 	$(PYTHON) -m pytest -q
 
 clean:

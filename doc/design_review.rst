@@ -40,6 +40,29 @@ both reset variants.
    * - sign-off run
      - DRC, LVS and PEX of the cell ring_stage in CI (``signoff run signoff/wakeup_clock.toml``).
 
+The stage's gain at its switching point is checked against the five-stage oscillation condition.
+Device tables of sg13_lv_nmos and sg13_lv_pmos are swept by ngspice at each corner of the locked
+limits, and ``titrate check`` solves the stage with its design-file sizes and starving current for
+the point where input equals output. The small-signal gain there must reach twice 1/cos(pi/5),
+because the starved stack adds a second pole. The runs that cover the tables and the gain are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Run
+     - Check
+   * - ``test_table_matches_operating_point``
+     - ID/W, gm/ID and gds/ID of both devices agree with an ngspice operating point within 2 %, at
+       VGS and VDS between grid points and at one length between two table lengths.
+   * - ``test_gain_matches_ac_analysis``
+     - The table gain at tt and 1.08 V and 1.32 V agrees with an ngspice AC analysis of the stage,
+       biased at its switching point through a large inductor, within 10 %, and the switching
+       voltage within 20 mV.
+   * - ``test_gain_table_covers_every_corner_and_supply``
+     - Every corner at 1.08, 1.2 and 1.32 V meets the gain with its margin.
+
 -----------------
 2 Review findings
 -----------------
@@ -119,8 +142,10 @@ architecture and the run that covers each.
      - V_trip comes from stage tables and I_ref is made proportional to VDD. The sizer holds drift
        to 5 % with the resistor ratio, densities, input width and headroom (the architecture,
        section 1.3).
-     - Partly covered by the stage delay test of the charge model. The drift constraint of the sizer
-       and the drift row are not yet covered.
+     - Partly covered by the stage delay test of the charge model and by the switching point of
+       ``titrate check``, which is solved from the device tables at each corner and supply and
+       compared with ngspice at tt. The drift constraint of the sizer and the drift row are not yet
+       covered.
    * - O4
      - An asynchronous drop of gate_en races the latch. At ss, -40 C and 1.08 V a fall 25 ps before
        the clock edge gave a 0.31 ns runt, a window that a few fixed disable instants miss.

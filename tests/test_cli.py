@@ -38,3 +38,49 @@ def test_unknown_command_fails():
     with pytest.raises(SystemExit) as stop:
         cli.main(["size", str(DESIGN)])
     assert stop.value.code != 0
+
+
+# ----------------------------------------------------------------------------
+# Tables and check
+# ----------------------------------------------------------------------------
+
+LIMITS = ROOT / "signoff" / "wakeup_clock.limits.toml"
+TABLES = ROOT / "build" / "tables"
+
+
+@pytest.mark.ngspice
+def test_check_prints_every_corner_and_supply(capsys):
+    status = cli.main(["check", str(DESIGN), "--limits", str(LIMITS), "--folder", str(TABLES)])
+    out = capsys.readouterr().out.splitlines()
+    rows = [line for line in out if line.endswith(" pass") or line.endswith(" FAIL")]
+    assert status == 0
+    assert len(rows) == 21
+    assert out[0].startswith("target:") and out[-1].startswith("worst:")
+
+
+@pytest.mark.parametrize("case, field", [
+    ("target_zero_frequency.toml", "target.frequency"),
+    ("target_supply_outside.toml", "target.supply"),
+])
+def test_check_bad_target_is_one_line_and_non_zero(case, field, capsys):
+    status = cli.main(["check", str(CASES / case), "--folder", "/nonexistent/tables"])
+    captured = capsys.readouterr()
+    error = captured.err.strip().splitlines()
+    assert status == 1
+    assert len(error) == 1 and field in error[0]
+    assert captured.out == ""
+
+
+def test_tables_bad_limits_is_one_line_and_non_zero(tmp_path, capsys):
+    status = cli.main(["tables", "--limits", str(CASES / "limits_no_corner.toml"),
+                       "--folder", str(tmp_path)])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 1
+    assert len(error) == 1 and "no [[corner]]" in error[0]
+
+
+@pytest.mark.parametrize("workers", ["0", "two"])
+def test_tables_bad_worker_count_fails(workers):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["tables", "--workers", workers])
+    assert stop.value.code != 0

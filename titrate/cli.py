@@ -5,21 +5,101 @@
 import argparse
 import sys
 
-from titrate import layout, netlist
+from titrate import layout, netlist, oscillation, tables, target
 from titrate.kit import KitError
+
+ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
+          tables.TableError, oscillation.OscillationError)
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def write_views(arguments):
+    for path in arguments.build(arguments.design, arguments.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def build_tables(arguments):
+    tables.build(arguments.limits, arguments.folder, arguments.workers)
+    return 0
+
+
+def check(arguments):
+    record = target.load(arguments.design)
+    design = netlist.load_design(arguments.design)
+    print(f"target: {arguments.design} holds {record.frequency / 1e6:g} MHz into "
+          f"{record.load * 1e15:g} fF at {record.supply:g} V "
+          f"({record.supply_min:g} to {record.supply_max:g} V), start-up "
+          f"{record.startup * 1e6:g} us, sleep {record.sleep * 1e9:g} nA")
+
+    tables.build(arguments.limits, arguments.folder, arguments.workers)
+    supplies = (record.supply_min, record.supply, record.supply_max)
+    results = oscillation.gain_table(design, arguments.limits, arguments.folder, supplies)
+
+    needed = oscillation.required()
+    print(f"stage gain at the switching point, five stages need "
+          f"{oscillation.CRITICAL:.3f}, with margin {oscillation.MARGIN:g} {needed:.3f}")
+    print(f"{'corner':8s} {'vdd':>5s} {'v_sw':>6s} {'i_stack':>8s} {'gain':>7s} {'margin':>7s}")
+    for result in results:
+        print(f"{result.corner:8s} {result.supply:5.2f} {result.vswitch:6.3f} "
+              f"{result.current * 1e6:6.2f}uA {abs(result.gain):7.2f} "
+              f"{abs(result.gain) / oscillation.CRITICAL:7.2f} "
+              f"{'pass' if result.passed else 'FAIL'}")
+    low = oscillation.worst(results)
+    print(f"worst: {low.corner} at {low.supply:g} V, gain {abs(low.gain):.2f}")
+
+    failed = [result for result in results if not result.passed]
+    if failed:
+        print(f"titrate: stage gain below {needed:.3f} at {len(failed)} of "
+              f"{len(results)} points", file=sys.stderr)
+        return 1
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------------
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} must be 1 or more")
+    return value
 
 
 def parser():
     top = argparse.ArgumentParser(prog="titrate",
                                   description="sizes, draws and signs off the wake-up clock")
     commands = top.add_subparsers(dest="command", required=True)
-    for name, action, about in (
+
+    for name, build, about in (
         ("netlist", netlist.build, "write the cell netlists of a design"),
         ("layout",  layout.build,  "draw the cell layouts of a design"),
     ):
         command = commands.add_parser(name, help=about)
         command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
         command.add_argument("out", help="output folder")
+        command.set_defaults(action=write_views, build=build)
+
+    for name, action, about in (
+        ("tables", build_tables, "sweep the device tables at every corner"),
+        ("check",  check,        "check the target and the five-stage gain"),
+    ):
+        command = commands.add_parser(name, help=about)
+        if name == "check":
+            command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
+        command.add_argument("--limits", default=str(tables.LIMITS),
+                             help="limits file that lists the corners")
+        command.add_argument("--folder", default=str(tables.FOLDER),
+                             help="folder of the tables")
+        command.add_argument("--workers", type=count, default=tables.workers_default(),
+                             help="ngspice runs at once")
         command.set_defaults(action=action)
     return top
 
@@ -27,12 +107,10 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        for path in arguments.action(arguments.design, arguments.out):
-            print(f"wrote {path}")
-    except (netlist.NetlistError, layout.LayoutError, KitError) as error:
+        return arguments.action(arguments)
+    except ERRORS as error:
         print(f"titrate: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,3 @@
+# Limits file cut off inside a table
+[[corner]
+name = "tt"

@@ -1,0 +1,3 @@
+# Limits file without corners
+kind = "analog"
+kit  = "ihp-sg13g2"

@@ -1,0 +1,9 @@
+# Limits file with a temperature given as text
+kind = "analog"
+kit  = "ihp-sg13g2"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.2
+temp    = "27 C"

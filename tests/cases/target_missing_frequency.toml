@@ -1,0 +1,12 @@
+# ============================================================================
+# target_missing_frequency.toml    target without a frequency
+# ============================================================================
+
+[target]
+kit        = "ihp-sg13g2"
+load       = "50 fF"
+supply     = "1.2 V"
+supply_min = "1.08 V"
+supply_max = "1.32 V"
+startup    = "1 us"
+sleep      = "20 nA"

@@ -1,0 +1,13 @@
+# ============================================================================
+# target_no_unit.toml    supply without a unit
+# ============================================================================
+
+[target]
+kit        = "ihp-sg13g2"
+frequency  = "40 MHz"
+load       = "50 fF"
+supply     = "1.2"
+supply_min = "1.08 V"
+supply_max = "1.32 V"
+startup    = "1 us"
+sleep      = "20 nA"

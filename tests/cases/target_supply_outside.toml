@@ -1,0 +1,13 @@
+# ============================================================================
+# target_supply_outside.toml    nominal supply above supply_max
+# ============================================================================
+
+[target]
+kit        = "ihp-sg13g2"
+frequency  = "40 MHz"
+load       = "50 fF"
+supply     = "1.4 V"
+supply_min = "1.08 V"
+supply_max = "1.32 V"
+startup    = "1 us"
+sleep      = "20 nA"

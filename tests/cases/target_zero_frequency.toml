@@ -1,0 +1,13 @@
+# ============================================================================
+# target_zero_frequency.toml    frequency of zero
+# ============================================================================
+
+[target]
+kit        = "ihp-sg13g2"
+frequency  = "0 MHz"
+load       = "50 fF"
+supply     = "1.2 V"
+supply_min = "1.08 V"
+supply_max = "1.32 V"
+startup    = "1 us"
+sleep      = "20 nA"

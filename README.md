@@ -15,7 +15,18 @@ After a clone, two commands are needed.
 
 The views are written under `build/` by the `titrate` command, which `make`
 calls as `titrate netlist DESIGN build/netlist` and `titrate layout DESIGN
-build/gds`.
+build/gds`. The command has the following subcommands.
+
+| Subcommand                  | Action |
+|-----------------------------|--------|
+| `titrate netlist DESIGN OUT` | writes the cell netlists of a design |
+| `titrate layout DESIGN OUT`  | draws the cell layouts of a design |
+| `titrate tables`             | sweeps the device tables at every corner of the limits into `build/tables/`, one progress line per corner |
+| `titrate check DESIGN`       | checks the target of a design file and prints the ring stage's gain at its switching point at every corner and at the minimum, nominal and maximum supply |
+
+A table older than `titrate/tables.py`, or swept at another corner, is swept
+again. `make check` runs the last two, and `make test` runs them before the
+tests.
 
 The sign-off is `signoff run signoff/wakeup_clock.toml`. Only a report whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every

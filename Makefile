@@ -52,7 +52,7 @@ build: netlists layouts
 tables: $(VENV)/.installed
 	$(VENV)/bin/titrate tables
 
-check: tables
+check: $(VENV)/.installed
 	$(VENV)/bin/titrate check $(DESIGN)
 
 # ----------------------------------------------------------------------------

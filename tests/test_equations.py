@@ -155,7 +155,7 @@ def test_cascode_gain_second_case():
     # A cascode with a huge gds is a short, so the plain inverter remains
     gain = equations.cascode_gain(109.5e-6, 1e-6, 50e-6, 1e3, 2e-6)
     assert gain == pytest.approx(-36.5, rel=1e-6)
-    # Driver and load gds swapped, by hand 109.5 x 50.5 / 103.5 and / 53.5
+    # Driver and load gds swapped, expected 109.5 x 50.5 / 103.5 and / 53.5
     forward = equations.cascode_gain(109.5e-6, 1e-6, 50e-6, 0.5e-6, 2e-6)
     reverse = equations.cascode_gain(109.5e-6, 2e-6, 50e-6, 0.5e-6, 1e-6)
     assert forward == pytest.approx(-53.43, abs=0.005)
@@ -167,7 +167,7 @@ def test_cascode_gain_second_case():
 # ----------------------------------------------------------------------------
 
 def test_differential_pair_transconductance():
-    # beta = 240 uA/V^2, ISS = 100 uA, by hand sqrt(6e-9) = 77.46 uS
+    # beta = 240 uA/V^2 and ISS = 100 uA give sqrt(6e-9) = 77.46 uS
     gm = equations.differential_pair_transconductance(240e-6, 100e-6)
     assert close(gm * 1e6, 77.46, 2)
 

@@ -2,10 +2,11 @@
 # netlist.py    SPICE netlists of the clock's cells from templates
 # ============================================================================
 
-import tomllib
 from pathlib import Path
 
 import jinja2
+
+from titrate.files import read_toml
 
 TEMPLATES = Path(__file__).parent / "templates"
 RESETS    = ("low", "high")
@@ -26,14 +27,7 @@ class NetlistError(Exception):
 # ----------------------------------------------------------------------------
 
 def load_design(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise NetlistError(f"{path}: design file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"{path}: {error}") from None
+    return read_toml(path, NetlistError, "design file")
 
 
 def stage_sizes(design, path="design"):

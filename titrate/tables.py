@@ -5,7 +5,6 @@
 import concurrent.futures
 import os
 import time
-import tomllib
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +13,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from titrate import spice
+from titrate.files import read_toml
 from titrate.kit import MOS_SECTIONS, find_kit
 
 DEVICES   = ("nmos", "pmos")
@@ -48,14 +48,7 @@ class Corner:
 
 
 def corners(path=LIMITS):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TableError(f"{path}: limits file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
+    limits = read_toml(path, TableError, "limits file")
 
     entries = limits.get("corner")
     if not isinstance(entries, list) or not entries:

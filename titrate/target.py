@@ -5,11 +5,10 @@
 import json
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
-from pathlib import Path
 
+from titrate.files import read_toml
 from titrate.kit import KIT_NAME
 
 # Quantities of the target table and their base units
@@ -146,17 +145,7 @@ def check(table, path):
 # ----------------------------------------------------------------------------
 
 def load(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TargetError(f"{path}: design file not found") from None
-    except OSError as error:
-        raise TargetError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TargetError(f"{path}: {error}") from None
-
+    design = read_toml(path, TargetError, "design file")
     if "target" not in design:
         raise TargetError(f"{path}: target: no [target] table")
     return check(design["target"], path)

@@ -14,7 +14,7 @@ from titrate.target import Target, TargetError
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "wakeup_40mhz.toml"
 CASES  = Path(__file__).resolve().parent / "cases"
-SOURCE = "limits.toml"
+SOURCE = "design.toml"
 
 
 def good_table():

@@ -9,7 +9,8 @@ DESIGN      := designs/wakeup_40mhz.toml
 SIGNOFF     := signoff/wakeup_clock.toml
 TEMPLATES   := $(wildcard titrate/templates/*.j2)
 STAGES      := ring_stage ring_stage_high
-NETLISTS    := $(STAGES:%=build/netlist/%.spice)
+CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core
+NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS     := $(STAGES:%=build/gds/%.gds)
 
 .PHONY: all venv netlists layouts build tables check signoff test clean

@@ -52,10 +52,12 @@ def test_sizes_follow_design():
     assert f"w={sizes['timing_cap']['w']:g}u" in found["xct"]
 
 
-def test_build_writes_every_stage(tmp_path):
+def test_build_writes_every_cell(tmp_path):
     written = netlist.build(DESIGN, tmp_path)
-    assert sorted(path.name for path in written) == [
-        f"{name}.spice" for name in sorted(netlist.STAGE_CELLS)]
+    assert sorted(path.name for path in written) == sorted(
+        f"{name}.spice" for name in
+        ("ring_stage", "ring_stage_high", "ring_nand_stage", "tap_buffer", "ring",
+         "bias_core"))
 
 
 # ----------------------------------------------------------------------------

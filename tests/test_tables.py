@@ -34,8 +34,8 @@ def test_corners_follow_the_limits():
     found = tables.corners(LIMITS)
     assert [corner.name for corner in found] == \
         ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs"]
-    assert found[1] == Corner("ss_cold", "ss", -40.0)
-    assert found[4] == Corner("ff_hot", "ff", 125.0)
+    assert found[1] == Corner("ss_cold", "ss", -40.0, "wcs", "wcs")
+    assert found[4] == Corner("ff_hot", "ff", 125.0, "bcs", "bcs")
 
 
 @pytest.mark.parametrize("case, words", [

@@ -5,11 +5,11 @@
 import argparse
 import sys
 
-from titrate import layout, netlist, oscillation, tables, target
+from titrate import bias_study, layout, netlist, oscillation, tables, target
 from titrate.kit import KitError
 
 ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
-          tables.TableError, oscillation.OscillationError)
+          tables.TableError, oscillation.OscillationError, bias_study.StudyError)
 
 
 # ----------------------------------------------------------------------------
@@ -59,6 +59,17 @@ def check(arguments):
     return 0
 
 
+def study_bias(arguments):
+    design = netlist.load_design(arguments.design)
+    candidate = bias_study.load_candidate(arguments.study, arguments.candidate, design)
+    rows = bias_study.study(candidate, arguments.limits, arguments.folder, arguments.workers)
+    command = (f"titrate bias-study {arguments.design} {arguments.study} "
+               f"{arguments.candidate}")
+    print()
+    print(bias_study.markdown(candidate, rows, command))
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
@@ -101,6 +112,17 @@ def parser():
         command.add_argument("--workers", type=count, default=tables.workers_default(),
                              help="ngspice runs at once")
         command.set_defaults(action=action)
+    command = commands.add_parser("bias-study", help="run one bias candidate of the study")
+    command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
+    command.add_argument("study", help="study file, such as designs/bias_study.toml")
+    command.add_argument("candidate", help="candidate name in the study file")
+    command.add_argument("--limits", default=str(tables.LIMITS),
+                         help="limits file that lists the corners")
+    command.add_argument("--folder", default=str(bias_study.FOLDER),
+                         help="folder of the runs")
+    command.add_argument("--workers", type=count, default=tables.workers_default(),
+                         help="ngspice runs at once")
+    command.set_defaults(action=study_bias)
     return top
 
 

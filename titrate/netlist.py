@@ -16,6 +16,14 @@ STAGE_CELLS = {
     "ring_stage":      "low",
     "ring_stage_high": "high",
 }
+STAGE_DEVICES = ("starve_nmos", "starve_pmos", "inv_nmos", "inv_pmos",
+                 "reset_nmos", "reset_pmos", "timing_cap")
+NAND_DEVICES  = ("enable_nmos", "enable_pmos")
+LOGIC_DEVICES = ("nmos", "pmos")
+BIAS_DEVICES  = ("r_bias", "r_vt", "switch", "loop_nmos", "follower", "loop_pmos",
+                 "sum_pmos", "startup", "startup_pmos", "startup_sense", "diode",
+                 "mirror_nmos", "mirror_pmos", "ok_source", "ok_sink", "loop_cap",
+                 "logic_nmos", "logic_pmos")
 
 
 class NetlistError(Exception):
@@ -30,22 +38,29 @@ def load_design(path):
     return read_toml(path, NetlistError, "design file")
 
 
-def stage_sizes(design, path="design"):
+def section_sizes(design, section, devices, path):
     try:
-        sizes = design["sizing"]["ring_stage"]
-    except KeyError:
-        raise NetlistError(f"{path}: no [sizing.ring_stage] section") from None
-    for device in ("starve_nmos", "starve_pmos", "inv_nmos", "inv_pmos",
-                   "reset_nmos", "reset_pmos", "timing_cap"):
+        sizes = design["sizing"][section]
+    except (KeyError, TypeError):
+        raise NetlistError(f"{path}: no [sizing.{section}] section") from None
+    for device in devices:
         entry = sizes.get(device)
         if not isinstance(entry, dict):
-            raise NetlistError(f"{path}: sizing.ring_stage.{device} is missing")
+            raise NetlistError(f"{path}: sizing.{section}.{device} is missing")
         for key in ("w", "l"):
             value = entry.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise NetlistError(
-                    f"{path}: sizing.ring_stage.{device}.{key} must be a positive number of um")
+                    f"{path}: sizing.{section}.{device}.{key} must be a positive number of um")
     return sizes
+
+
+def stage_sizes(design, path="design"):
+    return section_sizes(design, "ring_stage", STAGE_DEVICES, path)
+
+
+def logic_sizes(design, path="design"):
+    return section_sizes(design, "logic", LOGIC_DEVICES, path)
 
 
 # ----------------------------------------------------------------------------
@@ -76,14 +91,51 @@ def ring_stage(design, reset="low", name="ring_stage", source="the design file")
                            um=micro, source=source)
 
 
+def ring_nand_stage(design, name="ring_nand_stage", source="the design file"):
+    section_sizes(design, "ring_stage", STAGE_DEVICES + NAND_DEVICES, source)
+    template = environment().get_template("ring_nand_stage.sp.j2")
+    return template.render(name=name, s=stage_sizes(design, source), um=micro, source=source)
+
+
+def tap_buffer(design, name="tap_buffer", source="the design file"):
+    template = environment().get_template("tap_buffer.sp.j2")
+    return template.render(name=name, g=logic_sizes(design, source), um=micro, source=source)
+
+
+def ring(design, name="ring", source="the design file"):
+    template = environment().get_template("ring.sp.j2")
+    return template.render(name=name, g=logic_sizes(design, source), um=micro, source=source)
+
+
+def bias_sizes(design, path="design"):
+    return section_sizes(design, "bias", BIAS_DEVICES, path)
+
+
+def bias_core(design, name="bias_core", source="the design file", sizes=None):
+    template = environment().get_template("bias_core.sp.j2")
+    sizes = bias_sizes(design, source) if sizes is None else sizes
+    return template.render(name=name, p=sizes, um=micro, source=source)
+
+
+def cells(design, source="the design file"):
+    """Every cell of the ring, in the order a deck includes them."""
+    return {
+        "ring_stage":      ring_stage(design, "low", "ring_stage", source),
+        "ring_stage_high": ring_stage(design, "high", "ring_stage_high", source),
+        "ring_nand_stage": ring_nand_stage(design, "ring_nand_stage", source),
+        "tap_buffer":      tap_buffer(design, "tap_buffer", source),
+        "ring":            ring(design, "ring", source),
+        "bias_core":       bias_core(design, "bias_core", source),
+    }
+
+
 def build(design_path, out_dir):
     design = load_design(design_path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, reset in STAGE_CELLS.items():
+    for name, text in cells(design, Path(design_path).name).items():
         target = out_dir / f"{name}.spice"
-        target.write_text(ring_stage(design, reset, name, Path(design_path).name))
+        target.write_text(text)
         written.append(target)
     return written
-

@@ -45,6 +45,8 @@ class Corner:
     name:    str
     process: str
     temp:    float
+    res:     str = "typ"
+    cap:     str = "typ"
 
 
 def corners(path=LIMITS):
@@ -63,7 +65,8 @@ def corners(path=LIMITS):
             raise TableError(f"{path}: corner {name}: process {process!r} is not a MOS corner")
         if isinstance(temp, bool) or not isinstance(temp, (int, float)):
             raise TableError(f"{path}: corner {name}: temp must be a number")
-        found.append(Corner(name, process, float(temp)))
+        found.append(Corner(name, process, float(temp),
+                            entry.get("res", "typ"), entry.get("cap", "typ")))
     return found
 
 

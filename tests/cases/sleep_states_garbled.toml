@@ -1,0 +1,3 @@
+# Sleep levels cut off inside a table name
+[ring_stage
+np = "vdd"

@@ -1,0 +1,7 @@
+# ============================================================================
+# sleep_states_unknown_net.toml    level of a net the cell does not have
+# ============================================================================
+
+[ring_stage]
+np = "vdd"
+nx = "vss"

@@ -1,0 +1,239 @@
+# ============================================================================
+# bias_study.py    ring frequency against supply for each bias candidate
+# ============================================================================
+
+import concurrent.futures
+import copy
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from titrate import netlist, spice, tables
+from titrate.files import read_toml
+from titrate.kit import find_kit
+
+SUPPLIES   = (1.08, 1.2, 1.32)
+FOLDER     = Path("build") / "bias_study"
+TEMPLATES  = Path(__file__).parent / "templates"
+RING_START = 300e-9
+STOP       = 1100e-9
+STEP       = 50e-12
+FIRST_RISE = 4
+LAST_RISE  = 14
+HEADROOM   = ("ss_cold", 1.08)
+
+
+class StudyError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Study file
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Candidate:
+    name:     str
+    template: str
+    about:    str
+    params:   dict
+    design:   dict
+
+
+def load_candidate(path, name, design):
+    study = read_toml(path, StudyError, "study file")
+    entries = study.get("candidate", {})
+    if name not in entries:
+        known = ", ".join(sorted(entries)) or "none"
+        raise StudyError(f"{path}: no candidate {name!r}, known are {known}")
+    entry = dict(entries[name])
+    for key in ("template", "about"):
+        if not isinstance(entry.get(key), str):
+            raise StudyError(f"{path}: candidate.{name}.{key} must be text")
+
+    # A candidate may change ring sizes for its own runs
+    design = copy.deepcopy(design)
+    for section, sizes in entry.pop("ring", {}).items():
+        design["sizing"].setdefault(section, {}).update(sizes)
+    template, about = entry.pop("template"), entry.pop("about")
+
+    # The bias core starts from the design file's sizes
+    if template == "bias_core.sp.j2":
+        entry = {**design["sizing"].get("bias", {}), **entry}
+    return Candidate(name, template, about, entry, design)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def bias_text(candidate):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    try:
+        template = environment.get_template(candidate.template)
+    except jinja2.TemplateNotFound:
+        raise StudyError(f"candidate {candidate.name}: no template {candidate.template}") \
+            from None
+    try:
+        return template.render(p=candidate.params, um=netlist.micro,
+                               name=bias_name(candidate), source="the study file")
+    except jinja2.UndefinedError as error:
+        raise StudyError(f"candidate {candidate.name}: {error}") from None
+
+
+def bias_name(candidate):
+    return Path(candidate.template).name.split(".")[0]
+
+
+def probes():
+    lines = []
+    for stage in range(1, 6):
+        lines.append(f"@n.xring.xs{stage}.xmns.nsg13_lv_nmos[vdss]")
+        lines.append(f"@n.xring.xs{stage}.xmps.nsg13_lv_pmos[vdss]")
+    return lines
+
+
+def deck(candidate, corner, supply, kit):
+    half = supply / 2
+    measures = [
+        f"meas tran t_first when v(clk_ring)={half:g} rise={FIRST_RISE}",
+        f"meas tran t_last when v(clk_ring)={half:g} rise={LAST_RISE}",
+        f"let freq_mhz = {LAST_RISE - FIRST_RISE} / (t_last - t_first) / 1e6",
+        "print freq_mhz",
+        "meas tran supply_avg avg i(vdd) from=t_first to=t_last",
+        "let supply_ua = -supply_avg * 1e6",
+        "print supply_ua",
+    ]
+
+    # Starving devices at the instant their stage output crosses mid-rail
+    for stage in range(1, 6):
+        node = f"xring.n{stage}"
+        measures += [
+            f"meas tran t_fall{stage} when v({node})={half:g} fall=6",
+            f"meas tran vds_n{stage} find v(xring.xs{stage}.nn) at=t_fall{stage}",
+            f"meas tran sat_n{stage} find @n.xring.xs{stage}.xmns.nsg13_lv_nmos[vdss] "
+            f"at=t_fall{stage}",
+            f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
+            f"print head_n{stage}",
+            f"meas tran t_rise{stage} when v({node})={half:g} rise=6",
+            f"meas tran v_np{stage} find v(xring.xs{stage}.np) at=t_rise{stage}",
+            f"meas tran sat_p{stage} find @n.xring.xs{stage}.xmps.nsg13_lv_pmos[vdss] "
+            f"at=t_rise{stage}",
+            f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
+            f"print head_p{stage}",
+        ]
+
+    cells = netlist.cells(candidate.design, "the study's design")
+    return "\n".join([
+        f"* bias study, {candidate.name} at {corner.name} and {supply:g} V",
+        *kit.corner_lines(corner.process, corner.res, corner.cap),
+        f".temp {corner.temp:g}",
+        "",
+        *cells.values(),
+        bias_text(candidate),
+        f"vdd      vdd      0  {supply:g}",
+        "vss      vss      0  0",
+        f"vbias    bias_en  0  pwl(0 0 1n {supply:g})",
+        f"vring    ring_en  0  pwl(0 0 {RING_START:g} 0 {RING_START + 1e-10:g} {supply:g})",
+        f"xbias    vbn  vbp  bias_en  bias_ok  vdd  vss  {bias_name(candidate)}",
+        "xring    vbn  vbp  ring_en  clk_ring  vdd  vss  ring",
+        "",
+        ".control",
+        f"save all {' '.join(probes())}",
+        f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        *measures,
+        ".endc",
+        ".end",
+    ])
+
+
+@dataclass(frozen=True)
+class Point:
+    corner:    str
+    supply:    float
+    freq_mhz:  float
+    supply_ua: float
+    headroom:  float
+    weakest:   str
+
+
+def run_point(candidate, corner, supply, folder, kit):
+    names = ["freq_mhz", "supply_ua"] + [f"head_{side}{stage}" for stage in range(1, 6)
+                                         for side in "np"]
+    run = spice.run_folder(folder, f"{candidate.name}_{corner.name}_{supply:g}")
+    try:
+        found = spice.run(deck(candidate, corner, supply, kit), run, names, kit)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
+    heads = {name: found[name] for name in names[2:]}
+    weakest = min(heads, key=heads.get)
+    return Point(corner.name, supply, found["freq_mhz"], found["supply_ua"],
+                 heads[weakest], weakest.replace("head_", ""))
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    corner:   str
+    points:   tuple
+
+    def at(self, supply):
+        for point in self.points:
+            if math.isclose(point.supply, supply):
+                return point
+        raise StudyError(f"{self.corner}: no run at {supply:g} V")
+
+    def drift_pct(self, nominal=SUPPLIES[1]):
+        centre = self.at(nominal).freq_mhz
+        changes = [100 * (point.freq_mhz / centre - 1) for point in self.points
+                   if not math.isclose(point.supply, nominal)]
+        return max(changes, key=abs)
+
+
+def study(candidate, limits=tables.LIMITS, folder=FOLDER, workers=4, progress=print,
+          kit=None):
+    kit = find_kit() if kit is None else kit
+    try:
+        found = tables.corners(limits)
+    except tables.TableError as error:
+        raise StudyError(str(error)) from None
+    folder = Path(folder)
+    jobs = [(corner, supply) for corner in found for supply in SUPPLIES]
+    points = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {pool.submit(run_point, candidate, corner, supply, folder, kit):
+                   (corner, supply) for corner, supply in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            corner, supply = futures[future]
+            point = future.result()
+            points[(corner.name, supply)] = point
+            progress(f"study: {candidate.name} {corner.name} {supply:g} V "
+                     f"{point.freq_mhz:.2f} MHz")
+    return [Row(corner.name, tuple(points[(corner.name, supply)] for supply in SUPPLIES))
+            for corner in found]
+
+
+def markdown(candidate, rows, command):
+    lines = [
+        f"Candidate `{candidate.name}`: {candidate.about} Made by `{command}`.",
+        "",
+        "| Corner  | f 1.08 V | f 1.2 V | f 1.32 V | Drift | Supply at 1.2 V | "
+        "Headroom at 1.08 V |",
+        "|---------|----------|---------|----------|-------|-----------------|"
+        "--------------------|",
+    ]
+    for row in rows:
+        low = row.at(SUPPLIES[0])
+        lines.append(
+            f"| {row.corner:7s} | {row.at(1.08).freq_mhz:6.2f} | {row.at(1.2).freq_mhz:6.2f} "
+            f"| {row.at(1.32).freq_mhz:6.2f} | {row.drift_pct():+5.1f} % "
+            f"| {row.at(1.2).supply_ua:5.1f} uA "
+            f"| {1000 * low.headroom:+4.0f} mV ({low.weakest}) |")
+    return "\n".join(lines)

@@ -15,7 +15,9 @@ bias generator sets the starving current from rppd resistors, and a latch-based 
 whole ring periods to clk_out and always stops it low. A Verilog controller in the always-on domain
 sequences bias_en, ring_en and gate_en and raises clk_ready after 16 rising edges of clk_ring.
 
-Of the block, only the ring stage cell is built. Its netlist is generated from a template for a
+Of the block, the ring stage cell is built through sign-off. The five-stage ring with its NAND
+stage and tap buffer, and the bias generator ``bias_core``, are built on the schematic only and
+are described in the bias study. Its netlist is generated from a template for a
 stage that resets low (an nmos to vss) or high (a pmos to vdd). The reset device on the output is
 gated by the ring enable, and a cap_cmim timing capacitor loads the output. The layout carries Via1
 to Via4 and TopVia1 stacks to both plates. The runs that cover the cell are listed in the following
@@ -85,15 +87,20 @@ architecture and the run that covers each.
      - high
      - Every ring node has a reset device to its held rail, gated by ring_en, and the tap buffer
        starts with a NAND on ring_en (the architecture, section 1.2).
-     - Partly covered by the stage reset test. The sleep bench at every process corner and a test of
-       every macro node against its rail are not yet built.
+     - Covered on the schematic of the bias generator and the ring by
+       ``test_sleep_nodes_on_rails_and_current`` (every node within 50 mV of a rail and the supply
+       under 20 nA at tt, ss, ff, sf and fs, 27 C and 1.32 V) and by the stage sleep test of each
+       reset variant. The sleep bench of the extracted block is not yet built.
    * - L1
      - R_bias conducts from vdd in sleep (9.8 uA at ff and 1.32 V). The start-up device conducts
        whenever the loop is off, which includes sleep.
      - high
      - A pmos switch is placed in series with R_bias at vdd, and the start-up device is gated by
        bias_en (the architecture, section 1.2).
-     - Not yet covered. The sleep bench and the sleep budget will cover it.
+     - Covered on the schematic by the sleep operating-point test above and by the sleep budget
+       (``titrate sleep-budget``, ``tests/test_sleep_budget.py``), which sums each device's sleep
+       current and agrees with the whole schematic within a factor of 1.5. The sleep bench of the
+       extracted block is not yet built.
    * - L2, O3
      - With an odd ring tap the ungated_output fault shows no runt and min_pulse does not fail,
        because the ring stops cleanly when ring_en falls at a fixed phase. An even tap would give a
@@ -117,8 +124,10 @@ architecture and the run that covers each.
      - medium
      - bias_ok compares a copy of the loop current against a sink of about half its nominal value
        (the architecture, section 1.3).
-     - Not yet covered. A test with the start-up device held off, in which bias_ok must stay low and
-       ring_en never rise, will cover it.
+     - Covered on the schematic by ``test_loop_stays_off_without_start_up`` at tt and ss_cold, in
+       which the loop current and bias_ok stay at zero for 400 ns with the start-up device held
+       off. At ff and 125 C leakage alone starts the loop, so no stuck state exists there (listed as
+       titrate:miss:stuck_loop_ff_hot). ring_en is the controller's and is not yet covered.
    * - L5
      - If halve_starving_nmos halves a shared unit width, the reference diode halves too, so the ss
        frequency falls only 2 % and freq_corners passes.
@@ -142,10 +151,10 @@ architecture and the run that covers each.
      - V_trip comes from stage tables and I_ref is made proportional to VDD. The sizer holds drift
        to 5 % with the resistor ratio, densities, input width and headroom (the architecture,
        section 1.3).
-     - Partly covered by the stage delay test of the charge model and by the switching point of
-       ``titrate check``, which is solved from the device tables at each corner and supply and
-       compared with ngspice at tt. The drift constraint of the sizer and the drift row are not yet
-       covered.
+     - Covered on the schematic by the bias study (Bias study of the wake-up clock, sections 3 and
+       4) and by ``test_chosen_bias_drift_within_five_percent``, which runs the ring with the chosen
+       bias at every corner and 1.08, 1.2 and 1.32 V. The worst drift is -3.5 % at ss, -40 C. The
+       sizer's drift constraint and the drift row of the extracted block are not yet covered.
    * - O4
      - An asynchronous drop of gate_en races the latch. At ss, -40 C and 1.08 V a fall 25 ps before
        the clock edge gave a 0.31 ns runt, a window that a few fixed disable instants miss.

@@ -2,6 +2,7 @@
 # test_layout.py    ring stage layout from the kit's PCells
 # ============================================================================
 
+import copy
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,20 @@ DESIGN = ROOT / "designs" / "wakeup_40mhz.toml"
 PORTS  = {"in": "Metal2", "out": "Metal2", "vbn": "Metal2", "vbp": "Metal2",
           "rst": "Metal2", "vdd": "Metal1", "vss": "Metal1"}
 TEXT   = {"Metal1": (8, 25), "Metal2": (10, 25)}
+DBU    = 0.001
+
+# PCell instances by variant: starving pair, inverter pair, reset and np hold
+DEVICES = {
+    "ring_stage":      {"nmos": 4, "pmos": 2},
+    "ring_stage_high": {"nmos": 2, "pmos": 3},
+}
+
+# Wide inverter and small plate, where the PCell's TopMetal1 is under TM1.a
+WIDE = {
+    "inv_nmos":   {"w": 1.0, "l": 0.13},
+    "inv_pmos":   {"w": 2.0, "l": 0.13},
+    "timing_cap": {"w": 2.2, "l": 2.2},
+}
 
 
 @pytest.fixture(scope="module")
@@ -78,6 +93,45 @@ def test_capacitor_plates_reach_stacks(built, name):
     for via in ("Via4", "TopVia1"):
         region = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[via])))
         assert not region.is_empty(), f"{name}: no {via}"
+
+
+@pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
+def test_hold_nmos_only_in_low_reset(built, name):
+    _, read = built
+    loaded = read[name]
+    counted = {"nmos": 0, "pmos": 0}
+    for instance in top(loaded).each_inst():
+        kind = loaded.cell(instance.cell_index).name.split("$")[0]
+        if kind in counted:
+            counted[kind] += 1
+    assert counted == DEVICES[name]
+
+
+# ----------------------------------------------------------------------------
+# Top plate metal
+# ----------------------------------------------------------------------------
+
+def drawn_top_metal(sizes):
+    db = layout.load_pcells()
+    design = copy.deepcopy(netlist.load_design(DESIGN))
+    design["sizing"]["ring_stage"].update(sizes)
+    found = {}
+    for name, reset in netlist.STAGE_CELLS.items():
+        loaded = db.Layout()
+        loaded.dbu = DBU
+        cell = layout.ring_stage(db, loaded, design, reset, name)
+        metal = loaded.layer(*layout.LAYERS["TopMetal1"])
+        found[name] = db.Region(cell.begin_shapes_rec(metal)).merged()
+    return found
+
+
+@pytest.mark.parametrize("sizes", [{}, WIDE], ids=["design", "wide"])
+def test_top_plate_metal_meets_tm1_rules(sizes):
+    limit = round(layout.TOP_WIDE / DBU)
+    for name, region in drawn_top_metal(sizes).items():
+        assert region.count() == 1, f"{name}: top plate metal is not one piece"
+        assert region.width_check(limit).is_empty(), f"{name}: TopMetal1 under TM1.a"
+        assert region.space_check(limit).is_empty(), f"{name}: TopMetal1 notch under TM1.b"
 
 
 # ----------------------------------------------------------------------------

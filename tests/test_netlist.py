@@ -42,6 +42,21 @@ def test_reset_high_is_pmos_to_vdd():
     assert found["xmr"][5] == "sg13_lv_pmos"
 
 
+def test_reset_low_holds_np_at_vss():
+    design = netlist.load_design(DESIGN)
+    found = devices(netlist.ring_stage(design, "low"))
+    reset_nmos = design["sizing"]["ring_stage"]["reset_nmos"]
+    assert found["xmh"][1:6] == ["np", "rst", "vss", "vss", "sg13_lv_nmos"]
+    assert f"w={reset_nmos['w']:g}u" in found["xmh"]
+    assert f"l={reset_nmos['l']:g}u" in found["xmh"]
+
+
+def test_reset_high_has_no_hold():
+    found = devices(netlist.ring_stage(netlist.load_design(DESIGN), "high"))
+    assert "xmh" not in found
+    assert sorted(found) == ["xct", "xmni", "xmns", "xmpi", "xmps", "xmr"]
+
+
 def test_sizes_follow_design():
     design = netlist.load_design(DESIGN)
     found = devices(netlist.ring_stage(design, "low"))

@@ -15,6 +15,7 @@ ROOT            = Path(__file__).resolve().parents[1]
 DESIGN_PATH     = ROOT / "designs" / "wakeup_40mhz.toml"
 EXTRACTED       = ROOT / "build" / "signoff" / "wakeup_clock" / "netlists"
 VDD             = 1.2
+SLEEP_VDD       = 1.32
 TEMP            = 27
 CMIM_FF_PER_UM2 = 1.5
 DELAY_TOLERANCE = 0.25
@@ -39,7 +40,7 @@ def sizes():
     return design()["sizing"]["ring_stage"]
 
 
-def deck(title, reset, body, control, stage=None):
+def deck(title, reset, body, control, stage=None, supply=VDD):
     if stage is None:
         stage = netlist.ring_stage(design(), reset, STAGE, DESIGN_PATH.name)
     return "\n".join([
@@ -47,7 +48,7 @@ def deck(title, reset, body, control, stage=None):
         *find_kit().corner_lines(process="tt", res="typ", cap="typ"),
         stage,
         f".temp {TEMP}",
-        f"vdd   vdd  0  {VDD}",
+        f"vdd   vdd  0  {supply}",
         "vss   vss  0  0",
         *body,
         ".control",
@@ -198,3 +199,30 @@ def test_reset_holds_output_on_rail(tmp_path, reset, input_state):
                   tmp_path / f"reset_{input_state}", figures=("v(out)",))
 
     assert abs(figures["v(out)"] - RESET_RAIL[reset]) < RAIL_TOLERANCE
+
+
+# ----------------------------------------------------------------------------
+# Sleep operating point
+# ----------------------------------------------------------------------------
+
+# Every enable is low, so both starving devices are off and rst and the input
+# sit at the held level. Internal nodes of the device models are counted too.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("reset", ["low", "high"])
+def test_sleep_holds_every_node_on_a_rail(tmp_path, reset):
+    held = SLEEP_VDD if reset == "low" else 0.0
+    body = [
+        f"vrst  rst  0  {held}",
+        "vbn   vbn  0  0",
+        f"vbp   vbp  0  {SLEEP_VDD}",
+        f"vin   in   0  {held}",
+        f"xdut  in   out  vbn  vbp  rst  vdd  vss  {STAGE}",
+    ]
+    figures = run(deck("ring stage sleep", reset, body, ["op", "print all"], supply=SLEEP_VDD),
+                  tmp_path / "sleep", figures=("xdut.np", "xdut.nn", "out"))
+
+    voltages = {name: value for name, value in figures.items()
+                if not name.endswith("#branch")}
+    off_rail = {name: value for name, value in voltages.items()
+                if min(abs(value), abs(value - SLEEP_VDD)) >= RAIL_TOLERANCE}
+    assert off_rail == {}, f"nodes off both rails in sleep: {off_rail}"

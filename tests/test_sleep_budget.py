@@ -127,7 +127,7 @@ def test_every_device_is_placed(texts):
              for cell, text in texts.items()}
     assert len(devices) == sum(USES[cell] * lines[cell] for cell in USES)
     assert {"xbias.xm2", "xbias.xrb", "xring.xs1.xct", "xring.xtap.xmn5"} <= names
-    assert nets["xring.xs2.np"].level == "vdd"
+    assert nets["xring.xs2.np"].level == "vss"
     assert nets["xring.n2"].level == "vss"
 
 

@@ -127,7 +127,9 @@ def deck(candidate, corner, supply, kit):
             f"print head_p{stage}",
         ]
 
+    # The candidate's own bias template replaces the design file's bias core
     cells = netlist.cells(candidate.design, "the study's design")
+    cells.pop("bias_core")
     return "\n".join([
         f"* bias study, {candidate.name} at {corner.name} and {supply:g} V",
         *kit.corner_lines(corner.process, corner.res, corner.cap),
@@ -169,10 +171,17 @@ def run_point(candidate, corner, supply, folder, kit):
         found = spice.run(deck(candidate, corner, supply, kit), run, names, kit)
     except spice.SpiceError as error:
         raise StudyError(str(error)) from None
-    heads = {name: found[name] for name in names[2:]}
-    weakest = min(heads, key=heads.get)
+    heads = {name.replace("head_", ""): found[name] for name in names[2:]}
+    device = weakest(heads)
     return Point(corner.name, supply, found["freq_mhz"], found["supply_ua"],
-                 heads[weakest], weakest.replace("head_", ""))
+                 heads[device], device)
+
+
+def weakest(heads):
+    """The starving device with the least headroom."""
+    if not heads:
+        raise StudyError("no headroom figures")
+    return min(heads, key=heads.get)
 
 
 # ----------------------------------------------------------------------------
@@ -198,12 +207,17 @@ class Row:
 
 
 def study(candidate, limits=tables.LIMITS, folder=FOLDER, workers=4, progress=print,
-          kit=None):
+          kit=None, names=None):
     kit = find_kit() if kit is None else kit
     try:
         found = tables.corners(limits)
     except tables.TableError as error:
         raise StudyError(str(error)) from None
+    if names:
+        unknown = sorted(set(names) - {corner.name for corner in found})
+        if unknown:
+            raise StudyError(f"{limits}: no corner {', '.join(unknown)}")
+        found = [corner for corner in found if corner.name in names]
     folder = Path(folder)
     jobs = [(corner, supply) for corner in found for supply in SUPPLIES]
     points = {}

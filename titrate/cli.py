@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from titrate import bias_study, layout, netlist, oscillation, tables, target
+from titrate import bias_study, layout, netlist, oscillation, sleep_budget, tables, target
 from titrate.kit import KitError
 
 ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
@@ -62,9 +62,13 @@ def check(arguments):
 def study_bias(arguments):
     design = netlist.load_design(arguments.design)
     candidate = bias_study.load_candidate(arguments.study, arguments.candidate, design)
-    rows = bias_study.study(candidate, arguments.limits, arguments.folder, arguments.workers)
+    names = arguments.corners.split(",") if arguments.corners else None
+    rows = bias_study.study(candidate, arguments.limits, arguments.folder, arguments.workers,
+                            names=names)
     command = (f"titrate bias-study {arguments.design} {arguments.study} "
                f"{arguments.candidate}")
+    if names:
+        command += f" --corners {arguments.corners}"
     print()
     print(bias_study.markdown(candidate, rows, command))
     return 0
@@ -122,11 +126,20 @@ def parser():
                          help="folder of the runs")
     command.add_argument("--workers", type=count, default=tables.workers_default(),
                          help="ngspice runs at once")
+    command.add_argument("--corners", default="",
+                         help="comma-separated corner names, every corner when left out")
     command.set_defaults(action=study_bias)
+
+    # The sleep budget keeps its own options, so its arguments pass through
+    commands.add_parser("sleep-budget", add_help=False,
+                        help="sum each device's sleep current, see titrate sleep-budget --help")
     return top
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["sleep-budget"]:
+        return sleep_budget.main(argv[1:])
     arguments = parser().parse_args(argv)
     try:
         return arguments.action(arguments)

@@ -132,8 +132,12 @@ MARGIN   = 0.40
 NMOS_Y   = 1.20    # clears the substrate taps' pSD and poly end caps
 PLATE_X  = 0.20
 PLATE_IN = 0.60    # Mim.c, Metal5 beyond MIM
-TOP_IN   = 0.24    # PCell TopMetal1 inside MIM
 TOP_WIDE = 1.64    # TM1.a
+GRID     = 0.005
+
+
+def on_grid(value):
+    return round(round(value / GRID) * GRID, 3)
 
 
 def active_length(entry):
@@ -174,14 +178,16 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     vdd_y = p_top + 0.60
     height = vdd_y + RAIL
 
-    # Columns: starving pair, inverter pair, reset device
+    # Columns: starving pair, inverter pair, reset device, np hold
     starve_x = MARGIN + 0.1
     inv_x = starve_x + max(active_length(starve_n), active_length(starve_p)) + GAP
     reset_x = inv_x + max(active_length(inv_n), active_length(inv_p)) + GAP
+    hold_x = reset_x + active_length(reset_device) + GAP
+    last_x = hold_x if reset == "low" else reset_x
     plate_right = PLATE_X + cap["w"] + 2 * PLATE_IN
     plate_top = cap["l"] + 2 * PLATE_IN
     via_x = plate_right + 0.30 + (TOPVIA + 0.40) / 2
-    width = max(reset_x + active_length(reset_device), via_x + TOP_WIDE / 2) + MARGIN
+    width = max(last_x + active_length(reset_device), via_x + TOP_WIDE / 2) + MARGIN
     if plate_top > height:
         raise LayoutError(f"{name}: timing capacitor of {cap['l']:g} um does not fit "
                           f"a cell {height:.2f} um high")
@@ -196,6 +202,8 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     draw.device("pmos", size(inv_p), inv_x, pmos_y)
     reset_y = NMOS_Y if reset == "low" else pmos_y
     draw.device("nmos" if reset == "low" else "pmos", size(reset_device), reset_x, reset_y)
+    if reset == "low":
+        draw.device("nmos", size(reset_device), hold_x, NMOS_Y)
 
     # rails with substrate and well ties
     draw.box("Metal1", 0, 0, width, RAIL)
@@ -259,6 +267,28 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     draw.poly_contact(rx, rst_y)
     draw.via1(rx, rst_y)
 
+    # np hold from the pmos stack to vss. Its poly is contacted left of the
+    # gate, so that the np riser on Metal1 clears the contact.
+    if reset == "low":
+        half = reset_device["l"] / 2
+        hx = gate_centre(hold_x, reset_device)
+        hold_contact = hx - 0.45
+        draw.box("GatPoly", hx - half, NMOS_Y + w, hx + half, rst_y + 0.15)
+        draw.box("GatPoly", hold_contact - 0.15, rst_y - 0.15, hx + half, rst_y + 0.15)
+        draw.poly_contact(hold_contact, rst_y)
+        draw.via1(hold_contact, rst_y)
+
+        hold_source = source(hold_x)
+        draw.box("Metal1", hold_source - 0.08, RAIL - 0.1, hold_source + 0.08, NMOS_Y + 0.1)
+
+        riser = drain(hold_x, reset_device)
+        np_x = (drain(starve_x, starve_p) + source(inv_x)) / 2
+        np_y = pmos_y + min(starve_p["w"], inv_p["w"]) / 2
+        draw.box("Metal1", riser - 0.08, NMOS_Y + 0.1, riser + 0.08, np_y)
+        draw.via1(riser, np_y)
+        draw.via1(np_x, np_y)
+        draw.box("Metal2", np_x, np_y - TRACK / 2, riser, np_y + TRACK / 2)
+
     # Metal2 tracks: bias and reset across the cell, in and out to the edges
     for y in (vbn_y, rst_y, vbp_y):
         draw.box("Metal2", 0, y - TRACK / 2, width, y + TRACK / 2)
@@ -267,14 +297,28 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
 
     # Timing capacitor over the devices. Its bottom plate sits on stacks
     # from the vss rail, because vss is the quiet plate.
-    draw.device("cmim", {"w": f"{cap['w']:g}u", "l": f"{cap['l']:g}u"},
-                PLATE_X + PLATE_IN, PLATE_IN)
+    plate = draw.device("cmim", {"w": f"{cap['w']:g}u", "l": f"{cap['l']:g}u"},
+                        PLATE_X + PLATE_IN, PLATE_IN)
     for x in (PLATE_X + 0.8, plate_right - 0.6):
         draw.stack(x, RAIL / 2, "Metal1", "Metal5")
 
+    # The PCell's TopMetal1 over a plate under 2.4 um is 1.26 um wide, below
+    # TM1.a, so it is widened about its centre. The strap starts at the pad's
+    # left edge, so that the joint forms no step narrower than TM1.a.
+    pad = plate.dbbox_per_layer(draw.index["TopMetal1"])
+    pad_x = PLATE_X + PLATE_IN + pad.center().x
+    pad_y = PLATE_IN + pad.center().y
+    pad_half_x = on_grid(max(pad.width(), TOP_WIDE) / 2)
+    pad_half_y = on_grid(max(pad.height(), TOP_WIDE) / 2)
+    pad_left, pad_right = pad_x - pad_half_x, pad_x + pad_half_x
+    pad_bottom, pad_top = pad_y - pad_half_y, pad_y + pad_half_y
+    strap_bottom, strap_top = io_y - TOP_WIDE / 2, io_y + TOP_WIDE / 2
+    pad_top = pad_top if pad_top > strap_bottom else strap_top
+    pad_bottom = pad_bottom if pad_bottom < strap_top else strap_bottom
+    draw.box("TopMetal1", pad_left, pad_bottom, pad_right, pad_top)
+
     # top plate out over a Metal5 island and down to the out track
-    draw.box("TopMetal1", PLATE_X + PLATE_IN + cap["w"] / 2, io_y - TOP_WIDE / 2,
-             via_x + TOP_WIDE / 2, io_y + TOP_WIDE / 2)
+    draw.box("TopMetal1", pad_left, strap_bottom, via_x + TOP_WIDE / 2, strap_top)
     draw.square("Metal5", via_x, io_y, TOPVIA + 0.40)
     draw.square("TopVia1", via_x, io_y, TOPVIA)
     draw.stack(via_x, io_y, "Metal2", "Metal5")

@@ -23,6 +23,8 @@ build/gds`. The command has the following subcommands.
 | `titrate layout DESIGN OUT`  | draws the cell layouts of a design |
 | `titrate tables`             | sweeps the device tables at every corner of the limits into `build/tables/`, one progress line per corner |
 | `titrate check DESIGN`       | checks the target of a design file and prints the ring stage's gain at its switching point at every corner and at the minimum, nominal and maximum supply |
+| `titrate bias-study DESIGN STUDY NAME` | runs the ring with one bias candidate of a study file at every corner and supply and prints its table |
+| `titrate sleep-budget DESIGN` | sums each device's sleep current and compares the sum with the sleep operating point of the whole schematic |
 
 A table older than `titrate/tables.py`, or swept at another corner, is swept
 again. `make check` runs the last two, and `make test` runs them before the
@@ -54,6 +56,6 @@ the Debian packages and the Python environment itself.
 | `designs/`          | target files and sizes |
 | `signoff/`          | sign-off configuration, locked limits and the pending list |
 | `tests/`            | pytest tests, with own inputs in `tests/cases/` |
-| `doc/`              | design review |
+| `doc/`              | design review and bias study |
 
 Generated netlists and layouts are written under `build/` and never committed.

@@ -53,6 +53,7 @@ LAYERS = {
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
     "NWell":     (31, 0),
+    "pSD":       (14, 0),
 }
 PIN_LAYERS = {"Metal1": ((8, 2), (8, 25)), "Metal2": ((10, 2), (10, 25))}
 
@@ -197,9 +198,14 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
 
     # devices
     draw.device("nmos", size(starve_n), starve_x, NMOS_Y)
-    draw.device("nmos", size(inv_n), inv_x, NMOS_Y)
+    # Both inverter devices are centred on one gate line, so the shorter one
+    # sits in a wider column.
+    column = max(active_length(inv_n), active_length(inv_p))
+    inv_xn = on_grid(inv_x + (column - active_length(inv_n)) / 2)
+    inv_xp = on_grid(inv_x + (column - active_length(inv_p)) / 2)
+    draw.device("nmos", size(inv_n), inv_xn, NMOS_Y)
     draw.device("pmos", size(starve_p), starve_x, pmos_y)
-    draw.device("pmos", size(inv_p), inv_x, pmos_y)
+    draw.device("pmos", size(inv_p), inv_xp, pmos_y)
     reset_y = NMOS_Y if reset == "low" else pmos_y
     draw.device("nmos" if reset == "low" else "pmos", size(reset_device), reset_x, reset_y)
     if reset == "low":
@@ -221,9 +227,9 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
 
     # nn and np between starving and inverter devices
     draw.box("Metal1", drain(starve_x, starve_n) - 0.08, NMOS_Y + 0.05,
-             source(inv_x) + 0.08, NMOS_Y + min(starve_n["w"], inv_n["w"]) - 0.05)
+             source(inv_xn) + 0.08, NMOS_Y + min(starve_n["w"], inv_n["w"]) - 0.05)
     draw.box("Metal1", drain(starve_x, starve_p) - 0.08, pmos_y + 0.05,
-             source(inv_x) + 0.08, pmos_y + min(starve_p["w"], inv_p["w"]) - 0.05)
+             source(inv_xp) + 0.08, pmos_y + min(starve_p["w"], inv_p["w"]) - 0.05)
 
     # starving gates
     nx = gate_centre(starve_x, starve_n)
@@ -238,24 +244,30 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
 
     # input gate, shared by both inverter devices, contacted beside the gate
     # so that the output strap clears it
-    ix = gate_centre(inv_x, inv_n)
-    half = inv_n["l"] / 2
-    draw.box("GatPoly", ix - half, NMOS_Y + inv_n["w"], ix + half, pmos_y)
-    in_x = ix - 0.45
-    draw.box("GatPoly", in_x - 0.15, io_y - 0.15, ix + half, io_y + 0.15)
+    ix = gate_centre(inv_xn, inv_n)
+    half_n, half_p = inv_n["l"] / 2, inv_p["l"] / 2
+    draw.box("GatPoly", ix - half_n, NMOS_Y + inv_n["w"], ix + half_n, io_y + 0.15)
+    draw.box("GatPoly", ix - half_p, io_y - 0.15, ix + half_p, pmos_y)
+    in_x = on_grid(ix - max(half_n, half_p) - 0.385)
+    draw.box("GatPoly", in_x - 0.15, io_y - 0.15, ix + max(half_n, half_p), io_y + 0.15)
     draw.poly_contact(in_x, io_y)
     draw.via1(in_x, io_y)
 
     # output strap from nmos drain to pmos drain
-    out_x = drain(inv_x, inv_n)
-    draw.box("Metal1", out_x - 0.08, NMOS_Y + 0.1, out_x + 0.08, pmos_y + inv_p["w"] - 0.1)
+    out_x = drain(inv_xn, inv_n)
+    out_xp = drain(inv_xp, inv_p)
+    draw.box("Metal1", out_x - 0.08, NMOS_Y + 0.1, out_x + 0.08, io_y + 0.08)
+    draw.box("Metal1", out_xp - 0.08, io_y - 0.08, out_xp + 0.08, pmos_y + inv_p["w"] - 0.1)
+    draw.box("Metal1", out_xp - 0.08, io_y - 0.08, out_x + 0.08, io_y + 0.08)
     draw.via1(out_x, io_y)
 
     # reset device from the output to its rail
     w = reset_device["w"]
     rx = gate_centre(reset_x, reset_device)
     dx = drain(reset_x, reset_device)
-    draw.box("Metal1", out_x - 0.08, reset_y + 0.05, source(reset_x) + 0.08, reset_y + w - 0.05)
+    reset_from = out_x if reset == "low" else out_xp
+    draw.box("Metal1", reset_from - 0.08, reset_y + 0.05, source(reset_x) + 0.08,
+             reset_y + w - 0.05)
     if reset == "low":
         draw.box("GatPoly", rx - reset_device["l"] / 2, NMOS_Y + w,
                  rx + reset_device["l"] / 2, rst_y + 0.15)
@@ -282,8 +294,8 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
         draw.box("Metal1", hold_source - 0.08, RAIL - 0.1, hold_source + 0.08, NMOS_Y + 0.1)
 
         riser = drain(hold_x, reset_device)
-        np_x = (drain(starve_x, starve_p) + source(inv_x)) / 2
-        np_y = pmos_y + min(starve_p["w"], inv_p["w"]) / 2
+        np_x = on_grid((drain(starve_x, starve_p) + source(inv_xp)) / 2)
+        np_y = on_grid(pmos_y + min(starve_p["w"], inv_p["w"]) / 2)
         draw.box("Metal1", riser - 0.08, NMOS_Y + 0.1, riser + 0.08, np_y)
         draw.via1(riser, np_y)
         draw.via1(np_x, np_y)

@@ -5,7 +5,8 @@
 PYTHON_BASE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-DESIGN      := designs/wakeup_40mhz.toml
+TARGET      := designs/wakeup_40mhz.toml
+DESIGN      := designs/wakeup_40mhz.sized.toml
 SIGNOFF     := signoff/wakeup_clock.toml
 TEMPLATES   := $(wildcard titrate/templates/*.j2)
 STAGES      := ring_stage ring_stage_high
@@ -13,7 +14,7 @@ CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS     := $(STAGES:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts build tables check signoff test clean
+.PHONY: all venv netlists layouts build tables check size signoff test clean
 
 all: signoff
 
@@ -55,6 +56,10 @@ tables: $(VENV)/.installed
 
 check: $(VENV)/.installed
 	$(VENV)/bin/titrate check $(DESIGN)
+
+# The sized file is committed, and a test runs the sizer again against it
+size: $(VENV)/.installed
+	$(VENV)/bin/titrate size $(TARGET)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -134,7 +134,9 @@ architecture and the run that covers each.
      - low
      - Separate sized keys for the reference diode, the mirror input and the ring starving devices,
        of which the patch halves only the last (the architecture, section 4.3).
-     - Not yet covered. The fault halve_starving_nmos at the extracted ss corners will cover it.
+     - Partly covered. The sized file keeps separate keys for the reference diode (diode), the
+       mirror input (mirror_nmos) and the ring's starving devices (starve_nmos). The fault
+       halve_starving_nmos at the extracted ss corners is not yet built.
    * - B1
      - A 4 us run of a stand-in ring took 57.7 s of one core, so about 90 runs would nearly fill the
        CI time. At a 0.5 ns step a 135 ps edge reads 610 ps.
@@ -154,7 +156,10 @@ architecture and the run that covers each.
      - Covered on the schematic by the bias study (Bias study of the wake-up clock, sections 3 and
        4) and by ``test_chosen_bias_drift_within_five_percent``, which runs the ring with the chosen
        bias at every corner and 1.08, 1.2 and 1.32 V. The worst drift is -3.5 % at ss, -40 C. The
-       sizer's drift constraint and the drift row of the extracted block are not yet covered.
+       sizer holds drift to 5 % with V_trip from simulated stage tables, and ``titrate size-check``
+       gives -3.1 % at worst for the sized 40 MHz design on the schematic with lumped wiring
+       (Sizer of the wake-up clock, section 4). The drift row of the extracted block is not yet
+       covered.
    * - O4
      - An asynchronous drop of gate_en races the latch. At ss, -40 C and 1.08 V a fall 25 ps before
        the clock edge gave a 0.31 ns runt, a window that a few fixed disable instants miss.

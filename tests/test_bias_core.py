@@ -10,7 +10,7 @@ from titrate import netlist, spice, tables
 from titrate.kit import find_kit
 
 ROOT      = Path(__file__).resolve().parents[1]
-DESIGN    = ROOT / "designs" / "wakeup_40mhz.toml"
+DESIGN    = ROOT / "designs" / "wakeup_40mhz.sized.toml"
 LIMITS    = ROOT / "signoff" / "wakeup_clock.limits.toml"
 RAIL      = 0.05
 SLEEP_MAX = 20e-9

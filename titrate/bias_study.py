@@ -17,16 +17,23 @@ from titrate.kit import find_kit
 SUPPLIES   = (1.08, 1.2, 1.32)
 FOLDER     = Path("build") / "bias_study"
 TEMPLATES  = Path(__file__).parent / "templates"
-RING_START = 300e-9
-STOP       = 1100e-9
 STEP       = 50e-12
-FIRST_RISE = 4
-LAST_RISE  = 14
 HEADROOM   = ("ss_cold", 1.08)
 
 
 class StudyError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Timing:
+    ring_start: float = 300e-9
+    stop:       float = 1100e-9
+    first_rise: int   = 4
+    last_rise:  int   = 14
+
+
+TIMING = Timing()
 
 
 # ----------------------------------------------------------------------------
@@ -35,11 +42,12 @@ class StudyError(Exception):
 
 @dataclass(frozen=True)
 class Candidate:
-    name:     str
-    template: str
-    about:    str
-    params:   dict
-    design:   dict
+    name:      str
+    template:  str
+    about:     str
+    params:    dict
+    design:    dict
+    wiring_ff: float = 0.0
 
 
 def load_candidate(path, name, design):
@@ -97,12 +105,12 @@ def probes():
     return lines
 
 
-def deck(candidate, corner, supply, kit):
+def deck(candidate, corner, supply, kit, timing=TIMING):
     half = supply / 2
     measures = [
-        f"meas tran t_first when v(clk_ring)={half:g} rise={FIRST_RISE}",
-        f"meas tran t_last when v(clk_ring)={half:g} rise={LAST_RISE}",
-        f"let freq_mhz = {LAST_RISE - FIRST_RISE} / (t_last - t_first) / 1e6",
+        f"meas tran t_first when v(clk_ring)={half:g} rise={timing.first_rise}",
+        f"meas tran t_last when v(clk_ring)={half:g} rise={timing.last_rise}",
+        f"let freq_mhz = {timing.last_rise - timing.first_rise} / (t_last - t_first) / 1e6",
         "print freq_mhz",
         "meas tran supply_avg avg i(vdd) from=t_first to=t_last",
         "let supply_ua = -supply_avg * 1e6",
@@ -130,6 +138,12 @@ def deck(candidate, corner, supply, kit):
     # The candidate's own bias template replaces the design file's bias core
     cells = netlist.cells(candidate.design, "the study's design")
     cells.pop("bias_core")
+
+    # Extracted wiring of each stage output, lumped in the bench alone
+    if candidate.wiring_ff:
+        wires = "".join(f"cw{stage}  n{stage}  vss  {candidate.wiring_ff:g}f\n"
+                        for stage in range(1, 6))
+        cells["ring"] = cells["ring"].replace(".ends ring", wires + ".ends ring")
     return "\n".join([
         f"* bias study, {candidate.name} at {corner.name} and {supply:g} V",
         *kit.corner_lines(corner.process, corner.res, corner.cap),
@@ -140,13 +154,14 @@ def deck(candidate, corner, supply, kit):
         f"vdd      vdd      0  {supply:g}",
         "vss      vss      0  0",
         f"vbias    bias_en  0  pwl(0 0 1n {supply:g})",
-        f"vring    ring_en  0  pwl(0 0 {RING_START:g} 0 {RING_START + 1e-10:g} {supply:g})",
+        f"vring    ring_en  0  pwl(0 0 {timing.ring_start:g} 0 "
+        f"{timing.ring_start + 1e-10:g} {supply:g})",
         f"xbias    vbn  vbp  bias_en  bias_ok  vdd  vss  {bias_name(candidate)}",
         "xring    vbn  vbp  ring_en  clk_ring  vdd  vss  ring",
         "",
         ".control",
         f"save all {' '.join(probes())}",
-        f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        f"tran {STEP:g} {timing.stop:g} 0 {STEP:g}",
         *measures,
         ".endc",
         ".end",
@@ -163,12 +178,12 @@ class Point:
     weakest:   str
 
 
-def run_point(candidate, corner, supply, folder, kit):
+def run_point(candidate, corner, supply, folder, kit, timing=TIMING):
     names = ["freq_mhz", "supply_ua"] + [f"head_{side}{stage}" for stage in range(1, 6)
                                          for side in "np"]
     run = spice.run_folder(folder, f"{candidate.name}_{corner.name}_{supply:g}")
     try:
-        found = spice.run(deck(candidate, corner, supply, kit), run, names, kit)
+        found = spice.run(deck(candidate, corner, supply, kit, timing), run, names, kit)
     except spice.SpiceError as error:
         raise StudyError(str(error)) from None
     heads = {name.replace("head_", ""): found[name] for name in names[2:]}
@@ -207,7 +222,7 @@ class Row:
 
 
 def study(candidate, limits=tables.LIMITS, folder=FOLDER, workers=4, progress=print,
-          kit=None, names=None):
+          kit=None, names=None, timing=TIMING):
     kit = find_kit() if kit is None else kit
     try:
         found = tables.corners(limits)
@@ -222,7 +237,7 @@ def study(candidate, limits=tables.LIMITS, folder=FOLDER, workers=4, progress=pr
     jobs = [(corner, supply) for corner in found for supply in SUPPLIES]
     points = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {pool.submit(run_point, candidate, corner, supply, folder, kit):
+        futures = {pool.submit(run_point, candidate, corner, supply, folder, kit, timing):
                    (corner, supply) for corner, supply in jobs}
         for future in concurrent.futures.as_completed(futures):
             corner, supply = futures[future]

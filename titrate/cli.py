@@ -5,11 +5,13 @@
 import argparse
 import sys
 
-from titrate import bias_study, layout, netlist, oscillation, sleep_budget, tables, target
+from titrate import (bias_study, layout, netlist, oscillation, sizer, sleep_budget,
+                     stage_tables, tables, target)
 from titrate.kit import KitError
 
 ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
-          tables.TableError, oscillation.OscillationError, bias_study.StudyError)
+          tables.TableError, oscillation.OscillationError, bias_study.StudyError,
+          sizer.SizerError, stage_tables.StageError)
 
 
 # ----------------------------------------------------------------------------
@@ -74,6 +76,23 @@ def study_bias(arguments):
     return 0
 
 
+def check_size(arguments):
+    prediction, found = sizer.check(arguments.sized, arguments.limits, workers=arguments.workers)
+    print()
+    print(sizer.comparison_table(found, f"titrate size-check {arguments.sized}"))
+    worst = max((entry.worst_error for entry in found), key=abs)
+    drift = max((abs(entry.drift[1]) for entry in found))
+    headroom = min(entry.headroom for entry in found)
+    print(f"worst prediction error {worst:+.1f} % (aim {sizer.AIM:g} %), worst simulated "
+          f"drift {drift:.1f} %, least simulated headroom at 1.08 V {headroom * 1e3:.0f} mV")
+    return 0 if abs(worst) <= sizer.AIM else 1
+
+
+def size(arguments):
+    sizer.size(arguments.design, arguments.out, arguments.limits, arguments.workers)
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
@@ -129,6 +148,24 @@ def parser():
     command.add_argument("--corners", default="",
                          help="comma-separated corner names, every corner when left out")
     command.set_defaults(action=study_bias)
+
+    command = commands.add_parser("size", help="size a design for least supply current")
+    command.add_argument("design", help="target file, such as designs/wakeup_40mhz.toml")
+    command.add_argument("--out", default="",
+                         help="sized file, DESIGN with .sized.toml when left out")
+    command.add_argument("--limits", default=str(tables.LIMITS),
+                         help="limits file that lists the corners")
+    command.add_argument("--workers", type=count, default=tables.workers_default(),
+                         help="ngspice runs at once")
+    command.set_defaults(action=size)
+
+    command = commands.add_parser("size-check", help="compare a sized design with ngspice")
+    command.add_argument("sized", help="sized file, such as designs/wakeup_40mhz.sized.toml")
+    command.add_argument("--limits", default=str(tables.LIMITS),
+                         help="limits file that lists the corners")
+    command.add_argument("--workers", type=count, default=tables.workers_default(),
+                         help="ngspice runs at once")
+    command.set_defaults(action=check_size)
 
     # The sleep budget keeps its own options, so its arguments pass through
     commands.add_parser("sleep-budget", add_help=False,

@@ -319,6 +319,7 @@ class Point:
     gmb_id:    float
     cgate_w:   float
     cdrain_w:  float
+    cgdol_w:   float
 
 
 def load_arrays(path, keys_only=False):
@@ -368,6 +369,7 @@ class Table:
             "gmb_id":   stored["gmb"] / ids,
             "cgate_w":  stored["cgg"] + stored["cgsol"] + stored["cgdol"],
             "cdrain_w": stored["cdd"] + stored["cgdol"] + stored["cjd"],
+            "cgdol_w":  stored["cgdol"],
         }
         self.interpolators = {name: RegularGridInterpolator(grid, values.astype(float))
                               for name, values in figures.items()}

@@ -1,0 +1,620 @@
+# ============================================================================
+# sizer.py    least supply current subject to the specification
+# ============================================================================
+
+import copy
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, minimize
+
+from titrate import netlist, oscillation, stage_tables, tables, target
+from titrate.files import read_toml
+
+SUPPLY_NOMINAL = 1.2
+LOW, HIGH      = 1.08, 1.32
+DRIFT_MAX      = 5.0         # %, margin to the 8 % row
+TT_WINDOW      = 0.10        # freq_typ, 36 to 44 MHz for 40 MHz
+CORNER_WINDOW  = 0.30        # freq_corners, 28 to 52 MHz for 40 MHz
+SUPPLY_MAX     = 80e-6       # supply row
+SLEEP_MAX      = 20e-9       # sleep row
+HEADROOM_MIN   = 0.05        # V, starving devices at ss, -40 C and 1.08 V
+BIAS_START     = 0.15e-6     # bias_ok after bias_en, bias_core tests
+READY_EDGES    = 18          # 16 counted edges and the two-flop synchroniser
+MARGIN         = 0.01        # kept inside every window
+TOLERANCE      = 1e-4        # relative, of a row met at its bound
+
+# Loop device of the chosen bias (L = 2 um), um per uA of starving current
+LOOP_WIDTH     = 0.25        # um of loop device (L = 2 um) per uA of I_ref
+
+# Sleep model at ff, 27 C and 1.32 V from titrate sleep-budget on the bias
+# study's design (1 um inverter nmos): the three inverter nmos that are on
+# draw 1.36 nA each by gate tunnelling and the two that are off leak 1.19 nA
+# each, and the rest of the bias generator and ring draws 6.2 nA.
+SLEEP_RING     = 3 * 1.36e-9 + 2 * 1.19e-9     # A per um of inverter nmos width
+SLEEP_REST     = 6.2e-9
+
+# Supply charge a period beyond the five nodes and the bias branches, mostly
+# crowbar in the tap buffer's first NAND on the slow tap, from the bias
+# study's summed run against this model at tt, sf, fs and ff_cold (70 to
+# 87 fC, 22 fC at ss_cold and 206 fC at ff_hot, where leakage adds).
+EXTRA_CHARGE   = 75e-15
+
+VARIABLES = ("current_ua", "width", "plate", "ratio")
+# R_bias / R_vt stays at 1, the ratio of the bias study. At 1.25 the loop of
+# the 40 MHz design oscillated at ff, -40 C and 1.32 V in the ngspice check,
+# and the bias core scaled to 2.5 uA oscillated at tt, so the starving
+# current stays at 4 uA or more.
+BOUNDS    = {"current_ua": (4.0, 40.0), "width": (0.3, 8.0), "plate": (1.2, 6.0),
+             "ratio": (1.0, 1.0)}
+
+# The bias core is scaled as a whole from the design file's sizes, which
+# the bias study verified at REFERENCE_UA, so that every current density
+# and ratio inside it holds. A device that would fall under the minimum
+# width is made longer instead.
+REFERENCE_UA = 5.0
+MIN_WIDTH    = 0.15
+SCALED       = ("loop_nmos", "follower", "loop_pmos", "sum_pmos", "startup_sense",
+                "startup_pmos", "diode", "mirror_nmos", "mirror_pmos", "ok_source", "ok_sink")
+START     = {"current_ua": 5.0, "width": 1.0, "plate": 2.2, "ratio": 1.0}
+
+
+class SizerError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Bias model
+# ----------------------------------------------------------------------------
+
+def gate_voltage(table, width, length, current, drain=None):
+    """VGS of a device carrying current, diode-connected unless drain is given."""
+    def error(vgs):
+        vds = min(vgs, table.vds[-1]) if drain is None else drain
+        return table.current(width, length, vgs, vds) - current
+    try:
+        return brentq(error, 0.02, 1.3, xtol=1e-6)
+    except ValueError:
+        raise SizerError(f"no gate voltage carries {current * 1e6:.3g} uA in "
+                         f"{width:g}/{length:g}") from None
+
+
+@dataclass(frozen=True)
+class Bias:
+    squares_bias: float
+    squares_vt:   float
+    diode:        float      # um, L = 1 um
+    loop:         float      # um, L = 2 um
+
+    def currents(self, nmos, sheet, supply):
+        r_bias, r_vt = sheet * self.squares_bias, sheet * self.squares_vt
+
+        # V_GS1 of the loop device across R_vt, then V_GS0 of the diode
+        def loop_error(vgs):
+            return nmos.current(self.loop, 2.0, vgs, 0.6) - vgs / r_vt
+        try:
+            vgs1 = brentq(loop_error, 0.02, 1.3, xtol=1e-7)
+        except ValueError:
+            raise SizerError(f"no loop current with R_vt of {r_vt / 1e3:.3g} kohm") from None
+        loop = vgs1 / r_vt
+
+        def diode_error(vgs):
+            return (nmos.current(self.diode, 1.0, vgs, vgs)
+                    - (supply - vgs) / r_bias - loop)
+        try:
+            vgs0 = brentq(diode_error, 0.02, min(supply, 1.3) - 1e-3, xtol=1e-7)
+        except ValueError:
+            raise SizerError(f"no reference current with R_bias of {r_bias / 1e3:.3g} kohm") \
+                from None
+        return (supply - vgs0) / r_bias + loop, loop
+
+
+def bias_for(current_ua, ratio, nmos_tt, sheet_tt):
+    """Squares of R_bias and R_vt that give current_ua at tt and 1.2 V."""
+    current = current_ua * 1e-6
+    diode = current_ua / stage_tables.STARVE
+    loop = LOOP_WIDTH * current_ua
+
+    def error(squares_vt):
+        bias = Bias(ratio * squares_vt, squares_vt, diode, loop)
+        return bias.currents(nmos_tt, sheet_tt, SUPPLY_NOMINAL)[0] - current
+    try:
+        estimate = SUPPLY_NOMINAL / (current * sheet_tt)
+        squares = brentq(error, 0.4 * estimate, 3.0 * estimate, xtol=1e-3)
+    except ValueError:
+        raise SizerError(f"no resistor gives {current_ua:.3g} uA at ratio {ratio:.3g}") from None
+    return Bias(ratio * squares, squares, diode, loop)
+
+
+# ----------------------------------------------------------------------------
+# Ring model
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Prediction:
+    sizes:     dict
+    frequency: dict = field(default_factory=dict)    # (corner, supply) -> Hz
+    supply:    dict = field(default_factory=dict)    # (corner, supply) -> A
+    density:   dict = field(default_factory=dict)    # (corner, supply) -> uA/um
+    headroom:  float = math.nan
+    sleep:     float = math.nan
+
+    def drift(self, corner):
+        centre = self.frequency[(corner, SUPPLY_NOMINAL)]
+        changes = [100 * (self.frequency[(corner, supply)] / centre - 1)
+                   for supply in (LOW, HIGH)]
+        return max(changes, key=abs)
+
+    def ready(self):
+        return BIAS_START + READY_EDGES / min(self.frequency.values())
+
+
+class Model:
+    def __init__(self, design, stage, limits=tables.LIMITS, folder=tables.FOLDER,
+                 wiring=None):
+        self.design = design
+        self.stage = stage
+        self.corners = tables.corners(limits)
+        self.nmos = {c.name: tables.load(c, "nmos", folder) for c in self.corners}
+        self.pmos = {c.name: tables.load(c, "pmos", folder) for c in self.corners}
+        sizes = design["sizing"]["ring_stage"]
+        self.wiring = sizes["wiring_ff"] * 1e-15 if wiring is None else wiring
+        self.lengths = (sizes["inv_nmos"]["l"], sizes["inv_pmos"]["l"])
+
+    def predict(self, current_ua, width, plate, ratio, bias=None):
+        tt = self.corners[0]
+        if bias is None:
+            bias = bias_for(current_ua, ratio, self.nmos[tt.name], self.stage.sheet[tt.name])
+        result = Prediction({"current_ua": current_ua, "width": width, "plate": plate,
+                             "ratio": ratio, "bias": bias})
+        cap = stage_tables.CMIM * plate * plate
+        for corner in self.corners:
+            for supply in stage_tables.SUPPLIES:
+                reference, loop = bias.currents(self.nmos[corner.name],
+                                                self.stage.sheet[corner.name], supply)
+                density = reference * 1e6 / width
+
+                # Outside the table the density rows bind, so the nearest edge
+                # stands in while the optimiser moves back
+                inside = min(max(density, stage_tables.DENSITIES[0]),
+                             stage_tables.DENSITIES[-1])
+                charge, swing = self.stage.figures(corner.name, supply, inside)
+                node = width * charge + swing * (cap + self.wiring)
+                frequency = reference / (10 * node)
+                ring = 5 * node / swing * supply * frequency
+                result.frequency[(corner.name, supply)] = frequency
+                result.density[(corner.name, supply)] = density
+                result.supply[(corner.name, supply)] = (ring + EXTRA_CHARGE * frequency
+                                                        + 2 * reference + 3 * loop)
+        result.headroom = self.headroom(bias, width)
+        result.sleep = SLEEP_REST + width * SLEEP_RING
+        return result
+
+    def headroom(self, bias, width):
+        # Starving nmos at ss, -40 C and 1.08 V when its stage output crosses
+        # mid-rail with the input at the rail
+        corner = next(c for c in self.corners if c.process == "ss" and c.temp < 0)
+        nmos = self.nmos[corner.name]
+        reference, _ = bias.currents(nmos, self.stage.sheet[corner.name], LOW)
+        middle = LOW / 2
+
+        def balance(vns):
+            return nmos.current(width, self.lengths[0], LOW - vns, middle - vns, vns) - reference
+        try:
+            vns = brentq(balance, nmos.vds[0], min(middle - nmos.vds[0], nmos.vsb[-1]))
+        except ValueError:
+            return -1.0
+        vgs = gate_voltage(nmos, bias.diode, 1.0, reference)
+        saturated = nmos.current(bias.diode, 1.0, vgs, 0.6)
+        try:
+            vdsat = brentq(lambda vds: nmos.current(bias.diode, 1.0, vgs, vds)
+                           - 0.95 * saturated, nmos.vds[0], 0.6)
+        except ValueError:
+            return -1.0
+        return vns - vdsat
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    name:   str
+    value:  float
+    limit:  float
+    upper:  bool = True
+
+    @property
+    def slack(self):
+        """Positive while the row holds, in the row's own units."""
+        return self.limit - self.value if self.upper else self.value - self.limit
+
+    @property
+    def holds(self):
+        # The optimiser meets a bound to within its own tolerance
+        return self.slack / abs(self.limit) >= -TOLERANCE
+
+
+def rows(prediction, goal, startup):
+    found = []
+    tt = SUPPLY_NOMINAL
+    corners = sorted({corner for corner, _ in prediction.frequency})
+    typical = prediction.frequency[("tt", tt)]
+    found.append(Row("freq_typ low", typical, goal * (1 - TT_WINDOW + MARGIN), upper=False))
+    found.append(Row("freq_typ high", typical, goal * (1 + TT_WINDOW - MARGIN)))
+    slowest = min(prediction.frequency.values())
+    fastest = max(prediction.frequency.values())
+    found.append(Row("freq_corners low", slowest, goal * (1 - CORNER_WINDOW + MARGIN),
+                     upper=False))
+    found.append(Row("freq_corners high", fastest, goal * (1 + CORNER_WINDOW - MARGIN)))
+    for corner in corners:
+        found.append(Row(f"drift {corner}", abs(prediction.drift(corner)), DRIFT_MAX))
+    found.append(Row("supply", max(prediction.supply.values()), SUPPLY_MAX))
+    found.append(Row("sleep", prediction.sleep, SLEEP_MAX * (1 - 5 * MARGIN)))
+    found.append(Row("ready", prediction.ready(), startup))
+    found.append(Row("headroom", prediction.headroom, HEADROOM_MIN, upper=False))
+    lowest = min(prediction.density.values())
+    highest = max(prediction.density.values())
+    found.append(Row("density low", lowest, stage_tables.DENSITIES[0], upper=False))
+    found.append(Row("density high", highest, stage_tables.DENSITIES[-1]))
+    return found
+
+
+def worst(found):
+    """The row with the least slack relative to its limit."""
+    found = list(found)
+    if not found:
+        raise SizerError("no rows to choose from")
+    return min(found, key=lambda row: row.slack / abs(row.limit))
+
+
+# ----------------------------------------------------------------------------
+# Optimiser
+# ----------------------------------------------------------------------------
+
+def free():
+    return [name for name in VARIABLES if BOUNDS[name][1] > BOUNDS[name][0]]
+
+
+def scaled(vector):
+    values = {name: BOUNDS[name][0] for name in VARIABLES}
+    for name, value in zip(free(), vector):
+        low, high = BOUNDS[name]
+        values[name] = low + value * (high - low)
+    return values
+
+
+def unscaled(values):
+    return np.array([(values[name] - BOUNDS[name][0]) / (BOUNDS[name][1] - BOUNDS[name][0])
+                     for name in free()])
+
+
+def optimise(model, goal, startup, progress=print, iterations=60):
+    cache = {}
+
+    def evaluate(vector):
+        point = tuple(np.round(vector, 10))
+        if point not in cache:
+            values = scaled(vector)
+            try:
+                prediction = model.predict(**values)
+                cache[point] = (prediction, rows(prediction, goal, startup))
+            except (SizerError, stage_tables.StageError, tables.TableError, ValueError):
+                cache[point] = (None, None)
+        return cache[point]
+
+    def objective(vector):
+        prediction, _ = evaluate(vector)
+        if prediction is None:
+            return 1.0
+        return prediction.supply[("tt", SUPPLY_NOMINAL)] / SUPPLY_MAX
+
+    def constraints(vector):
+        _, found = evaluate(vector)
+        if found is None:
+            return -np.ones(len(ROW_NAMES))
+        return np.array([row.slack / abs(row.limit) for row in found])
+
+    # Centre the typical frequency on the goal, so that both window edges keep margin
+    def centre(vector):
+        prediction, _ = evaluate(vector)
+        if prediction is None:
+            return 1.0
+        return prediction.frequency[("tt", SUPPLY_NOMINAL)] / goal - 1
+
+    batch = [0]
+
+    def report(vector):
+        batch[0] += 1
+        prediction, found = evaluate(vector)
+        if prediction is not None and batch[0] % 5 == 0:
+            values = scaled(vector)
+            low = worst(found)
+            progress(f"size: iteration {batch[0]}, {values['current_ua']:.2f} uA, "
+                     f"width {values['width']:.2f} um, plate {values['plate']:.2f} um, "
+                     f"ratio {values['ratio']:.2f}, supply "
+                     f"{prediction.supply[('tt', SUPPLY_NOMINAL)] * 1e6:.2f} uA, "
+                     f"closest row {low.name}")
+
+    # Start from the bias study's design scaled to the goal, at its density
+    scale = goal / 40e6
+    current = min(max(START["current_ua"] * scale, BOUNDS["current_ua"][0]),
+                  BOUNDS["current_ua"][1])
+    values = dict(START, current_ua=current,
+                  width=current / START["current_ua"] * START["width"])
+    start = unscaled({name: min(max(value, BOUNDS[name][0]), BOUNDS[name][1])
+                      for name, value in values.items()})
+    result = minimize(objective, start, method="SLSQP", bounds=[(0, 1)] * len(start),
+                      constraints=[{"type": "ineq", "fun": constraints},
+                                   {"type": "eq", "fun": centre}],
+                      callback=report, options={"maxiter": iterations, "ftol": 1e-7})
+    prediction, found = evaluate(result.x)
+    if prediction is None:
+        raise SizerError("the optimiser ended at a point that the model cannot evaluate")
+    failing = [row for row in found if not row.holds]
+    if abs(centre(result.x)) > TOLERANCE or failing:
+        return prediction, found, reach(evaluate, start, goal)
+    return prediction, found, []
+
+
+def reach(evaluate, start, goal):
+    """The rows that bind the highest or lowest reachable typical frequency."""
+    def typical(vector):
+        prediction, _ = evaluate(vector)
+        return math.nan if prediction is None else prediction.frequency[("tt", SUPPLY_NOMINAL)]
+
+    def others(vector):
+        _, found = evaluate(vector)
+        if found is None:
+            return -np.ones(len(ROW_NAMES) - 4)
+        return np.array([row.slack / abs(row.limit) for row in found
+                         if not row.name.startswith("freq_")])
+
+    sign = 1.0 if typical(start) < goal else -1.0
+    result = minimize(lambda vector: -sign * typical(vector) / goal, start, method="SLSQP",
+                      bounds=[(0, 1)] * len(start),
+                      constraints=[{"type": "ineq", "fun": others}],
+                      options={"maxiter": 80, "ftol": 1e-7})
+    prediction, found = evaluate(result.x)
+    if prediction is None:
+        raise SizerError("the model cannot evaluate the sizes that reach furthest")
+    reached = prediction.frequency[("tt", SUPPLY_NOMINAL)]
+    bound = [row for row in found if not row.name.startswith("freq_")
+             and row.slack / abs(row.limit) < 1e-3]
+    return [Row("freq_typ", reached, goal, upper=sign > 0), *bound]
+
+
+ROW_NAMES = ("freq_typ low", "freq_typ high", "freq_corners low", "freq_corners high",
+             "drift tt", "drift ss_cold", "drift ss_hot", "drift ff_cold", "drift ff_hot",
+             "drift sf", "drift fs", "supply", "sleep", "ready", "headroom",
+             "density low", "density high")
+
+
+# ----------------------------------------------------------------------------
+# Sized design
+# ----------------------------------------------------------------------------
+
+def grid(value, step=0.005):
+    return round(round(value / step) * step, 3)
+
+
+def device_capacitance(model, sizes):
+    nmos, pmos = model.nmos["tt"], model.pmos["tt"]
+    middle = SUPPLY_NOMINAL / 2
+    inv_n, inv_p, reset = sizes["inv_nmos"], sizes["inv_pmos"], sizes["reset_nmos"]
+    point_n = nmos.lookup(inv_n["l"], middle, middle)
+    point_p = pmos.lookup(inv_p["l"], middle, middle)
+    gates = inv_n["w"] * point_n.cgate_w + inv_p["w"] * point_p.cgate_w
+    drains = (inv_n["w"] * point_n.cdrain_w + inv_p["w"] * point_p.cdrain_w
+              + reset["w"] * nmos.lookup(reset["l"], 0.0, middle).cdrain_w)
+
+    # Gate-drain overlap is counted twice, once on this stage's drains and
+    # once on the next stage's gates, because the far side of each swings
+    # the other way
+    overlap = inv_n["w"] * point_n.cgdol_w + inv_p["w"] * point_p.cgdol_w
+    return gates + drains + 2 * overlap
+
+
+def sized_design(design, prediction, stage, model):
+    values = prediction.sizes
+    current = values["current_ua"]
+    bias = values["bias"]
+    design = copy.deepcopy(design)
+    ring = stage_tables.family(design, current, grid(values["width"]), grid(values["plate"]))
+    sizes = ring["sizing"]["ring_stage"]
+    for device in ("starve_nmos", "starve_pmos", "inv_nmos", "inv_pmos"):
+        sizes[device] = {"w": grid(sizes[device]["w"]), "l": sizes[device]["l"]}
+    sizes["starve_current_ua"] = round(current, 3)
+
+    # Device capacitance on the node from the tables at tt and mid-rail, for
+    # the stage's own delay check: the next stage's gates, this stage's
+    # drains and the reset drain
+    sizes["device_ff"] = round(device_capacitance(model, sizes) * 1e15, 2)
+    sizes["vtrip_fraction"] = 0.5
+
+    width = 0.5
+    sized = ring["sizing"]["bias"]
+    scale = current / REFERENCE_UA
+    for name, count in (("r_bias", bias.squares_bias), ("r_vt", bias.squares_vt)):
+        sized[name] = {"w": width, "l": round(count * (width + 0.006), 1)}
+    for name in SCALED:
+        entry = sized[name]
+        wide = entry["w"] * scale
+        if wide >= MIN_WIDTH:
+            sized[name] = {"w": grid(wide), "l": entry["l"]}
+        else:
+            sized[name] = {"w": MIN_WIDTH, "l": grid(entry["l"] * MIN_WIDTH / wide)}
+    sized["diode"] = dict(sizes["starve_nmos"])
+    sized["mirror_nmos"] = dict(sizes["starve_nmos"])
+    sized["mirror_pmos"] = dict(sizes["starve_pmos"])
+    return ring
+
+
+UNITS = {"freq": ("mhz", 1e6), "drift": ("pct", 1.0), "supply": ("ua", 1e-6),
+         "sleep": ("na", 1e-9), "ready": ("us", 1e-6), "headroom": ("v", 1.0),
+         "density": ("ua_per_um", 1.0)}
+
+
+def unit(row):
+    kind = row.name.split()[0].split("_")[0]
+    suffix, scale = UNITS[kind]
+    return "_".join(row.name.split()) + "_" + suffix, row.value / scale
+
+
+def write(design, path, command, prediction, found):
+    lines = [
+        "# " + "=" * 76,
+        f"# {Path(path).name}    sizes written by the sizer",
+        "# " + "=" * 76,
+        f"# Written by `{command}`; edit the target file and run it again instead.",
+        "",
+        "[target]",
+    ]
+    for key, value in design["target"].items():
+        lines.append(f'{key:10s} = "{value}"')
+    for section in ("ring_stage", "logic", "bias"):
+        lines += ["", f"[sizing.{section}]"]
+        for key, value in design["sizing"][section].items():
+            if isinstance(value, dict):
+                lines.append(f"{key:17s} = {{ w = {value['w']:g}, l = {value['l']:g} }}")
+            else:
+                lines.append(f"{key:17s} = {value:g}")
+    lines += ["", "# Predicted rows, the sizer's own model, in the rows' units", "[prediction]"]
+    for row in found:
+        name, value = unit(row)
+        lines.append(f"{name:24s} = {value:.4g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def load_sized(path):
+    design = read_toml(path, SizerError, "sized file")
+    for section in ("ring_stage", "logic", "bias"):
+        if section not in design.get("sizing", {}):
+            raise SizerError(f"{path}: no [sizing.{section}] section")
+    try:
+        netlist.stage_sizes(design, str(path))
+        netlist.logic_sizes(design, str(path))
+        netlist.bias_sizes(design, str(path))
+    except netlist.NetlistError as error:
+        raise SizerError(str(error)) from None
+    target.check(design.get("target"), path)
+    return design
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def size(design_path, out=None, limits=tables.LIMITS, workers=4, progress=print):
+    record = target.load(design_path)
+    design = netlist.load_design(design_path)
+    tables.build(limits, tables.FOLDER, workers, progress=progress)
+    stage = stage_tables.build(design, limits, stage_tables.FOLDER, workers, progress)
+    model = Model(design, stage, limits)
+
+    prediction, found, failing = optimise(model, record.frequency, record.startup, progress)
+    if failing:
+        reached, bound = failing[0], failing[1:]
+        names = ", ".join(f"{row.name} ({row.value:.4g} against {row.limit:.4g})"
+                          for row in bound) or "the size bounds"
+        raise SizerError(f"{design_path}: the target cannot be met, {reached.value / 1e6:.1f} "
+                         f"MHz is the nearest typical frequency, bound by {names}")
+
+    sized = sized_design(design, prediction, stage, model)
+    gain = oscillation.worst(oscillation.gain_table(sized, limits, tables.FOLDER))
+    if not gain.passed:
+        raise SizerError(f"{design_path}: the stage gain binds, {abs(gain.gain):.2f} at "
+                         f"{gain.corner} and {gain.supply:g} V")
+    out = Path(out) if out else Path(design_path).with_suffix(".sized.toml")
+    command = f"titrate size {design_path}"
+    write(sized, out, command, prediction, found)
+    progress(f"size: wrote {out}, {prediction.supply[('tt', SUPPLY_NOMINAL)] * 1e6:.2f} uA "
+             f"at tt and 1.2 V, worst stage gain {abs(gain.gain):.2f}")
+    return out, prediction
+
+
+# ----------------------------------------------------------------------------
+# Check against ngspice
+# ----------------------------------------------------------------------------
+
+def squares(entry):
+    return entry["l"] / (entry["w"] + 0.006)
+
+
+def predict_sized(model, sized):
+    stage, bias = sized["sizing"]["ring_stage"], sized["sizing"]["bias"]
+    fixed = Bias(squares(bias["r_bias"]), squares(bias["r_vt"]), bias["diode"]["w"],
+                 bias["loop_nmos"]["w"])
+    return model.predict(stage["starve_current_ua"], stage["inv_nmos"]["w"],
+                         stage["timing_cap"]["w"], squares(bias["r_bias"]) /
+                         squares(bias["r_vt"]), bias=fixed)
+
+
+@dataclass(frozen=True)
+class Comparison:
+    corner:    str
+    predicted: tuple     # MHz at 1.08, 1.2 and 1.32 V
+    simulated: tuple
+    drift:     tuple     # predicted, simulated, %
+    supply:    tuple     # predicted, simulated at 1.2 V, uA
+    headroom:  float     # simulated at 1.08 V, V
+
+    def errors(self):
+        found = [100 * (p / s - 1) for p, s in zip(self.predicted, self.simulated)]
+        found.append(100 * (self.supply[0] / self.supply[1] - 1))
+        return found
+
+    @property
+    def worst_error(self):
+        return max(self.errors(), key=abs)
+
+
+AIM = 15.0    # %, prediction against ngspice
+
+
+def check(sized_path, limits=tables.LIMITS, folder=Path("build") / "size_check", workers=4,
+          progress=print):
+    from titrate import bias_study
+    sized = load_sized(sized_path)
+    stage = stage_tables.load(stage_tables.FOLDER, sized, limits)
+    model = Model(sized, stage, limits)
+    prediction = predict_sized(model, sized)
+
+    wiring = sized["sizing"]["ring_stage"]["wiring_ff"]
+    candidate = bias_study.Candidate(Path(sized_path).name.split(".")[0], "bias_core.sp.j2",
+                                     "the sized design.", sized["sizing"]["bias"], sized,
+                                     wiring_ff=wiring)
+    slowest = min(prediction.frequency.values())
+    timing = bias_study.Timing(stop=300e-9 + 1.5 * 16 / slowest)
+    rows = bias_study.study(candidate, limits, folder, workers, progress, timing=timing)
+    found = []
+    for row in rows:
+        found.append(Comparison(
+            row.corner,
+            tuple(prediction.frequency[(row.corner, supply)] / 1e6
+                  for supply in stage_tables.SUPPLIES),
+            tuple(point.freq_mhz for point in row.points),
+            (prediction.drift(row.corner), row.drift_pct()),
+            (prediction.supply[(row.corner, SUPPLY_NOMINAL)] * 1e6, row.at(1.2).supply_ua),
+            row.at(1.08).headroom))
+    return prediction, found
+
+
+def comparison_table(found, command):
+    lines = [
+        f"Made by `{command}`. Frequencies in MHz, predicted against ngspice, at 1.08, 1.2 "
+        f"and 1.32 V.",
+        "",
+        "| Corner | 1.08 V | 1.2 V | 1.32 V | Drift | Supply at 1.2 V | Worst error |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in found:
+        cells = [f"{p:.2f} / {s:.2f}" for p, s in zip(entry.predicted, entry.simulated)]
+        lines.append(f"| {entry.corner} | {' | '.join(cells)} | {entry.drift[0]:+.1f} / "
+                     f"{entry.drift[1]:+.1f} % | {entry.supply[0]:.1f} / {entry.supply[1]:.1f} uA "
+                     f"| {entry.worst_error:+.1f} % |")
+    return "\n".join(lines)

@@ -15,7 +15,7 @@ After a clone, two commands are needed.
 
 The views are written under `build/` by the `titrate` command, which `make`
 calls as `titrate netlist DESIGN build/netlist` and `titrate layout DESIGN
-build/gds`. The command has the following subcommands.
+build/gds` with DESIGN the sized file, `designs/wakeup_40mhz.sized.toml`. The command has the following subcommands.
 
 | Subcommand                  | Action |
 |-----------------------------|--------|
@@ -24,6 +24,8 @@ build/gds`. The command has the following subcommands.
 | `titrate tables`             | sweeps the device tables at every corner of the limits into `build/tables/`, one progress line per corner |
 | `titrate check DESIGN`       | checks the target of a design file and prints the ring stage's gain at its switching point at every corner and at the minimum, nominal and maximum supply |
 | `titrate bias-study DESIGN STUDY NAME` | runs the ring with one bias candidate of a study file at every corner and supply and prints its table |
+| `titrate size TARGET` | sizes the ring and bias for least supply current and writes TARGET.sized.toml |
+| `titrate size-check SIZED` | compares the sizer's prediction for a sized file with ngspice at every corner and supply |
 | `titrate sleep-budget DESIGN` | sums each device's sleep current and compares the sum with the sleep operating point of the whole schematic |
 
 A table older than `titrate/tables.py`, or swept at another corner, is swept
@@ -56,6 +58,6 @@ the Debian packages and the Python environment itself.
 | `designs/`          | target files and sizes |
 | `signoff/`          | sign-off configuration, locked limits and the pending list |
 | `tests/`            | pytest tests, with own inputs in `tests/cases/` |
-| `doc/`              | design review and bias study |
+| `doc/`              | design review, bias study and sizer |
 
 Generated netlists and layouts are written under `build/` and never committed.

@@ -36,7 +36,7 @@ def test_missing_kit_is_one_line_and_non_zero(tmp_path, capsys, monkeypatch):
 
 def test_unknown_command_fails():
     with pytest.raises(SystemExit) as stop:
-        cli.main(["size", str(DESIGN)])
+        cli.main(["shrink", str(DESIGN)])
     assert stop.value.code != 0
 
 

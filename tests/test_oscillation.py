@@ -104,7 +104,7 @@ def stage_sizes(starve_width):
 
 def point(gm, gds, gmb=0.0):
     return Point(id_w=1e-6, gm_id=gm / 1e-6, gds_id=gds / 1e-6, gmb_id=gmb / 1e-6,
-                 cgate_w=1e-15, cdrain_w=1e-15)
+                 cgate_w=1e-15, cdrain_w=1e-15, cgdol_w=0.5e-15)
 
 
 def test_unstarved_stage_is_the_push_pull_inverter():

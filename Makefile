@@ -14,7 +14,7 @@ CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS     := $(STAGES:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts build tables check size signoff test clean
+.PHONY: all venv netlists layouts controller build tables check size signoff test clean
 
 all: signoff
 
@@ -43,7 +43,37 @@ layouts: $(LAYOUTS)
 $(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/netlist.py titrate/cli.py $(VENV)/.installed
 	$(VENV)/bin/titrate layout $(DESIGN) build/gds
 
-build: netlists layouts
+# ----------------------------------------------------------------------------
+# Controller
+# ----------------------------------------------------------------------------
+
+RTL := rtl/wakeup_ctrl.v
+
+# Warnings that the synthesis check allows, by name: the two latches that
+# the RTL states, and the loops of the coarse netlist that run through them
+# and the asynchronous clears. The mapped netlist is checked for loops too.
+YOSYS_WARNINGS := -e "Latch inferred for signal \`\\wakeup_ctrl.\\kill'" \
+                  -e "Latch inferred for signal \`\\wakeup_ctrl.\\ring_on'" \
+                  -e "found logic loop in module wakeup_ctrl:"
+
+controller: build/rtl/synth.log build/rtl/wakeup_ctrl.so
+
+build/rtl/synth.log: $(RTL) rtl/synth.ys
+	mkdir -p build/rtl
+	yosys -q -l $@.part -s rtl/synth.ys
+	@if grep '^Warning:' $@.part | grep -v -F $(YOSYS_WARNINGS); then \
+	    echo "yosys: warnings above are not listed in the Makefile" >&2; exit 1; fi
+	mv $@.part $@
+
+build/rtl/wakeup_ctrl.so: $(RTL)
+	mkdir -p build/rtl
+	rm -rf $@ build/rtl/wakeup_ctrl_obj_dir
+	cd build/rtl && ngspice vlnggen ../../$(RTL) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@if grep -q '^%Error' build/rtl/vlnggen.log || [ ! -f $@ ]; then \
+	    cat build/rtl/vlnggen.log; exit 1; fi
+
+build: netlists layouts controller
 
 # ----------------------------------------------------------------------------
 # Device tables and the gain check

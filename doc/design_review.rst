@@ -115,8 +115,11 @@ architecture and the run that covers each.
      - medium
      - A state table gives the effect of en in every state, and the stop waits for gate_open and
        clk_ring low, with no edge count (the architecture, section 1.2).
-     - Not yet covered. The modes bench with its stopped row and the Icarus testbench of the
-       controller over every state and en transition will cover it.
+     - Covered in the controller's Icarus testbench (``tests/test_controller.py``) by
+       ``short_en_pulse``, which leaves bias_en low after an en pulse shorter than the bias start,
+       by a case for en falling and rising in every state, and by ``reenable_during_stop`` and
+       ``reenable_after_stop``, each ending in RUN with one clk_ready rise. The modes bench and
+       its stopped row are not yet built.
    * - L4
      - A voltage detector on the pmos mirror gate sees only 19 to 31 mV between a stuck and a
        running threshold loop. With the loop stuck the ring runs 17 to 37 % slow while bias_ok
@@ -166,8 +169,9 @@ architecture and the run that covers each.
      - medium
      - en passes a two-flop synchroniser on clk_ring, and gate_en changes only just after a rising
        edge, while the latch is opaque (the architecture, section 1.2).
-     - Not yet covered. The Icarus testbench case that gate_en changes only after a rising edge of
-       clk_ring, the modes bench and the unlatched_enable fault will cover it.
+     - Covered in the Icarus testbench by ``gate_en_window`` and by a check in every case that
+       gate_en changes only while clk_ring is high, within the flop delay and 50 ps of a rising
+       edge. The modes bench and the unlatched_enable fault are not yet built.
    * - O5
      - The cap_cmim PCell has PLUS on TopMetal1 and MINUS on Metal5, so routing on Metal1 and Metal2
        alone leaves every timing capacitor open in LVS.
@@ -224,11 +228,18 @@ The smaller corrections of the design review are listed in the following table, 
 4 Controller cases
 ------------------
 
-The cases of a second review of the architecture are listed in the following table. All concern the controller,
-which is not built, so each row gives the rule that the controller must follow and the testbench
-case that will check it, each held as a row of the pending list. The rules for S2 and S3
-amend the abort of COUNT and the joint drop of gate_en and clk_ready in the architecture, section
-1.2.
+The cases of the second and third reviews of the architecture concern the controller
+(``rtl/wakeup_ctrl.v``). They are listed in the following table with the testbench case of
+``tb/wakeup_ctrl_tb.v`` that covers each. Six planted faults in ``tests/faults/`` must each make
+the testbench fail, and they do (``test_fault_is_caught``).
+
+The RTL goes beyond the architecture's section 1.2 in two rules. The kill flag also ends every
+stop, because once ring_en has dropped with busy still set the flag is set and drops bias_en, so
+the stop and the early abort share one held clear. The flag is released only when en is high and
+the macro is off (bias_ok and clk_ring low, every flop cleared), because a re-enable during or
+just after a stop otherwise gives a zero-width low pulse on bias_en and ring_en and the ring
+restarts on the old bias_ok. The first clk_ring edge after OFF never stops the count, because
+Verilator starts the synchroniser at 0 and gives it no falling edge of busy to set it by.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +258,8 @@ amend the abort of COUNT and the joint drop of gate_en and clk_ready in the arch
      - high
      - An active-low asynchronous reset forces OFF. The always-on domain holds it asserted at
        power-up.
-     - Not built yet. A testbench case that starts from each register state, asserts the reset and
-       checks that OFF is reached (pending row titrate:controller:power_up_reset).
+     - Covered by ``reset_any_state``, which applies each of the 2048 combinations of the eleven
+       register bits, asserts reset_n and checks that OFF is reached.
    * - S2
      - en falling within about 100 ps of the 16th clk_ring edge in COUNT races the asynchronous
        abort against entry to RUN. A shortened clear can reset ring_en and leave gate_en and
@@ -258,9 +269,9 @@ amend the abort of COUNT and the joint drop of gate_en and clk_ready in the arch
      - The first clk_ring edge sets a busy flop that holds bias_en and ring_en. Once busy is set, en
        acts only through the synchroniser, and the count ends in RUN if the synchronised en is high
        and in STOP otherwise.
-     - Not built yet. A testbench case that sweeps the en drop across the 16th clk_ring edge and
-       checks that clk_ready is never high with the ring stopped (pending row
-       titrate:controller:count_abort_race).
+     - Covered by ``last_edge_abort``, which drops en in 10 ps steps over 500 ps either side of the
+       14th and the 16th edge, checks that clk_ready is never high with the ring stopped and that
+       the block ends in OFF, and sees both outcomes in each sweep.
    * - S3
      - The clk_ring rise that drops gate_en and clk_ready also makes the last clk_out pulse, because
        the latch is still open. That rise lags by the NAND, inverter and driver (about 0.4 ns at a
@@ -269,5 +280,34 @@ amend the abort of COUNT and the joint drop of gate_en and clk_ready in the arch
      - high
      - gate_en falls as planned, but clk_ready stays high until gate_open falls (clk_ready = gate_en
        OR gate_open).
-     - Not built yet. A testbench case with a slow-corner gate model, checking that clk_ready falls
-       only after gate_open (pending row titrate:controller:ready_after_last_edge).
+     - Covered by ``slow_gate_ready``, with a 0.4 ns gate model against a 0.2 ns flop, in which
+       clk_ready falls only after gate_open.
+   * - C1
+     - The synchroniser holds 0 from the last stop, so the second edge reads en low and COUNT goes
+       to STOP with en still high.
+     - high
+     - Both synchroniser flops are held at 1 while busy is low.
+     - Covered by ``count_en_held``, in which en stays high through the count and STOP is never
+       reached, and by the faults sync_reset_zero and busy_removed.
+   * - C2
+     - en falling just after the first clk_ring edge gives a short asynchronous clear inside the
+       removal window of the flops, so ring_en can clear with the state left in COUNT.
+     - medium
+     - The early abort sets one set-reset kill flag that holds bias_en and ring_en low and the other
+       flops cleared, as a level, until OFF.
+     - Covered by ``first_edge_abort``, which drops en in 10 ps steps over 500 ps either side of
+       the first edge with gate and flop delays in the model, and checks that the block ends in
+       OFF and never in COUNT with ring_en low, and by the fault kill_removed.
+   * - C3
+     - A tap buffer of tap AND ring_en raises clk_ring as soon as ring_en rises, because every odd
+       tap is held high, so busy is set before any node moves.
+     - medium
+     - clk_ring is (NOT tap) AND ring_en.
+     - The tap buffer template does so on the schematic. The test with zero starving current
+       belongs to the tap buffer cell and is not yet built.
+   * - C4
+     - reset_n falling in RUN cuts a clk_out high phase short.
+     - low
+     - reset_n is asserted only with en and clk_ready low.
+     - Stated in the port table of the README. No bench covers it, and the integration must hold
+       to the port table.

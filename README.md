@@ -48,6 +48,10 @@ the Debian packages and the Python environment itself.
 | ngspice         | schematic simulations of the tests (with `PDK=ihp-sg13g2`, set by `titrate.kit`) |
 | Python 3.11     | named by `PYTHON_EXE`; Jinja2, NumPy, SciPy, klayout and pytest are pinned in `pyproject.toml` |
 | GNU make        | the build |
+| Yosys           | synthesis check of the controller RTL |
+| Icarus Verilog  | the controller's testbench (`iverilog`, `vvp`) |
+| Verilator       | through `ngspice vlnggen`, the controller as a d_cosim model |
+| GNU patch       | applies the planted controller faults to copies of the RTL |
 
 ## 3 Layout of the repository
 
@@ -55,9 +59,33 @@ the Debian packages and the Python environment itself.
 |---------------------|----------|
 | `titrate/`          | the Python package |
 | `titrate/templates/`| Jinja2 netlist templates |
+| `rtl/`              | controller RTL and its synthesis script |
+| `tb/`               | controller testbench |
 | `designs/`          | target files and sizes |
 | `signoff/`          | sign-off configuration, locked limits and the pending list |
 | `tests/`            | pytest tests, with own inputs in `tests/cases/` |
 | `doc/`              | design review, bias study and sizer |
 
 Generated netlists and layouts are written under `build/` and never committed.
+
+## 4 Controller
+
+The controller `wakeup_ctrl` (`rtl/wakeup_ctrl.v`) is synthesisable RTL for the always-on domain.
+It sequences the bias, then the ring, counts 16 rising edges of `clk_ring` to raise `clk_ready`,
+and drives the clock gate so that `clk_out` starts on a whole pulse and stops low. Its ports are
+listed in the following table.
+
+| Port      | Direction | Function |
+|-----------|-----------|----------|
+| reset_n   | input     | active-low asynchronous reset to OFF, held low by the always-on domain at power-up |
+| en        | input     | request from the system |
+| bias_ok   | input     | from the macro, high once the bias loop carries at least half its current |
+| gate_open | input     | from the macro, the state of the gate latch |
+| clk_ring  | input     | from the macro, the buffered ungated ring clock |
+| bias_en   | output    | to the macro, turns the bias generator on |
+| ring_en   | output    | to the macro, releases the ring |
+| gate_en   | output    | to the macro, requests the gated clock |
+| clk_ready | output    | to the system, high from the 16th rising edge of `clk_ring` until `gate_open` falls after a stop |
+
+`reset_n` must be asserted only while `en` and `clk_ready` are low, because a reset while the
+clock runs cuts a `clk_out` pulse short.

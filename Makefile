@@ -10,9 +10,9 @@ DESIGN      := designs/wakeup_40mhz.sized.toml
 SIGNOFF     := signoff/wakeup_clock.toml
 TEMPLATES   := $(wildcard titrate/templates/*.j2)
 STAGES      := ring_stage ring_stage_high
-CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core
+CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core clock_gate
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS     := $(STAGES:%=build/gds/%.gds)
+LAYOUTS     := $(STAGES:%=build/gds/%.gds) build/gds/tap_buffer.gds build/gds/clock_gate.gds
 
 .PHONY: all venv netlists layouts controller build tables check size signoff test clean
 
@@ -40,7 +40,7 @@ $(NETLISTS) &: $(DESIGN) $(TEMPLATES) titrate/netlist.py titrate/cli.py $(VENV)/
 
 layouts: $(LAYOUTS)
 
-$(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/netlist.py titrate/cli.py $(VENV)/.installed
+$(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/cell_layout.py titrate/netlist.py titrate/cli.py $(VENV)/.installed
 	$(VENV)/bin/titrate layout $(DESIGN) build/gds
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,8 @@ bias generator sets the starving current from rppd resistors, and a latch-based 
 whole ring periods to clk_out and always stops it low. A Verilog controller in the always-on domain
 sequences bias_en, ring_en and gate_en and raises clk_ready after 16 rising edges of clk_ring.
 
-Of the block, the ring stage cell is built through sign-off. The five-stage ring with its NAND
+Of the block, the ring stage cells, the clock gate and the tap buffer are built through
+sign-off. The five-stage ring with its NAND
 stage and tap buffer, and the bias generator ``bias_core``, are built on the schematic only and
 are described in the bias study. Its netlist is generated from a template for a
 stage that resets low (an nmos to vss) or high (a pmos to vdd). The reset device on the output is
@@ -171,7 +172,12 @@ architecture and the run that covers each.
        edge, while the latch is opaque (the architecture, section 1.2).
      - Covered in the Icarus testbench by ``gate_en_window`` and by a check in every case that
        gate_en changes only while clk_ring is high, within the flop delay and 50 ps of a rising
-       edge. The modes bench and the unlatched_enable fault are not yet built.
+       edge. The gate bench (``tests/test_gate_bench.py``) runs the controller through d_cosim with
+       the transistor-level clock gate and tap buffer at tt, at ss, -40 C and 1.08 V and at ff,
+       125 C and 1.32 V, with en falling at two phases of the clock and once during the count:
+       the shortest clk_out pulse is 49.8 % of the period or more, with no clk_out rise while
+       clk_ready is low. The modes bench of the block and the unlatched_enable fault are not yet
+       built.
    * - O5
      - The cap_cmim PCell has PLUS on TopMetal1 and MINUS on Metal5, so routing on Metal1 and Metal2
        alone leaves every timing capacitor open in LVS.
@@ -303,8 +309,9 @@ Verilator starts the synchroniser at 0 and gives it no falling edge of busy to s
        tap is held high, so busy is set before any node moves.
      - medium
      - clk_ring is (NOT tap) AND ring_en.
-     - The tap buffer template does so on the schematic. The test with zero starving current
-       belongs to the tap buffer cell and is not yet built.
+     - Covered on the schematic by ``tests/test_tap_buffer.py``. With no starving current
+       clk_ring stays under 50 mV for 280 ns after ring_en rises, and with the sized current it
+       makes its first edge.
    * - C4
      - reset_n falling in RUN cuts a clk_out high phase short.
      - low

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_layout.py    ring stage layout from the kit's PCells
+# test_layout.py    cell layouts from the kit's PCells
 # ============================================================================
 
 import copy
@@ -7,14 +7,36 @@ from pathlib import Path
 
 import pytest
 
-from titrate import layout, netlist
+from titrate import cell_layout, layout, netlist
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "wakeup_40mhz.toml"
-PORTS  = {"in": "Metal2", "out": "Metal2", "vbn": "Metal2", "vbp": "Metal2",
-          "rst": "Metal2", "vdd": "Metal1", "vss": "Metal1"}
 TEXT   = {"Metal1": (8, 25), "Metal2": (10, 25)}
 DBU    = 0.001
+
+LOGIC_CELLS = ("tap_buffer", "clock_gate")
+CELLS       = sorted([*netlist.STAGE_CELLS, *LOGIC_CELLS])
+
+
+def port_metals(signals):
+    return {**{port: "Metal2" for port in signals.split()}, "vdd": "Metal1", "vss": "Metal1"}
+
+
+PORTS = {
+    "ring_stage":      port_metals("in out vbn vbp rst"),
+    "ring_stage_high": port_metals("in out vbn vbp rst"),
+    "tap_buffer":      port_metals("tap ring_en clk_ring"),
+    "clock_gate":      port_metals("clk_ring gate_en gate_open clk_out"),
+}
+
+# Kit PCells each cell must instance
+PCELLS = {
+    "ring_stage":      {"nmos", "pmos", "cmim", "ptap1", "ntap1"},
+    "ring_stage_high": {"nmos", "pmos", "cmim", "ptap1", "ntap1"},
+    "tap_buffer":      {"nmos", "pmos", "ptap1", "ntap1"},
+    "clock_gate":      {"nmos", "pmos", "ptap1", "ntap1"},
+}
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 # PCell instances by variant: starving pair, inverter pair, reset and np hold
 DEVICES = {
@@ -49,23 +71,43 @@ def top(loaded):
     return cells[0]
 
 
+def drawn_devices(loaded):
+    counted = {"nmos": 0, "pmos": 0}
+    for instance in top(loaded).each_inst():
+        kind = loaded.cell(instance.cell_index).name.split("$")[0]
+        if kind in counted:
+            counted[kind] += 1
+    return counted
+
+
+def netlist_devices(text):
+    counted = {"nmos": 0, "pmos": 0}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            for model, kind in MODELS.items():
+                if model in fields:
+                    counted[kind] += 1
+    return counted
+
+
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
-def test_every_stage_is_drawn(built):
+def test_every_cell_is_drawn(built):
     _, read = built
-    assert sorted(read) == sorted(netlist.STAGE_CELLS)
+    assert sorted(read) == CELLS
     for name, loaded in read.items():
         assert top(loaded).name == name
 
 
-@pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
+@pytest.mark.parametrize("name", CELLS)
 def test_ports_labelled_on_metal_in_top_cell(built, name):
     db, read = built
     loaded = read[name]
     cell = top(loaded)
-    for port, metal in PORTS.items():
+    for port, metal in PORTS[name].items():
         text_layer = loaded.layer(*TEXT[metal])
         drawn = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[metal])))
         texts = [shape for shape in cell.shapes(text_layer).each() if shape.is_text()
@@ -76,13 +118,26 @@ def test_ports_labelled_on_metal_in_top_cell(built, name):
         assert not (drawn & probe).is_empty(), f"{name}: label {port} is off its metal"
 
 
-@pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
+@pytest.mark.parametrize("name", CELLS)
 def test_devices_are_kit_pcells(built, name):
     _, read = built
     loaded = read[name]
     children = {loaded.cell(index).name.split("$")[0]
                 for index in top(loaded).each_child_cell()}
-    assert {"nmos", "pmos", "cmim", "ptap1", "ntap1"} <= children
+    assert PCELLS[name] <= children
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_device_counts_match_netlist(built, name):
+    _, read = built
+    text = netlist.cells(netlist.load_design(DESIGN))[name]
+    assert drawn_devices(read[name]) == netlist_devices(text)
+
+
+def test_logic_device_counts():
+    texts = netlist.cells(netlist.load_design(DESIGN))
+    totals = {name: sum(netlist_devices(texts[name]).values()) for name in LOGIC_CELLS}
+    assert totals == {"tap_buffer": 10, "clock_gate": 22}
 
 
 @pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
@@ -98,13 +153,7 @@ def test_capacitor_plates_reach_stacks(built, name):
 @pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
 def test_hold_nmos_only_in_low_reset(built, name):
     _, read = built
-    loaded = read[name]
-    counted = {"nmos": 0, "pmos": 0}
-    for instance in top(loaded).each_inst():
-        kind = loaded.cell(instance.cell_index).name.split("$")[0]
-        if kind in counted:
-            counted[kind] += 1
-    assert counted == DEVICES[name]
+    assert drawn_devices(read[name]) == DEVICES[name]
 
 
 # ----------------------------------------------------------------------------
@@ -132,6 +181,44 @@ def test_top_plate_metal_meets_tm1_rules(sizes):
         assert region.count() == 1, f"{name}: top plate metal is not one piece"
         assert region.width_check(limit).is_empty(), f"{name}: TopMetal1 under TM1.a"
         assert region.space_check(limit).is_empty(), f"{name}: TopMetal1 notch under TM1.b"
+
+
+# ----------------------------------------------------------------------------
+# Logic cells at other widths
+# ----------------------------------------------------------------------------
+
+# Width and space of the routing metals in um, M1.a, M1.b, M2.a and M2.b
+METAL_RULES = {"Metal1": (0.16, 0.18), "Metal2": (0.20, 0.21)}
+
+
+def scaled_design(factor):
+    design = copy.deepcopy(netlist.load_design(DESIGN))
+    for section in ("logic", "driver"):
+        for entry in design["sizing"][section].values():
+            entry["w"] = round(entry["w"] * factor, 3)
+    return design
+
+
+@pytest.mark.parametrize("factor", [1, 1.5, 2])
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_logic_metal_meets_width_and_space(factor, name):
+    db = layout.load_pcells()
+    loaded = db.Layout()
+    loaded.dbu = DBU
+    cell = getattr(cell_layout, name)(db, loaded, scaled_design(factor))
+    for metal, (width, space) in METAL_RULES.items():
+        region = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[metal]))).merged()
+        assert region.width_check(round(width / DBU)).is_empty(), f"{name}: {metal} width"
+        assert region.space_check(round(space / DBU)).is_empty(), f"{name}: {metal} space"
+
+
+def test_unequal_lengths_in_a_column_fail():
+    design = scaled_design(1)
+    design["sizing"]["logic"]["pmos"]["l"] = 0.2
+    db = layout.load_pcells()
+    loaded = db.Layout()
+    with pytest.raises(layout.LayoutError, match="one poly line"):
+        cell_layout.tap_buffer(db, loaded, design)
 
 
 # ----------------------------------------------------------------------------

@@ -72,7 +72,7 @@ def test_build_writes_every_cell(tmp_path):
     assert sorted(path.name for path in written) == sorted(
         f"{name}.spice" for name in
         ("ring_stage", "ring_stage_high", "ring_nand_stage", "tap_buffer", "ring",
-         "bias_core"))
+         "bias_core", "clock_gate"))
 
 
 # ----------------------------------------------------------------------------

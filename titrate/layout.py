@@ -1,5 +1,5 @@
 # ============================================================================
-# layout.py    ring stage layout from the kit's PCells
+# layout.py    cell layouts from the kit's PCells
 # ============================================================================
 
 import sys
@@ -349,16 +349,23 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
 # ----------------------------------------------------------------------------
 
 def build(design_path, out_dir):
+    # The logic cells draw with this module's helpers, so they load late
+    from titrate import cell_layout
+
     db = load_pcells()
     design = netlist.load_design(design_path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
+    drawings = [(name, ring_stage, {"reset": reset, "name": name})
+                for name, reset in netlist.STAGE_CELLS.items()]
+    drawings += [("tap_buffer", cell_layout.tap_buffer, {}),
+                 ("clock_gate", cell_layout.clock_gate, {})]
     written = []
-    for name, reset in netlist.STAGE_CELLS.items():
+    for name, draw, options in drawings:
         layout = db.Layout()
         layout.technology_name = "sg13g2"
         layout.dbu = 0.001
-        ring_stage(db, layout, design, reset, name)
+        draw(db, layout, design, **options)
         target = out_dir / f"{name}.gds"
         layout.write(str(target))
         written.append(target)

@@ -20,6 +20,7 @@ STAGE_DEVICES = ("starve_nmos", "starve_pmos", "inv_nmos", "inv_pmos",
                  "reset_nmos", "reset_pmos", "timing_cap")
 NAND_DEVICES  = ("enable_nmos", "enable_pmos")
 LOGIC_DEVICES = ("nmos", "pmos")
+DRIVER_DEVICES = ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")
 BIAS_DEVICES  = ("r_bias", "r_vt", "switch", "loop_nmos", "follower", "loop_pmos",
                  "sum_pmos", "startup", "startup_pmos", "startup_sense", "diode",
                  "mirror_nmos", "mirror_pmos", "ok_source", "ok_sink", "loop_cap",
@@ -102,6 +103,13 @@ def tap_buffer(design, name="tap_buffer", source="the design file"):
     return template.render(name=name, g=logic_sizes(design, source), um=micro, source=source)
 
 
+def clock_gate(design, name="clock_gate", source="the design file"):
+    template = environment().get_template("clock_gate.sp.j2")
+    return template.render(name=name, g=logic_sizes(design, source),
+                           d=section_sizes(design, "driver", DRIVER_DEVICES, source),
+                           um=micro, source=source)
+
+
 def ring(design, name="ring", source="the design file"):
     template = environment().get_template("ring.sp.j2")
     return template.render(name=name, g=logic_sizes(design, source), um=micro, source=source)
@@ -126,6 +134,7 @@ def cells(design, source="the design file"):
         "tap_buffer":      tap_buffer(design, "tap_buffer", source),
         "ring":            ring(design, "ring", source),
         "bias_core":       bias_core(design, "bias_core", source),
+        "clock_gate":      clock_gate(design, "clock_gate", source),
     }
 
 

@@ -475,7 +475,7 @@ def write(design, path, command, prediction, found):
     ]
     for key, value in design["target"].items():
         lines.append(f'{key:10s} = "{value}"')
-    for section in ("ring_stage", "logic", "bias"):
+    for section in ("ring_stage", "logic", "driver", "bias"):
         lines += ["", f"[sizing.{section}]"]
         for key, value in design["sizing"][section].items():
             if isinstance(value, dict):
@@ -492,7 +492,7 @@ def write(design, path, command, prediction, found):
 
 def load_sized(path):
     design = read_toml(path, SizerError, "sized file")
-    for section in ("ring_stage", "logic", "bias"):
+    for section in ("ring_stage", "logic", "driver", "bias"):
         if section not in design.get("sizing", {}):
             raise SizerError(f"{path}: no [sizing.{section}] section")
     try:

@@ -11,8 +11,8 @@ sleep      = "20 nA"
 
 [sizing.ring_stage]
 starve_current_ua = 4.236
-vtrip_fraction    = 0.537
-device_ff         = 11.05
+vtrip_fraction    = 0.5
+device_ff         = 11.24
 wiring_ff         = 3.2
 starve_nmos       = { w = 0.53, l = 1 }
 starve_pmos       = { w = 1.59, l = 1 }
@@ -28,22 +28,28 @@ enable_pmos       = { w = 0.3, l = 0.13 }
 nmos              = { w = 0.5, l = 0.13 }
 pmos              = { w = 1, l = 0.13 }
 
-# Predicted rows, the sizer's own model
+[sizing.driver]
+pre_nmos          = { w = 0.5, l = 0.13 }
+pre_pmos          = { w = 1, l = 0.13 }
+out_nmos          = { w = 2, l = 0.13 }
+out_pmos          = { w = 4, l = 0.13 }
+
+# Predicted rows, the sizer's own model, in the rows' units
 [prediction]
-"freq_typ low" = 4e+07
-"freq_typ high" = 4e+07
-"freq_corners low" = 3.29656e+07
-"freq_corners high" = 4.67409e+07
-"drift ff_cold" = 1.80123
-"drift ff_hot" = 1.20814
-"drift fs" = 1.37589
-"drift sf" = 1.76012
-"drift ss_cold" = 3.54999
-"drift ss_hot" = 1.10363
-"drift tt" = 1.61903
-"supply" = 2.38409e-05
-"sleep" = 1.19599e-08
-"ready" = 6.96023e-07
-"headroom" = 0.05
-"density low" = 3.69295
-"density high" = 5.95134
+freq_typ_low_mhz         = 40
+freq_typ_high_mhz        = 40
+freq_corners_low_mhz     = 32.97
+freq_corners_high_mhz    = 46.74
+drift_ff_cold_pct        = 1.801
+drift_ff_hot_pct         = 1.208
+drift_fs_pct             = 1.376
+drift_sf_pct             = 1.76
+drift_ss_cold_pct        = 3.55
+drift_ss_hot_pct         = 1.104
+drift_tt_pct             = 1.619
+supply_ua                = 23.84
+sleep_na                 = 11.96
+ready_us                 = 0.696
+headroom_v               = 0.05
+density_low_ua_per_um    = 3.693
+density_high_ua_per_um   = 5.951

@@ -97,14 +97,11 @@ def size(arguments):
 # Parser
 # ----------------------------------------------------------------------------
 
-def count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} must be 1 or more")
-    return value
+def shared_options(command):
+    command.add_argument("--limits", default=str(tables.LIMITS),
+                         help="limits file that lists the corners")
+    command.add_argument("--workers", type=sleep_budget.whole_number,
+                         default=tables.workers_default(), help="ngspice runs at once")
 
 
 def parser():
@@ -128,23 +125,17 @@ def parser():
         command = commands.add_parser(name, help=about)
         if name == "check":
             command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
-        command.add_argument("--limits", default=str(tables.LIMITS),
-                             help="limits file that lists the corners")
+        shared_options(command)
         command.add_argument("--folder", default=str(tables.FOLDER),
                              help="folder of the tables")
-        command.add_argument("--workers", type=count, default=tables.workers_default(),
-                             help="ngspice runs at once")
         command.set_defaults(action=action)
     command = commands.add_parser("bias-study", help="run one bias candidate of the study")
     command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
     command.add_argument("study", help="study file, such as designs/bias_study.toml")
     command.add_argument("candidate", help="candidate name in the study file")
-    command.add_argument("--limits", default=str(tables.LIMITS),
-                         help="limits file that lists the corners")
+    shared_options(command)
     command.add_argument("--folder", default=str(bias_study.FOLDER),
                          help="folder of the runs")
-    command.add_argument("--workers", type=count, default=tables.workers_default(),
-                         help="ngspice runs at once")
     command.add_argument("--corners", default="",
                          help="comma-separated corner names, every corner when left out")
     command.set_defaults(action=study_bias)
@@ -153,18 +144,12 @@ def parser():
     command.add_argument("design", help="target file, such as designs/wakeup_40mhz.toml")
     command.add_argument("--out", default="",
                          help="sized file, DESIGN with .sized.toml when left out")
-    command.add_argument("--limits", default=str(tables.LIMITS),
-                         help="limits file that lists the corners")
-    command.add_argument("--workers", type=count, default=tables.workers_default(),
-                         help="ngspice runs at once")
+    shared_options(command)
     command.set_defaults(action=size)
 
     command = commands.add_parser("size-check", help="compare a sized design with ngspice")
     command.add_argument("sized", help="sized file, such as designs/wakeup_40mhz.sized.toml")
-    command.add_argument("--limits", default=str(tables.LIMITS),
-                         help="limits file that lists the corners")
-    command.add_argument("--workers", type=count, default=tables.workers_default(),
-                         help="ngspice runs at once")
+    shared_options(command)
     command.set_defaults(action=check_size)
 
     # The sleep budget keeps its own options, so its arguments pass through

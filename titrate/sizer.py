@@ -51,9 +51,9 @@ BOUNDS    = {"current_ua": (4.0, 40.0), "width": (0.3, 8.0), "plate": (1.2, 6.0)
              "ratio": (1.0, 1.0)}
 
 # The bias core is scaled as a whole from the design file's sizes, which
-# the bias study verified at REFERENCE_UA, so that every current density
-# and ratio inside it holds. A device that would fall under the minimum
-# width is made longer instead.
+# the bias study ran at every corner and supply at REFERENCE_UA, so that
+# every current density and ratio inside it holds. A device that would fall
+# under the minimum width is made longer instead.
 REFERENCE_UA = 5.0
 MIN_WIDTH    = 0.15
 SCALED       = ("loop_nmos", "follower", "loop_pmos", "sum_pmos", "startup_sense",

@@ -149,8 +149,9 @@ The first summed bias on the first-cut ring is kept as the first attempt (R_bias
 
 Three changes took the summed bias from the first attempt to the chosen one. The first was the
 ring sizes of section 3, which took ss_cold from -10.6 % to -4.8 %. The second attempt is that
-bias scaled to 5 uA on the chosen ring (R_bias and R_vt of 240 kohm, loop device 0.24/1, follower
-4/1, loop pmos 2/1). Made by `titrate bias-study designs/wakeup_40mhz.toml designs/bias_study.toml summed_before_loop`.
+bias scaled to 5 uA on the chosen ring (R_bias and R_vt of 240 kohm, loop device 0.24/1,
+follower 4/1, loop pmos 2/1). Made by `titrate bias-study designs/wakeup_40mhz.toml
+designs/bias_study.toml summed_before_loop`.
 
 | Corner  | f 1.08 V | f 1.2 V | f 1.32 V | Drift | Supply at 1.2 V | Headroom at 1.08 V |
 |---------|----------|---------|----------|-------|-----------------|--------------------|
@@ -162,11 +163,12 @@ bias scaled to 5 uA on the chosen ring (R_bias and R_vt of 240 kohm, loop device
 | sf      |  41.03 |  40.19 |  39.09 |  -2.7 % |  23.5 uA | +181 mV (p2) |
 | fs      |  39.41 |  38.79 |  37.88 |  -2.3 % |  22.4 uA | +157 mV (p2) |
 
-The second change was the loop's headroom. At ss_cold and 1.08 V the loop's pmos diode needs 0.55 V and its loop device 0.51 V, so
-the follower had 10 mV and the loop pmos 70 mV, and the loop current fell at 1.08 V. A 6/1 loop
-pmos and a 1.25/2 loop device give the follower 190 mV and the loop pmos 220 mV, and ss_cold came
-to -3.5 %. The third was the sleep current. The 4/1 follower leaked 6.8 nA at ff and 1.32 V, so it
-is now 2/0.4, and the switch is 1/0.13.
+The second change was the loop's headroom. At ss_cold and 1.08 V the loop's pmos diode needs
+0.55 V and its loop device 0.51 V, so the follower had 10 mV and the loop pmos 70 mV, and the loop
+current fell at 1.08 V. A 6/1 loop pmos and a 1.25/2 loop device give the follower 190 mV and the
+loop pmos 220 mV. The third was the sleep current. The 4/1 follower leaked 6.8 nA at ff and
+1.32 V, so it is now 2/0.4, and the switch is 1/0.13. With both changes the chosen bias drifts
+-3.5 % at ss_cold (the table of the summed bias above).
 
 An early version of the loop had no compensation and a 0.5/0.13 start-up device, which turned on
 again whenever the loop current dipped. It oscillated at ff_cold and fs at 1.32 V and drew up to

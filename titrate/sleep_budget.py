@@ -32,9 +32,11 @@ TOP_LINES = (
 )
 ENABLES = ("bias_en", "ring_en")
 
-# The budget ran 1.01 to 1.15 times the whole schematic at every process
-# corner at 1.2 and 1.32 V, and with 1.5 it fails when its largest device is
-# left out at every process corner but sf, where 2 would miss it at ff too.
+# The factor was chosen on the bias study's first bias core, whose 4/1
+# follower was the largest device. The budget ran 1.01 to 1.15 times the
+# whole schematic at every process corner at 1.2 and 1.32 V, and leaving the
+# follower out took it under 1 / 1.5 at every process corner but sf, where a
+# factor of 2 would have missed it at ff too.
 FACTOR = 1.5
 
 

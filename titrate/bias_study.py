@@ -18,7 +18,6 @@ SUPPLIES   = (1.08, 1.2, 1.32)
 FOLDER     = Path("build") / "bias_study"
 TEMPLATES  = Path(__file__).parent / "templates"
 STEP       = 50e-12
-HEADROOM   = ("ss_cold", 1.08)
 
 
 class StudyError(Exception):

@@ -16,8 +16,8 @@ RAIL      = 0.05
 SLEEP_MAX = 20e-9
 READY_MAX = 150e-9
 EN_AT     = 10e-9
-STARTUP   = "xsu   pg    su    vss"
-HELD_OFF  = "xsu   pg    vss   vss"
+STARTUP   = "xsu   y     su_b     vdd"
+HELD_OFF  = "xsu   y     vdd      vdd"
 PASSIVES  = ("rppd", "cap_cmim")
 DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -103,14 +103,16 @@ def test_loop_stays_off_without_start_up(name, tmp_path):
         ["tran 0.1n 400n",
          "meas tran loop_v max v(xbias.x) from=100n to=400n",
          "meas tran ok_v max v(bias_ok) from=0 to=400n",
+         "meas tran node_v max v(xbias.ok) from=100n to=400n",
          "meas tran vbn_v find v(vbn) at=400n"],
         bias=held)
-    found = spice.run(deck, tmp_path / "held", ("loop_v", "ok_v", "vbn_v"))
+    found = spice.run(deck, tmp_path / "held", ("loop_v", "ok_v", "node_v", "vbn_v"))
 
     # R_bias still feeds the diode, so vbn is up while the loop is off
     assert found["vbn_v"] > 0.3
     assert found["loop_v"] < 0.02
     assert found["ok_v"] < RAIL
+    assert found["node_v"] < 0.1 * supply
 
 
 @pytest.mark.ngspice

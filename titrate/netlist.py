@@ -22,9 +22,9 @@ NAND_DEVICES  = ("enable_nmos", "enable_pmos")
 LOGIC_DEVICES = ("nmos", "pmos")
 DRIVER_DEVICES = ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")
 BIAS_DEVICES  = ("r_bias", "r_vt", "switch", "loop_nmos", "follower", "loop_pmos",
-                 "sum_pmos", "startup", "startup_pmos", "startup_sense", "diode",
-                 "mirror_nmos", "mirror_pmos", "ok_source", "ok_sink", "loop_cap",
-                 "logic_nmos", "logic_pmos")
+                 "sum_pmos", "startup", "release_delay", "diode", "mirror_nmos",
+                 "mirror_pmos", "ok_source", "ok_sink", "loop_cap", "logic_nmos",
+                 "logic_pmos")
 
 
 class NetlistError(Exception):

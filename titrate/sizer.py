@@ -32,9 +32,10 @@ LOOP_WIDTH     = 0.25        # um of loop device (L = 2 um) per uA of I_ref
 # Sleep model at ff, 27 C and 1.32 V from titrate sleep-budget on the bias
 # study's design (1 um inverter nmos): the three inverter nmos that are on
 # draw 1.36 nA each by gate tunnelling and the two that are off leak 1.19 nA
-# each, and the rest of the bias generator and ring draws 6.2 nA.
+# each, and the rest of the macro (bias generator, ring and clock gate) draws
+# 10.3 nA, the whole schematic's 16.74 nA less those five.
 SLEEP_RING     = 3 * 1.36e-9 + 2 * 1.19e-9     # A per um of inverter nmos width
-SLEEP_REST     = 6.2e-9
+SLEEP_REST     = 10.3e-9
 
 # Supply charge a period beyond the five nodes and the bias branches, mostly
 # crowbar in the tap buffer's first NAND on the slow tap, from the bias
@@ -56,8 +57,8 @@ BOUNDS    = {"current_ua": (4.0, 40.0), "width": (0.3, 8.0), "plate": (1.2, 6.0)
 # under the minimum width is made longer instead.
 REFERENCE_UA = 5.0
 MIN_WIDTH    = 0.15
-SCALED       = ("loop_nmos", "follower", "loop_pmos", "sum_pmos", "startup_sense",
-                "startup_pmos", "diode", "mirror_nmos", "mirror_pmos", "ok_source", "ok_sink")
+SCALED       = ("loop_nmos", "follower", "loop_pmos", "sum_pmos", "diode", "mirror_nmos",
+                "mirror_pmos", "ok_source", "ok_sink")
 START     = {"current_ua": 5.0, "width": 1.0, "plate": 2.2, "ratio": 1.0}
 
 

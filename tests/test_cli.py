@@ -84,3 +84,22 @@ def test_tables_bad_worker_count_fails(workers):
     with pytest.raises(SystemExit) as stop:
         cli.main(["tables", "--workers", workers])
     assert stop.value.code != 0
+
+
+# ----------------------------------------------------------------------------
+# Bias check
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("seeds", ["0", "-3", "many"])
+def test_bias_check_bad_seed_count_fails(seeds):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["bias-check", str(DESIGN), "--seeds", seeds])
+    assert stop.value.code != 0
+
+
+def test_bias_check_bad_limits_is_one_line_and_non_zero(tmp_path, capsys):
+    status = cli.main(["bias-check", str(DESIGN), "--limits",
+                       str(CASES / "limits_no_corner.toml"), "--folder", str(tmp_path)])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 1
+    assert len(error) == 1 and "no [[corner]]" in error[0]

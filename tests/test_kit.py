@@ -135,6 +135,16 @@ def test_capacitor_corner_lines(cap):
     assert find_kit().corner_lines(cap=cap)[2] == f".lib cornerCAP.lib cap_{cap}"
 
 
+def test_mismatch_corner_lines_name_sections_of_the_kit():
+    lines = find_kit().corner_lines("ff", "bcs", "wcs", mismatch=True)
+    assert lines == [".lib cornerMOSlv.lib mos_ff_mismatch",
+                     ".lib cornerRES.lib res_bcs_mismatch",
+                     ".lib cornerCAP.lib cap_wcs_mismatch"]
+    for line in lines:
+        library, name = line.split()[1:]
+        assert name in library_sections(find_kit().models / library)
+
+
 @pytest.mark.parametrize("library, prefix, sections", CORNER_LIBRARIES)
 def test_sections_exist_in_kit_libraries(library, prefix, sections):
     path = find_kit().models / library

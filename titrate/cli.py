@@ -5,13 +5,13 @@
 import argparse
 import sys
 
-from titrate import (bias_study, layout, netlist, oscillation, sizer, sleep_budget,
+from titrate import (bias_loop, bias_study, layout, netlist, oscillation, sizer, sleep_budget,
                      stage_tables, tables, target)
 from titrate.kit import KitError
 
 ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
           tables.TableError, oscillation.OscillationError, bias_study.StudyError,
-          sizer.SizerError, stage_tables.StageError)
+          sizer.SizerError, stage_tables.StageError, bias_loop.LoopError)
 
 
 # ----------------------------------------------------------------------------
@@ -74,6 +74,22 @@ def study_bias(arguments):
     print()
     print(bias_study.markdown(candidate, rows, command))
     return 0
+
+
+def check_bias(arguments):
+    design = netlist.load_design(arguments.design)
+    seeds = tuple(range(1, arguments.seeds + 1))
+    found = bias_loop.check(design, arguments.limits, arguments.folder, arguments.workers,
+                            seeds, progress=print)
+    command = f"titrate bias-check {arguments.design}"
+    if arguments.seeds != len(bias_loop.SEEDS):
+        command += f" --seeds {arguments.seeds}"
+    print()
+    print(found.report(command))
+    problems = found.failures()
+    for problem in problems:
+        print(f"titrate: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def check_size(arguments):
@@ -139,6 +155,16 @@ def parser():
     command.add_argument("--corners", default="",
                          help="comma-separated corner names, every corner when left out")
     command.set_defaults(action=study_bias)
+
+    command = commands.add_parser("bias-check",
+                                  help="loop gain, start-up and bias_ok of the bias core")
+    command.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")
+    shared_options(command)
+    command.add_argument("--folder", default=str(bias_loop.FOLDER), help="folder of the runs")
+    command.add_argument("--seeds", type=sleep_budget.whole_number,
+                         default=len(bias_loop.SEEDS),
+                         help="mismatch samples at tt, seeds 1 to N")
+    command.set_defaults(action=check_bias)
 
     command = commands.add_parser("size", help="size a design for least supply current")
     command.add_argument("design", help="target file, such as designs/wakeup_40mhz.toml")

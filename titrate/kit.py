@@ -60,11 +60,13 @@ class Kit:
         target.write_text(text + THREADS_LINE + "\n")
         return target
 
-    def corner_lines(self, process="tt", res="typ", cap="typ"):
+    def corner_lines(self, process="tt", res="typ", cap="typ", mismatch=False):
+        # The kit's mismatch sections draw every device afresh from .option seed
+        tail = "_mismatch" if mismatch else ""
         return [
-            f".lib {MOS_LIBRARY} {section('mos', process, MOS_SECTIONS)}",
-            f".lib {RES_LIBRARY} {section('res', res, RES_SECTIONS)}",
-            f".lib {CAP_LIBRARY} {section('cap', cap, CAP_SECTIONS)}",
+            f".lib {MOS_LIBRARY} {section('mos', process, MOS_SECTIONS)}{tail}",
+            f".lib {RES_LIBRARY} {section('res', res, RES_SECTIONS)}{tail}",
+            f".lib {CAP_LIBRARY} {section('cap', cap, CAP_SECTIONS)}{tail}",
         ]
 
 

@@ -20,6 +20,8 @@ SUPPLY  = 1.32
 RAILS   = ("vdd", "vss")
 TOP     = "top"
 SHOWN   = 10
+SLEEP   = "sleep"
+MARGIN  = 0.05
 PORTS   = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
@@ -27,10 +29,11 @@ PORTS   = {
     "cap_cmim":     ("plus", "minus"),
 }
 TOP_LINES = (
-    "xbias  vbn  vbp  bias_en  bias_ok   vdd  vss  bias_core",
-    "xring  vbn  vbp  ring_en  clk_ring  vdd  vss  ring",
+    "xbias  vbn       vbp      bias_en    bias_ok   vdd  vss  bias_core",
+    "xring  vbn       vbp      ring_en    clk_ring  vdd  vss  ring",
+    "xgate  clk_ring  gate_en  gate_open  clk_out   vdd  vss  clock_gate",
 )
-ENABLES = ("bias_en", "ring_en")
+ENABLES = ("bias_en", "ring_en", "gate_en")
 
 # The factor was chosen on the bias study's first bias core, whose 4/1
 # follower was the largest device. The budget ran 1.01 to 1.15 times the
@@ -251,6 +254,13 @@ def volts(level, supply):
     return supply if level == "vdd" else 0.0
 
 
+def check_supply(supply):
+    if isinstance(supply, bool) or not isinstance(supply, (int, float)) \
+            or not math.isfinite(supply) or supply <= 0:
+        raise SleepError(f"supply must be a positive number of V, not {supply!r}")
+    return float(supply)
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -375,6 +385,7 @@ def whole_schematic(texts, nets, corner, supply, folder, kit):
 
 def sleep_budget(design, corner, supply=SUPPLY, states=STATES, folder=FOLDER, kit=None,
                  source="the design file"):
+    supply = check_supply(supply)
     kit = find_kit() if kit is None else kit
     texts = netlist.cells(design, source)
     devices, nets = flatten(parse_cells(texts), load_states(states), states)
@@ -387,11 +398,16 @@ def sleep_budget(design, corner, supply=SUPPLY, states=STATES, folder=FOLDER, ki
 # Comparison
 # ----------------------------------------------------------------------------
 
+def positive_current(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value <= 0:
+        raise SleepError(f"{name} must be a positive current, not {value!r}")
+    return value
+
+
 def ratio(total, whole):
-    for name, value in (("budget", total), ("whole-schematic current", whole)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise SleepError(f"{name} must be a positive current, not {value!r}")
+    positive_current("budget", total)
+    positive_current("whole-schematic current", whole)
     return total / whole
 
 
@@ -409,10 +425,68 @@ def largest(draws, count=SHOWN):
     return sorted(draws, key=lambda draw: draw.current, reverse=True)[:count]
 
 
+def by_instance(draws):
+    """Sum of the draws under each top-level instance, largest first."""
+    sums = {}
+    for draw in draws:
+        top = draw.device.split(".")[0]
+        sums[top] = sums.get(top, 0.0) + draw.current
+    if not sums:
+        raise SleepError("no device draws to sum")
+    return sorted(sums.items(), key=lambda pair: pair[1], reverse=True)
+
+
 def misplaced(nets, voltages, supply):
     """Nets that sit nearer the other rail than their declared one."""
     return [net for name, net in nets.items()
             if abs(voltages[name] - volts(net.level, supply)) > supply / 2]
+
+
+def rail_distance(voltage, supply):
+    return min(abs(voltage), abs(supply - voltage))
+
+
+def off_rail(nets, voltages, supply, margin=MARGIN):
+    """Nets farther than margin from both rails, farthest first, as (net, volts)."""
+    supply = check_supply(supply)
+    found = []
+    for name, net in nets.items():
+        voltage = voltages.get(name)
+        if isinstance(voltage, bool) or not isinstance(voltage, (int, float)) \
+                or not math.isfinite(voltage):
+            raise SleepError(f"net {name} has no usable voltage, {voltage!r}")
+        if rail_distance(voltage, supply) > margin:
+            found.append((net, voltage))
+    return sorted(found, key=lambda pair: rail_distance(pair[1], supply), reverse=True)
+
+
+# ----------------------------------------------------------------------------
+# Sleep row of the limits
+# ----------------------------------------------------------------------------
+
+def sleep_limit(limits=tables.LIMITS, name=SLEEP):
+    """Maximum of the sleep row of the limits file, in A."""
+    rows = read_toml(limits, SleepError, "limits file").get("spec")
+    if not isinstance(rows, list):
+        raise SleepError(f"{limits}: no [[spec]] rows")
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+    if len(found) != 1:
+        raise SleepError(f"{limits}: {len(found)} spec rows named {name}, one is needed")
+    row = found[0]
+    if row.get("unit") != "nA":
+        raise SleepError(f"{limits}: spec {name} is in {row.get('unit')!r}, not nA")
+    limit = row.get("max")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) \
+            or not math.isfinite(limit) or limit <= 0:
+        raise SleepError(f"{limits}: spec {name} has max {limit!r}, "
+                         f"not a positive number of nA")
+    return limit * 1e-9
+
+
+def under_limit(current, limit):
+    positive_current("sleep current", current)
+    positive_current("sleep row", limit)
+    return current <= limit
 
 
 # ----------------------------------------------------------------------------
@@ -428,6 +502,10 @@ def report(result, design_name, count=SHOWN):
     ]
     for draw in largest(result.draws, count):
         lines.append(f"{draw.device:28s} {draw.model:14s} {draw.current * 1e9:7.3f} nA")
+    lines.append("")
+    for top, current in by_instance(result.draws):
+        lines.append(f"{top:28s} {'instance':14s} {current * 1e9:7.3f} nA  "
+                     f"{current / result.total:6.1%}")
     lines += [
         "",
         f"{'sum of devices':43s} {result.total * 1e9:7.3f} nA",
@@ -436,6 +514,13 @@ def report(result, design_name, count=SHOWN):
         f"(limits {1 / FACTOR:.3g} to {FACTOR:g})",
     ]
     return "\n".join(lines)
+
+
+def supply_volts(text):
+    try:
+        return check_supply(float(text))
+    except (ValueError, SleepError):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive supply in V") from None
 
 
 def whole_number(text):
@@ -454,7 +539,7 @@ def parser():
                                               "against the whole schematic")
     top.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
     top.add_argument("--corner", default="tt", help="corner name of the limits file")
-    top.add_argument("--supply", type=float, default=SUPPLY, help="supply in V")
+    top.add_argument("--supply", type=supply_volts, default=SUPPLY, help="supply in V")
     top.add_argument("--temp", type=float, default=TEMP, help="temperature in C")
     top.add_argument("--states", default=str(STATES), help="declared sleep levels")
     top.add_argument("--limits", default=str(tables.LIMITS),
@@ -464,8 +549,11 @@ def parser():
     return top
 
 
-def problems(result):
+def problems(result, limit):
     found = []
+    if not under_limit(result.whole, limit):
+        found.append(f"whole schematic draws {result.whole * 1e9:.3f} nA, over the "
+                     f"sleep row of {limit * 1e9:g} nA")
     if not result.agrees:
         found.append(f"budget is {result.ratio:.3f} times the whole schematic, "
                      f"outside {1 / FACTOR:.3g} to {FACTOR:g}")
@@ -480,6 +568,7 @@ def main(argv=None):
     try:
         design = netlist.load_design(arguments.design)
         corner = sleep_corner(arguments.corner, arguments.limits, arguments.temp)
+        limit  = sleep_limit(arguments.limits)
         result = sleep_budget(design, corner, arguments.supply, arguments.states,
                               arguments.folder, source=Path(arguments.design).name)
     except (SleepError, netlist.NetlistError, KitError) as error:
@@ -487,7 +576,7 @@ def main(argv=None):
         return 1
 
     print(report(result, arguments.design, arguments.top))
-    found = problems(result)
+    found = problems(result, limit)
     for problem in found:
         print(f"sleep budget: {problem}", file=sys.stderr)
     return 1 if found else 0

@@ -192,6 +192,57 @@ architecture and the run that covers each.
      - None yet, because the row is a stretch goal. More starving current and capacitance or
        filtered bias lines are held in reserve (the architecture, section 5).
      - Not yet covered. The jitter bench and its check against .noise will cover it.
+   * - A2
+     - The threshold-referenced loop rang at ff, 125 C. x overshot to 0.50 V against 0.23 V
+       settled, so bias_ok rose at 20 ns, fell at 67 ns and rose again at 78 ns (1.2 V), and the
+       controller latched ring_en on the overshoot.
+     - high
+     - The start-up is a 0.15/4 pmos that drives current into y until the comparator sees the
+       loop current. bias_ok is the comparator delayed by a 0.15/8 pmos and ANDed with the
+       start-up's off state. The loop keeps its 5 by 5 um cap_cmim on y (the architecture,
+       section 1.3).
+     - Covered on the schematic by ``tests/test_bias_loop.py``. The phase margin by Tian's probe is
+       73.8 degrees or more at the seven corners and three supplies, and the loop current
+       overshoots by 0.1 % or less after release (``test_phase_margin_at_every_corner_and_supply``,
+       ``test_start_up_at_every_corner_and_supply``). bias_ok rises exactly once at every point
+       and in 40 mismatch samples at tt (``test_start_up_in_mismatch_samples``). The phase margin
+       is compared with a transient step at tt by ``test_loop_gain_predicts_the_transient_step``.
+       The extracted block is not yet built.
+   * - A3
+     - At ff, 125 C and 1.32 V the bias_ok copy carried 1.03 uA against a 1.00 uA sink, ok sat at
+       0.94 V and its inverter drew 8 uA of crowbar current. With mismatch bias_ok might never
+       rise.
+     - high
+     - The sink is a 0.295/28 nmos from vbn, about a tenth of the loop current.
+     - Covered on the schematic by ``tests/test_bias_loop.py``. The copy carries 6.69 times the
+       sink or more at every corner and supply, least at ff_hot and 1.32 V
+       (``test_comparator_ratio_at_every_corner_and_supply``), and 7.82 to 9.81 times in 40
+       mismatch samples (``test_comparator_ratio_in_mismatch_samples``). A ratio of 1.99 and a
+       stuck copy fail, and 2.01 passes (``test_ratio_just_either_side_of_two_and_stuck``). ok
+       settles within 0.7 % of vdd. With the start-up held off ok stays low at tt and ss_cold
+       (``test_loop_stays_off_without_start_up``). At ff_hot leakage starts the loop alone, listed
+       as titrate:miss:stuck_loop_ff_hot.
+   * - A4
+     - The sleep budget summed the bias core and the ring only. The clock gate drew 3.95 nA of the
+       macro's 15.56 nA at ff, 27 C and 1.32 V, which left 4.4 nA of margin unseen.
+     - medium
+     - The budget sums every device of the macro, the clock gate and the tap buffer included (the
+       architecture, section 1.4).
+     - Covered on the schematic by ``tests/test_sleep_budget.py``. The budget agrees with the
+       macro's DC operating point within a factor of 1.5 at tt, ss, ff, sf and fs, 27 C, 1.2 and
+       1.32 V, and the macro draws 16.74 nA at most, at ff and 1.32 V. Node a2 of the clock gate
+       sits 180 mV under vdd in sleep, listed as titrate:miss:clock_gate_a2_off_rail. The sleep
+       bench of the block is not yet built.
+   * - R2
+     - While the start-up device pulled the loop's pmos gate low the bias_ok copy carried 6 to 8
+       times its settled current, and bias_ok rose on that kick 20 to 23 ns after bias_en. A
+       small-signal phase margin says nothing about it.
+     - medium
+     - bias_ok is held low while the start-up device conducts, and the overshoot is judged after
+       release (the architecture, section 1.3).
+     - Covered by ``test_start_up_at_every_corner_and_supply`` and
+       ``test_start_up_in_mismatch_samples``, in which bias_ok first rises 4.1 ns or more after
+       the release, and by ``test_rise_before_release_fails`` on a made-up waveform.
 
 ---------------------
 3 Smaller corrections

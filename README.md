@@ -26,11 +26,13 @@ build/gds` with DESIGN the sized file, `designs/wakeup_40mhz.sized.toml`. The co
 | `titrate bias-study DESIGN STUDY NAME` | runs the ring with one bias candidate of a study file at every corner and supply and prints its table |
 | `titrate size TARGET` | sizes the ring and bias for least supply current and writes TARGET.sized.toml |
 | `titrate size-check SIZED` | compares the sizer's prediction for a sized file with ngspice at every corner and supply |
-| `titrate sleep-budget DESIGN` | sums each device's sleep current and compares the sum with the sleep operating point of the whole schematic |
+| `titrate bias-check DESIGN` | runs the bias core's loop gain, start-up and bias_ok comparator at every corner and supply and in 40 mismatch samples at tt, prints their tables, and fails when a figure misses its limit |
+| `titrate sleep-budget DESIGN` | sums each device's sleep current over the bias core, the ring and the clock gate, compares the sum with the sleep operating point of the whole schematic, and fails over the sleep row (`--corner`, `--supply`) |
 
 A table older than `titrate/tables.py`, or swept at another corner, is swept
-again. `make check` runs the last two, and `make test` runs them before the
-tests.
+again. `make check` runs `titrate check` on the sized design, and `make test`
+runs it before the tests. The tests run the bias check and the sleep budget
+themselves.
 
 The sign-off is `signoff run signoff/wakeup_clock.toml`. Only a report whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every

@@ -13,9 +13,11 @@ with R_bias equal to R_vt (215 kohm each, rppd 0.5 um x 419 um) and 5 uA at tt a
 ring is sized so that its frequency tracks I_ref / VDD at the slow and cold corner too. Its
 inverter nmos is 0.4 um long, where the kit's halo implant raises the threshold less than at
 0.13 um. On the schematic the worst drift is -3.5 % (ss, -40 C, 1.08 V), the frequency lies
-between 32.4 and 46.5 MHz over the seven corners and the three supplies, and it is 39.4 MHz at tt
-and 1.2 V (section 4). The sleep current of the bias generator and the ring is 0.7 to 12.7 nA at
-27 C and 1.32 V (section 6).
+between 32.4 and 46.4 MHz over the seven corners and the three supplies, and it is 39.4 MHz at tt
+and 1.2 V (section 4). The threshold-referenced loop has a phase margin of 73.8 degrees or more,
+and bias_ok rises exactly once, after the start-up has released, at every corner and supply and
+in 40 mismatch samples (section 6). The sleep current of the bias generator, the ring and the
+clock gate is 0.50 to 16.7 nA at 27 C, 1.2 and 1.32 V (section 7).
 
 The sizes are held in the design file, `designs/wakeup_40mhz.toml`, under [sizing.ring_stage] and
 [sizing.bias]. The template is `bias_core`. Every candidate and attempt below is kept in
@@ -78,7 +80,9 @@ capacitances, and ring_2x_nl_5ua keeps 7.3 fF of cap_cmim on a node of about 21 
 
 ## 4 Bias candidates
 
-The candidates below run on the chosen ring at every corner and supply.
+The candidates below run on the chosen ring at every corner and supply. The tables of the
+summed candidates were made with the start-up and comparator of section 6, the earlier
+candidates with their own sizes of the other devices.
 
 The ideal I = VDD / R is the reference for what the ring allows. Made by `titrate bias-study designs/wakeup_40mhz.toml designs/bias_study.toml ideal`.
 
@@ -112,13 +116,13 @@ and runs below the diode's current density, so V_GS1 is 110 to 190 mV under V_GS
 
 | Corner  | f 1.08 V | f 1.2 V | f 1.32 V | Drift | Supply at 1.2 V | Headroom at 1.08 V |
 |---------|----------|---------|----------|-------|-----------------|--------------------|
-| tt      |  39.84 |  39.42 |  38.70 |  -1.8 % |  22.3 uA | +172 mV (p2) |
-| ss_cold |  36.07 |  37.38 |  37.52 |  -3.5 % |  19.6 uA | +138 mV (p2) |
-| ss_hot  |  33.04 |  32.85 |  32.39 |  -1.4 % |  19.1 uA | +144 mV (p2) |
-| ff_cold |  46.45 |  45.62 |  44.64 |  -2.1 % |  26.3 uA | +204 mV (p2) |
-| ff_hot  |  37.83 |  37.24 |  36.69 |  +1.6 % |  26.0 uA | +212 mV (n1) |
-| sf      |  40.06 |  39.57 |  38.82 |  -1.9 % |  22.6 uA | +184 mV (p2) |
-| fs      |  39.54 |  39.24 |  38.60 |  -1.6 % |  22.1 uA | +157 mV (p2) |
+| tt      |  39.83 |  39.40 |  38.68 |  -1.8 % |  21.4 uA | +172 mV (p2) |
+| ss_cold |  36.05 |  37.36 |  37.50 |  -3.5 % |  19.0 uA | +138 mV (p2) |
+| ss_hot  |  33.03 |  32.84 |  32.38 |  -1.4 % |  18.5 uA | +144 mV (p2) |
+| ff_cold |  46.43 |  45.59 |  44.61 |  -2.1 % |  24.9 uA | +204 mV (p2) |
+| ff_hot  |  37.80 |  37.20 |  36.64 |  +1.6 % |  24.7 uA | +213 mV (n1) |
+| sf      |  40.04 |  39.56 |  38.80 |  -1.9 % |  21.7 uA | +184 mV (p2) |
+| fs      |  39.53 |  39.22 |  38.58 |  -1.6 % |  21.1 uA | +157 mV (p2) |
 
 With R_bias twice R_vt (296 and 148 kohm, rppd 0.5 um x 576 and 288 um), I_ref is flatter against
 the supply. That helps ss_cold but tilts every other corner, since the ring's own curve falls with
@@ -126,26 +130,26 @@ the supply there. Made by `titrate bias-study designs/wakeup_40mhz.toml designs/
 
 | Corner  | f 1.08 V | f 1.2 V | f 1.32 V | Drift | Supply at 1.2 V | Headroom at 1.08 V |
 |---------|----------|---------|----------|-------|-----------------|--------------------|
-| tt      |  41.42 |  39.97 |  38.36 |  -4.0 % |  24.5 uA | +167 mV (p2) |
-| ss_cold |  38.46 |  38.95 |  38.23 |  -1.9 % |  22.2 uA | +133 mV (p2) |
-| ss_hot  |  35.05 |  33.98 |  32.74 |  -3.7 % |  21.4 uA | +136 mV (p2) |
-| ff_cold |  47.25 |  45.28 |  43.37 |  +4.4 % |  28.1 uA | +202 mV (p2) |
-| ff_hot  |  38.03 |  36.52 |  35.22 |  +4.1 % |  27.4 uA | +212 mV (n1) |
-| sf      |  42.42 |  40.85 |  39.15 |  -4.2 % |  25.1 uA | +177 mV (p2) |
-| fs      |  40.36 |  39.08 |  37.62 |  -3.8 % |  23.9 uA | +154 mV (p2) |
+| tt      |  41.41 |  39.95 |  38.34 |  -4.0 % |  23.6 uA | +167 mV (p2) |
+| ss_cold |  38.44 |  38.93 |  38.21 |  -1.9 % |  21.6 uA | +133 mV (p2) |
+| ss_hot  |  35.04 |  33.97 |  32.73 |  -3.7 % |  20.8 uA | +136 mV (p2) |
+| ff_cold |  47.23 |  45.26 |  43.34 |  +4.4 % |  26.7 uA | +202 mV (p2) |
+| ff_hot  |  38.00 |  36.48 |  35.19 |  +4.2 % |  26.3 uA | +213 mV (n1) |
+| sf      |  42.41 |  40.84 |  39.14 |  -4.2 % |  24.3 uA | +177 mV (p2) |
+| fs      |  40.35 |  39.07 |  37.60 |  -3.8 % |  22.8 uA | +154 mV (p2) |
 
 The first summed bias on the first-cut ring is kept as the first attempt (R_bias and R_vt of
 300 kohm, loop device 0.2/1, follower 4/1, loop pmos 2/1, 4 uA). Made by `titrate bias-study designs/wakeup_40mhz.toml designs/bias_study.toml summed_first_cut`.
 
 | Corner  | f 1.08 V | f 1.2 V | f 1.32 V | Drift | Supply at 1.2 V | Headroom at 1.08 V |
 |---------|----------|---------|----------|-------|-----------------|--------------------|
-| tt      |  40.02 |  41.38 |  41.62 |  -3.3 % |  18.3 uA | +138 mV (p2) |
-| ss_cold |  30.86 |  34.50 |  36.59 | -10.6 % |  16.0 uA | +143 mV (p2) |
-| ss_hot  |  33.56 |  34.75 |  35.08 |  -3.4 % |  16.5 uA | +100 mV (p2) |
-| ff_cold |  48.22 |  49.17 |  48.98 |  -1.9 % |  20.8 uA | +168 mV (p2) |
-| ff_hot  |  44.39 |  43.87 |  43.14 |  -1.7 % |  22.0 uA | +170 mV (p2) |
-| sf      |  40.35 |  41.71 |  41.93 |  -3.3 % |  18.7 uA | +144 mV (n1) |
-| fs      |  39.56 |  40.98 |  41.28 |  -3.5 % |  17.8 uA | +129 mV (p2) |
+| tt      |  40.02 |  41.38 |  41.62 |  -3.3 % |  18.1 uA | +138 mV (p2) |
+| ss_cold |  30.86 |  34.50 |  36.59 | -10.6 % |  15.9 uA | +143 mV (p2) |
+| ss_hot  |  33.56 |  34.75 |  35.08 |  -3.4 % |  16.4 uA | +100 mV (p2) |
+| ff_cold |  48.22 |  49.17 |  48.98 |  -1.9 % |  20.6 uA | +168 mV (p2) |
+| ff_hot  |  44.09 |  43.58 |  42.85 |  -1.7 % |  21.7 uA | +171 mV (p2) |
+| sf      |  40.35 |  41.71 |  41.93 |  -3.3 % |  18.6 uA | +144 mV (n1) |
+| fs      |  39.56 |  40.98 |  41.28 |  -3.5 % |  17.7 uA | +129 mV (p2) |
 
 Three changes took the summed bias from the first attempt to the chosen one. The first was the
 ring sizes of section 3, which took ss_cold from -10.6 % to -4.8 %. The second attempt is that
@@ -155,13 +159,13 @@ designs/bias_study.toml summed_before_loop`.
 
 | Corner  | f 1.08 V | f 1.2 V | f 1.32 V | Drift | Supply at 1.2 V | Headroom at 1.08 V |
 |---------|----------|---------|----------|-------|-----------------|--------------------|
-| tt      |  40.28 |  39.50 |  38.48 |  -2.6 % |  23.0 uA | +170 mV (p2) |
-| ss_cold |  35.98 |  37.79 |  37.63 |  -4.8 % |  20.4 uA | +138 mV (p2) |
-| ss_hot  |  35.16 |  34.63 |  33.79 |  -2.4 % |  20.9 uA | +135 mV (p2) |
-| ff_cold |  45.20 |  44.08 |  42.89 |  -2.7 % |  26.0 uA | +207 mV (p2) |
-| ff_hot  |  38.66 |  37.67 |  36.80 |  +2.6 % |  27.0 uA | +209 mV (n1) |
-| sf      |  41.03 |  40.19 |  39.09 |  -2.7 % |  23.5 uA | +181 mV (p2) |
-| fs      |  39.41 |  38.79 |  37.88 |  -2.3 % |  22.4 uA | +157 mV (p2) |
+| tt      |  40.26 |  39.49 |  38.46 |  -2.6 % |  22.1 uA | +170 mV (p2) |
+| ss_cold |  35.96 |  37.77 |  37.61 |  -4.8 % |  19.8 uA | +138 mV (p2) |
+| ss_hot  |  35.15 |  34.62 |  33.78 |  -2.4 % |  20.3 uA | +135 mV (p2) |
+| ff_cold |  45.18 |  44.06 |  42.87 |  -2.7 % |  24.7 uA | +208 mV (p2) |
+| ff_hot  |  38.44 |  37.46 |  36.59 |  +2.6 % |  25.7 uA | +211 mV (n1) |
+| sf      |  41.02 |  40.17 |  39.07 |  -2.7 % |  22.7 uA | +181 mV (p2) |
+| fs      |  39.40 |  38.77 |  37.86 |  -2.4 % |  21.4 uA | +157 mV (p2) |
 
 The second change was the loop's headroom. At ss_cold and 1.08 V the loop's pmos diode needs
 0.55 V and its loop device 0.51 V, so the follower had 10 mV and the loop pmos 70 mV, and the loop
@@ -184,19 +188,20 @@ The bias generator is the template `bias_core`. Its parts are listed in the foll
 | R_bias and switch | xrb (rppd), xsw (pmos, gate en_b) | first term, cut at vdd while disabled |
 | loop | xm1, xm2, xm3, xm4, xrv (rppd), xcy (cap_cmim) | V_GS1 of xm1 across R_vt, xm2 follows onto R_vt |
 | sum | xm5 | copies the loop current into the reference diode |
-| start-up | xsp1, xsp2, xsn1, xsn2, xsu | a NOR of x and en_b pulls the loop gate low while the loop is off and bias_en is high |
 | reference and mirror | xdn, xmm, xdp | vbn for the starving nmos, vbp through one nmos-to-pmos mirror |
-| bias_ok | xok1, xok2, xok3, xob1 to xob4 | a copy of the loop current against a sink from vbn of about half the loop's nominal current |
+| comparator | xok1, xok2, xok3, xob1, xob2 | a copy of the loop current against a sink from vbn, ok high once the copy passes the sink |
+| start-up | xsp1, xsp2, xsn1, xsn2, xsu | a NAND of ok_b and bias_en turns on the 0.15/4 pmos xsu, which drives current into y until ok rises |
+| bias_ok | xod1, xod2, xob3 to xob8 | ok delayed by the 0.15/8 pmos xod1, then ANDed with the start-up's off state |
 | pulls | xpn, xpp, xpg, xpy | vbn, y to vss and vbp, the loop gate to vdd while disabled |
 
-bias_ok compares the loop's own current with a sink of 0.12 times I_ref, about 0.6 uA against a
-loop current of 1.5 to 2 uA. With the loop stuck the copy carries nothing while R_bias still feeds
-the sink, so bias_ok stays low. The schematic tests of `tests/test_bias_core.py` are listed in the
-following table.
+The comparator sets its sink from vbn with a 0.295/28 nmos, 0.12 to 0.20 uA against a loop
+current of 1.0 to 1.5 uA (section 6). With the loop stuck the copy carries nothing while R_bias
+still feeds the sink, so ok and bias_ok stay low. The schematic tests of `tests/test_bias_core.py`
+are listed in the following table.
 
 | Test | Check | Result |
 |---|---|---|
-| test_loop_stays_off_without_start_up | with xsu held off, x stays under 20 mV and bias_ok under 50 mV for 400 ns at tt and ss_cold | passes at tt and ss_cold; at ff_hot leakage alone starts the loop, listed as titrate:miss:stuck_loop_ff_hot |
+| test_loop_stays_off_without_start_up | with the gate of xsu tied to vdd, x stays under 20 mV, bias_ok under 50 mV and ok under 10 % of the supply for 400 ns at tt and ss_cold | passes at tt and ss_cold; at ff_hot leakage alone starts the loop, listed as titrate:miss:stuck_loop_ff_hot |
 | test_bias_ok_within_150_ns_at_ss_cold_low_supply | bias_ok crosses VDD / 2 within 150 ns of bias_en at ss, -40 C and 1.08 V | passes |
 | test_sleep_nodes_on_rails_and_current | with every enable low, every node of the bias generator and the ring within 50 mV of a rail and the supply current under 20 nA, at tt, ss, ff, sf and fs at 27 C and 1.32 V | passes |
 | test_only_kit_devices_and_passives | every element is a kit MOS device, rppd or cap_cmim | passes |
@@ -208,33 +213,219 @@ tap buffer followed a high node through a conducting nmos to within a threshold 
 to vss on its reset gate, the NAND stage has one on nn gated by ring_en_b with its enable nmos
 moved to the output, and the ring_en nmos of each NAND in the tap buffer sits at the output.
 
-## 6 Sleep budget
+## 6 Loop, start-up and bias_ok
 
-`titrate sleep-budget DESIGN --corner NAME` sums the current that each device draws from the
-supply in its sleep state. Every device is placed alone in one DC run with its terminals at the
-levels declared in `titrate/sleep_states.toml`, and the sum is compared with the sleep operating
-point of the whole schematic, which must agree within a factor of 1.5. The results at 27 C and
-1.32 V are listed in the following table. Each was made by `titrate sleep-budget
-designs/wakeup_40mhz.toml --corner NAME` with NAME the corner of that process.
+The bias generator was assembled with the ring, the tap buffer and the clock gate on the
+schematic, with its enables driven by sources, and run at the seven corners. The earlier core
+pulled the loop gate pg low through an nmos start-up device until x rose, and bias_ok followed its
+comparator through two inverters. At ff, 125 C x overshot to 0.50 V against 0.23 V settled, so
+bias_ok rose at 20 ns, fell at 67 ns and rose again at 78 ns (1.2 V). While the start-up device
+pulled pg low the copy carried 6 to 8 times its settled current and crossed the sink 20 to 23 ns
+after bias_en. At ff, 125 C and 1.32 V the copy carried 1.03 uA against a sink of 1.00 uA, ok
+settled at 0.94 V and the inverter behind it drew 8 uA.
 
-| Process | Sum of devices | Whole schematic | Ratio |
-|---|---|---|---|
-| tt | 3.26 nA  | 2.94 nA  | 1.11 |
-| ss | 0.72 nA  | 0.67 nA  | 1.06 |
-| ff | 14.45 nA | 12.65 nA | 1.14 |
-| sf | 2.54 nA  | 2.42 nA  | 1.05 |
-| fs | 5.79 nA  | 5.02 nA  | 1.15 |
+The core now drives a small current into y instead. The 0.15/4 pmos xsu conducts while bias_en is
+high and ok is low, and stops as soon as the copy passes the sink. The sink is about a tenth of
+the loop current, so the kick stops while the loop current is still rising, and the loop settles
+from below on its own gain. ok is then delayed by the 0.15/8 pmos xod1, which charges ok_d in 4 to
+10 ns, and bias_ok is ok_d AND su_b, so it can rise only once the start-up is off. xod1 is a long
+pmos because it is off in sleep, where a long nmos would tunnel through its gate.
 
-At ff the largest contributors are the follower xm2 (2.6 nA) and the inverter nmos devices of the
-ring (1.36 nA each for the three that are on, by gate tunnelling, and 1.19 nA each for the two
-that are off), which are 0.4 um long. The sum exceeds the whole schematic by 5 to 15 %, because a
-device placed alone sees its full terminal voltages where the schematic stacks some of them.
+### 6.1 Benches
 
-## 7 Runs not made
+The loop is broken between y and the gate of the follower xm2 (yg) with Tian's probe, a 0 V source
+vz from y to yg and a current source iz into yg. Both sources are 0 at DC, so the loop keeps its
+operating point. Two AC runs from 1 kHz to 10 GHz, one with vz and one with iz excited, give
 
-The study runs on the schematic without wiring or mismatch. The drift and frequency rows of the
+    Tv = -v(y) / v(yg),   Ti = i(vz) / (1 - i(vz)),   T = (Tv Ti - 1) / (Tv + Ti + 2)
+
+and the phase margin is 180 degrees plus the phase of T where |T| crosses unity, the least over
+every crossing. The figures of the other two benches are defined in the following table. In every
+bench bias_en rises at 10 ns with ring_en held low, and the transient runs to 400 ns in 50 ps steps.
+
+| Figure | Definition |
+|---|---|
+| Loop current | drain current of the loop's pmos diode xm3, mean of the last 50 ns, which must lie within 1 % of the mean of the 50 ns before |
+| Release | end of the last sample at which the start-up device xsu carries more than 1 % of the settled loop current |
+| Overshoot | peak loop current after release over the settled loop current, less one |
+| bias_ok, rises and falls | crossings of VDD / 2 by bias_ok after bias_en |
+| Margin | first rise of bias_ok less the release |
+| ok | mean of the comparator node over the last 50 ns |
+| Copy, sink | currents of xok1 and xok2 with their drains held at VDD / 2 by sources and ok held low until 100 ns after bias_en and high from then on, at 399 ns. Each is read from its source and from its device, which must agree within 1 % |
+
+The limits are a phase margin of 60 degrees or more, an overshoot of 10 % or less, exactly one rise
+and no fall of bias_ok with a margin above 0, ok within 10 % of a rail, and a copy of at least twice
+the sink. The mismatch samples use the kit's mos_tt_mismatch, res_typ_mismatch and cap_typ_mismatch
+sections with ngspice seeds 1 to 40. The start-up bench and the comparator bench each draw their
+own samples from the same seeds.
+
+The phase margin was compared once with a transient step at tt, 27 C and 1.2 V
+(`test_loop_gain_predicts_the_transient_step` in `tests/test_bias_loop.py`). A 1 mV step of vz in
+the closed loop moves y by -Tv / (1 + Tv) of the step, which is close to -T / (1 + T) while the
+gate of xm2 loads y lightly. The step response of T / (1 + T) was computed from the AC result. The comparison is listed in the following table.
+
+| Figure | From the loop gain (phase margin 76.9 degrees) | Transient step |
+|---|---|---|
+| Final value | 0.9544 | 0.9543 |
+| Overshoot | 0.85 % | 0.79 % |
+| 10 to 90 % rise | 7.47 ns | 7.90 ns |
+
+A loop gain of the wrong sign would settle at 1.05 and a factor of 2 in the gain would halve or
+double the rise time. The probe's operating point carries the same loop current as the settled
+start-up bench, 1.343 uA (`test_probe_keeps_the_dc_point`). The start-up figures agree with
+ngspice's own measures of the same run within one time step
+(`test_start_up_figures_match_ngspice_measures`).
+
+### 6.2 Attempts
+
+The attempts are listed in the following table. Each was run at the seven corners and three
+supplies with scratch decks of the start-up and loop-gain benches above. Those decks were not
+kept, and their figures are given as recorded. Only the last row was made by the committed
+command (section 6.3).
+
+| Attempt | Change | Result |
+|---|---|---|
+| earlier core | nmos 0.15/0.13 on pg, released when x rises, sink 0.15/2.36 | phase margin 61.9 degrees (ff_cold, 1.32 V) to 73.2 degrees, loop current 3 to 15 times its settled value after release, bias_ok falls again at ff_hot 1.2 and 1.32 V and fs 1.32 V, ok at 0.936 V at ff_hot 1.32 V |
+| longer nmos start-up | the same device 2 and 6 um long | overshoot 113 to 430 % |
+| pmos into y | pmos 0.15/4 from vdd into y, released by ok, sink 0.3/14 | overshoot up to 20.8 % at ff_hot 1.32 V |
+| weaker pmos | pmos 0.15/8, sink 0.3/14 | overshoot up to 24.5 % |
+| smaller copy | ok_source 2/1 | overshoot 49 to 52 % |
+| longer sink | pmos 0.15/4, sink 0.3/28 | overshoot 0.1 % or less and one rise of bias_ok at every point. With bias_ok gated by a delayed copy of the start-up's gate it rose only 0 to 0.75 ns after release |
+| delayed bias_ok | ok through a 0.15/2, 0.15/4 or 0.15/8 pmos, ANDed with su_b | least margin 1.15, 2.1 and 4.2 ns. The 0.15/8 pmos is chosen |
+| larger loop cap | xcy 6 by 6 and 7 by 7 um against 5 by 5 um | least phase margin 76.8 and 79 degrees against 73.8. xcy stays 5 by 5 um |
+
+The loop itself was not changed. Its 5 by 5 um cap_cmim on y already gives more than 60 degrees,
+and the ringing of the earlier core was the large-signal kick, not the small-signal loop. The sink
+of 0.295/28 is long so that it carries a tenth of the loop current from vbn at a width the kit
+allows.
+
+### 6.3 Results
+
+The tables below were made by one run of `titrate bias-check
+designs/wakeup_40mhz.sized.toml`, which exits with status 0 when every figure meets its limit.
+
+The phase margin at every corner and supply is listed in the following table, with the least unity-gain frequency of the three supplies.
+
+| Corner  | 1.08 V | 1.2 V | 1.32 V | Least unity-gain frequency |
+|---------|--------|-------|--------|----------------------------|
+| tt      |  77.5 |  76.9 |  76.4 | 31.4 MHz |
+| ss_cold |  76.2 |  74.9 |  74.2 | 40.2 MHz |
+| ss_hot  |  81.4 |  80.8 |  80.3 | 17.8 MHz |
+| ff_cold |  74.8 |  74.2 |  73.8 | 47.2 MHz |
+| ff_hot  |  86.5 |  86.0 |  85.7 | 17.1 MHz |
+| sf      |  77.4 |  76.7 |  76.1 | 33.1 MHz |
+| fs      |  77.8 |  77.2 |  76.8 | 29.6 MHz |
+
+The start-up at every corner and supply is listed in the following table. Times are from bias_en, and the overshoot is the loop current's peak after release over its settled value.
+
+| Corner  | Supply | Loop current | Release | bias_ok | Margin | Overshoot | Rises, falls | ok |
+|---------|--------|--------------|---------|---------|--------|-----------|--------------|----|
+| tt      | 1.08 V | 1.34 uA | 42.5 ns | 49.6 ns |  7.1 ns | +0.0 % | 1, 0 | 1.075 V |
+| tt      | 1.20 V | 1.34 uA | 35.9 ns | 42.0 ns |  6.1 ns | +0.0 % | 1, 0 | 1.194 V |
+| tt      | 1.32 V | 1.35 uA | 31.4 ns | 36.7 ns |  5.4 ns | +0.0 % | 1, 0 | 1.313 V |
+| ss_cold | 1.08 V | 1.50 uA | 52.3 ns | 59.4 ns |  7.1 ns | +0.1 % | 1, 0 | 1.075 V |
+| ss_cold | 1.20 V | 1.51 uA | 42.7 ns | 48.3 ns |  5.5 ns | +0.1 % | 1, 0 | 1.195 V |
+| ss_cold | 1.32 V | 1.51 uA | 36.5 ns | 41.1 ns |  4.6 ns | +0.1 % | 1, 0 | 1.314 V |
+| ss_hot  | 1.08 V | 1.16 uA | 57.4 ns | 67.8 ns | 10.4 ns | +0.0 % | 1, 0 | 1.074 V |
+| ss_hot  | 1.20 V | 1.17 uA | 45.8 ns | 54.6 ns |  8.8 ns | +0.0 % | 1, 0 | 1.194 V |
+| ss_hot  | 1.32 V | 1.17 uA | 38.9 ns | 46.7 ns |  7.8 ns | +0.0 % | 1, 0 | 1.313 V |
+| ff_cold | 1.08 V | 1.44 uA | 31.3 ns | 36.4 ns |  5.1 ns | +0.0 % | 1, 0 | 1.075 V |
+| ff_cold | 1.20 V | 1.45 uA | 27.4 ns | 31.9 ns |  4.5 ns | +0.0 % | 1, 0 | 1.194 V |
+| ff_cold | 1.32 V | 1.45 uA | 24.6 ns | 28.7 ns |  4.1 ns | +0.0 % | 1, 0 | 1.314 V |
+| ff_hot  | 1.08 V | 0.98 uA | 27.8 ns | 37.0 ns |  9.2 ns | +0.0 % | 1, 0 | 1.073 V |
+| ff_hot  | 1.20 V | 0.98 uA | 23.7 ns | 32.3 ns |  8.6 ns | +0.0 % | 1, 0 | 1.192 V |
+| ff_hot  | 1.32 V | 0.99 uA | 20.9 ns | 28.9 ns |  8.1 ns | +0.0 % | 1, 0 | 1.311 V |
+| sf      | 1.08 V | 1.45 uA | 40.0 ns | 47.1 ns |  7.2 ns | +0.0 % | 1, 0 | 1.075 V |
+| sf      | 1.20 V | 1.46 uA | 33.9 ns | 40.0 ns |  6.1 ns | +0.0 % | 1, 0 | 1.194 V |
+| sf      | 1.32 V | 1.46 uA | 29.6 ns | 35.1 ns |  5.5 ns | +0.0 % | 1, 0 | 1.314 V |
+| fs      | 1.08 V | 1.23 uA | 45.5 ns | 52.7 ns |  7.2 ns | +0.0 % | 1, 0 | 1.074 V |
+| fs      | 1.20 V | 1.23 uA | 38.4 ns | 44.5 ns |  6.0 ns | +0.0 % | 1, 0 | 1.194 V |
+| fs      | 1.32 V | 1.24 uA | 33.5 ns | 38.8 ns |  5.3 ns | +0.0 % | 1, 0 | 1.313 V |
+
+The comparator's copy and sink at every corner and supply are listed in the following table, with both drains at mid-rail.
+
+| Corner  | Supply | Copy | Sink | Ratio |
+|---------|--------|------|------|-------|
+| tt      | 1.08 V | 1.355 uA | 0.143 uA | 9.46 |
+| tt      | 1.20 V | 1.367 uA | 0.156 uA | 8.74 |
+| tt      | 1.32 V | 1.377 uA | 0.169 uA | 8.13 |
+| ss_cold | 1.08 V | 1.507 uA | 0.160 uA | 9.43 |
+| ss_cold | 1.20 V | 1.525 uA | 0.174 uA | 8.76 |
+| ss_cold | 1.32 V | 1.538 uA | 0.188 uA | 8.18 |
+| ss_hot  | 1.08 V | 1.176 uA | 0.117 uA | 10.06 |
+| ss_hot  | 1.20 V | 1.185 uA | 0.128 uA | 9.28 |
+| ss_hot  | 1.32 V | 1.192 uA | 0.138 uA | 8.62 |
+| ff_cold | 1.08 V | 1.467 uA | 0.172 uA | 8.55 |
+| ff_cold | 1.20 V | 1.482 uA | 0.187 uA | 7.91 |
+| ff_cold | 1.32 V | 1.494 uA | 0.203 uA | 7.37 |
+| ff_hot  | 1.08 V | 1.000 uA | 0.127 uA | 7.85 |
+| ff_hot  | 1.20 V | 1.007 uA | 0.140 uA | 7.22 |
+| ff_hot  | 1.32 V | 1.014 uA | 0.152 uA | 6.69 |
+| sf      | 1.08 V | 1.472 uA | 0.147 uA | 10.04 |
+| sf      | 1.20 V | 1.485 uA | 0.160 uA | 9.28 |
+| sf      | 1.32 V | 1.496 uA | 0.173 uA | 8.64 |
+| fs      | 1.08 V | 1.243 uA | 0.141 uA | 8.81 |
+| fs      | 1.20 V | 1.253 uA | 0.154 uA | 8.13 |
+| fs      | 1.32 V | 1.262 uA | 0.167 uA | 7.56 |
+
+With 40 mismatch samples at tt, 27 C and 1.2 V, from the same run, bias_ok rose exactly once in each, 5.7 ns or more after the start-up released, the overshoot was under 0.05 %, and the copy carried 7.82 to 9.81 times the sink. The least phase margin is 73.8 degrees at ff_cold and 1.32 V, and the least copy over sink is 6.69 at ff_hot and 1.32 V, where the earlier core had 1.03. ok settles within 0.7 % of vdd at every point, and bias_ok rises 29 to 68 ns after bias_en.
+
+## 7 Sleep budget
+
+`titrate sleep-budget DESIGN --corner NAME --supply VDD` sums the current that each device of the
+macro draws from the supply in its sleep state. The macro contains the bias core, the ring with its
+tap buffer and the clock gate, with bias_en, ring_en and gate_en held at 0 V. Every device is
+placed alone in one DC run with its terminals at the levels declared in
+`titrate/sleep_states.toml`, and the sum is compared with the DC operating point of the whole
+schematic. The two must agree within a factor of 1.5, and the whole schematic must stay under the
+sleep row of 20 nA. The results at 27 C are listed in the following table. Each was made by
+`titrate sleep-budget designs/wakeup_40mhz.toml --corner NAME --supply VDD` with the NAME and VDD
+of its row. The command takes the process of the corner NAME and runs it at 27 C.
+
+| Process | NAME    | VDD    | Sum of devices | Whole schematic | Ratio |
+|---------|---------|--------|----------------|-----------------|-------|
+| tt      | tt      | 1.2 V  | 2.90 nA        | 2.57 nA         | 1.13  |
+| tt      | tt      | 1.32 V | 3.88 nA        | 3.54 nA         | 1.10  |
+| ss      | ss_cold | 1.2 V  | 0.54 nA        | 0.50 nA         | 1.08  |
+| ss      | ss_cold | 1.32 V | 0.80 nA        | 0.76 nA         | 1.06  |
+| ff      | ff_cold | 1.2 V  | 14.88 nA       | 13.07 nA        | 1.14  |
+| ff      | ff_cold | 1.32 V | 18.67 nA       | 16.74 nA        | 1.12  |
+| sf      | sf      | 1.2 V  | 2.84 nA        | 2.72 nA         | 1.04  |
+| sf      | sf      | 1.32 V | 3.64 nA        | 3.52 nA         | 1.04  |
+| fs      | fs      | 1.2 V  | 4.90 nA        | 4.13 nA         | 1.18  |
+| fs      | fs      | 1.32 V | 6.52 nA        | 5.70 nA         | 1.14  |
+
+The whole schematic draws most at ff and 1.32 V, 16.74 nA, which is 3.26 nA under the sleep row.
+There the ring draws 8.49 nA of the sum, the bias core 6.09 nA and the clock gate 4.09 nA (22 %).
+The largest contributors at that point are listed in the following table.
+
+| Device         | Cell        | Sleep state                                               | Current      |
+|----------------|-------------|-----------------------------------------------------------|--------------|
+| xbias.xm2      | bias_core   | follower, off                                             | 2.58 nA      |
+| xgate.xmp11    | clock_gate  | output pmos (4 um), off                                   | 1.51 nA      |
+| xring.xsN.xmni | ring stages | inverter nmos of xs1, xs2 and xs4, on, by gate tunnelling | 1.36 nA each |
+| xring.xsN.xmni | ring stages | inverter nmos of xs3 and xs5, off                         | 1.19 nA each |
+| xbias.xmm      | bias_core   | nmos-to-pmos mirror, off                                  | 0.89 nA      |
+
+Of the clock gate's 4.09 nA, the off output pmos xmp11 draws 1.51 nA, the off pmos devices xmp4
+and xmp9 of the latch output and the AND inverter 0.50 nA each, and the on output nmos xmn11
+0.49 nA. The clock gate's share of the sum is 14 to 17 % at tt and ss, 22 to 23 % at ff, 34 to
+36 % at sf, where the pmos devices are fast, and 9 to 10 % at fs. The sum exceeds the whole
+schematic by 4 to 18 %, because a device placed alone sees its full terminal voltages where the
+schematic stacks some of them.
+
+In sleep every node of the macro lies within 50 mV of a rail at the five processes and 1.32 V
+except a2 of the clock gate, which lies 180 to 182 mV under vdd (1.138 to 1.140 V). a2 sits
+between xmn3, whose gate clk_b is high, and the off xmn2 (gate gate_en), so it follows the high
+open_b only to a threshold below clk_b. b2 and a3, each between two off nmos devices, rest at
+45 to 50 mV (49.9 mV at ff). The a2 case is listed as titrate:miss:clock_gate_a2_off_rail.
+
+## 8 Runs not made
+
+The frequency runs of sections 3 and 4 are made on the schematic without wiring or mismatch. The drift and frequency rows of the
 specification are judged on the extracted block, which is not built yet, so the drift row stays in
 signoff/pending. Supplies between 1.08 and 1.32 V other than the three listed were not run. The
-start-up of the bias generator was run at ss_cold and 1.08 V alone for its 150 ns limit; the other
-corners were seen to start in the study's runs, where ring_en rises at 300 ns. The sleep current
-at 1.2 V was run at ff alone (9.74 nA for the whole schematic).
+150 ns limit of bias_ok is tested at ss_cold and 1.08 V alone, and the start-up bench of section 6
+gives bias_ok 29 to 68 ns after bias_en at every corner and supply. Mismatch of the loop and the
+comparator was run at tt, 27 C and 1.2 V alone, 40 samples. The loop gain, the start-up and the
+comparator were run on the schematic only, so the wiring of the bias core is not in them.

@@ -10,7 +10,7 @@ DESIGN      := designs/wakeup_40mhz.sized.toml
 SIGNOFF     := signoff/wakeup_clock.toml
 TEMPLATES   := $(wildcard titrate/templates/*.j2)
 STAGES      := ring_stage ring_stage_high
-CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core clock_gate
+CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core clock_gate wakeup_clock
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS     := $(STAGES:%=build/gds/%.gds) build/gds/tap_buffer.gds build/gds/clock_gate.gds
 

@@ -16,9 +16,10 @@ whole ring periods to clk_out and always stops it low. A Verilog controller in t
 sequences bias_en, ring_en and gate_en and raises clk_ready after 16 rising edges of clk_ring.
 
 Of the block, the ring stage cells, the clock gate and the tap buffer are built through
-sign-off. The five-stage ring with its NAND
-stage and tap buffer, and the bias generator ``bias_core``, are built on the schematic only and
-are described in the bias study. Its netlist is generated from a template for a
+sign-off. The five-stage ring with its NAND stage and tap buffer, and the bias generator
+``bias_core``, are built on the schematic only and are described in the bias study. The macro
+``wakeup_clock`` is run by sign-off on its schematic with the run, drift and sleep benches, which
+are described in the benches document. Its netlist is generated from a template for a
 stage that resets low (an nmos to vss) or high (a pmos to vdd). The reset device on the output is
 gated by the ring enable, and a cap_cmim timing capacitor loads the output. The layout carries Via1
 to Via4 and TopVia1 stacks to both plates. The runs that cover the cell are listed in the following
@@ -243,6 +244,31 @@ architecture and the run that covers each.
      - Covered by ``test_start_up_at_every_corner_and_supply`` and
        ``test_start_up_in_mismatch_samples``, in which bias_ok first rises 4.1 ns or more after
        the release, and by ``test_rise_before_release_fails`` on a made-up waveform.
+   * - A1
+     - The design reaches 40 MHz only with the sizer's 3.2 fF of wiring a stage, which the
+       schematic does not hold. The bare schematic runs 49.4 MHz at tt, so freq_typ fails, and
+       55.5 MHz at ff, -40 C, so freq_corners fails.
+     - high
+     - Wiring of each stage read back from the extracted block, and the sizer run again until the
+       extracted tt frequency is within 2 % of the target. The schematic's frequency rows stay
+       pending with that reason (the architecture, section 3.4).
+     - Seen in the sign-off run on the macro's schematic (``signoff run
+       signoff/wakeup_clock.toml``, the run bench): 49.39 MHz at tt and 55.44 MHz at ff_cold,
+       and 6 of 40 mismatch samples over 52 MHz. The rows freq_typ, freq_corners and
+       freq_mismatch stay in signoff/pending with that reason. The extracted block and the
+       read-back are not yet built.
+   * - R4
+     - halve_starving_nmos cannot be drawn once bank devices are units of one size, and on the
+       bare schematic the clean design already fails the frequency rows, so the fault's failure
+       cannot be told apart.
+     - medium
+     - The fault is judged on the items that it turns from passing to failing, or stays listed
+       until the extracted netlist exists (the architecture, section 4.3).
+     - The ``[[fault]]`` entry halve_starving_nmos in ``signoff/wakeup_clock.toml`` patches the
+       sized file. Sign-off refuses it, because spec:freq_corners fails without it at ff_cold,
+       so it stays in signoff/pending with the corner that it turns from passing to failing
+       (ss_hot, 42.19 to 27.57 MHz). The patch halves the width, because the starving devices
+       are not yet banks of units.
 
 ---------------------
 3 Smaller corrections

@@ -72,7 +72,17 @@ def test_build_writes_every_cell(tmp_path):
     assert sorted(path.name for path in written) == sorted(
         f"{name}.spice" for name in
         ("ring_stage", "ring_stage_high", "ring_nand_stage", "tap_buffer", "ring",
-         "bias_core", "clock_gate"))
+         "bias_core", "clock_gate", "wakeup_clock"))
+
+
+def test_macro_holds_every_cell_it_instantiates(tmp_path):
+    text = netlist.wakeup_clock(netlist.load_design(DESIGN))
+    defined = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert defined[-1] == "wakeup_clock" and len(defined) == len(set(defined))
+    used = {line.split()[-1] for line in text.splitlines()
+            if line.startswith("x") and "=" not in line}
+    assert used <= set(defined)
+    assert text.splitlines()[0] == "* wakeup_clock"
 
 
 # ----------------------------------------------------------------------------

@@ -4,14 +4,16 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from titrate import (bias_loop, bias_study, layout, netlist, oscillation, sizer, sleep_budget,
-                     stage_tables, tables, target)
+from titrate import (benches, bias_loop, bias_study, layout, netlist, oscillation, sizer,
+                     sleep_budget, stage_tables, tables, target)
 from titrate.kit import KitError
 
 ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
           tables.TableError, oscillation.OscillationError, bias_study.StudyError,
-          sizer.SizerError, stage_tables.StageError, bias_loop.LoopError)
+          sizer.SizerError, stage_tables.StageError, bias_loop.LoopError,
+          benches.BenchError)
 
 
 # ----------------------------------------------------------------------------
@@ -92,6 +94,15 @@ def check_bias(arguments):
     return 1 if problems else 0
 
 
+def bench_cost(arguments):
+    design = netlist.load_design(arguments.design)
+    corners = tables.corners(arguments.limits)
+    found = benches.costs(design, corners, arguments.folder, progress=print)
+    print()
+    print(benches.cost_table(found, f"titrate bench-cost {arguments.design}"))
+    return 0
+
+
 def check_size(arguments):
     prediction, found = sizer.check(arguments.sized, arguments.limits, workers=arguments.workers)
     print()
@@ -165,6 +176,14 @@ def parser():
                          default=len(bias_loop.SEEDS),
                          help="mismatch samples at tt, seeds 1 to N")
     command.set_defaults(action=check_bias)
+
+    command = commands.add_parser("bench-cost", help="time one run of each sign-off bench")
+    command.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")
+    command.add_argument("--limits", default=str(tables.LIMITS),
+                         help="limits file that lists the corners")
+    command.add_argument("--folder", default=str(Path("build") / "bench_cost"),
+                         help="folder of the runs")
+    command.set_defaults(action=bench_cost)
 
     command = commands.add_parser("size", help="size a design for least supply current")
     command.add_argument("design", help="target file, such as designs/wakeup_40mhz.toml")

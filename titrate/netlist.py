@@ -125,6 +125,13 @@ def bias_core(design, name="bias_core", source="the design file", sizes=None):
     return template.render(name=name, p=sizes, um=micro, source=source)
 
 
+def wakeup_clock(design, name="wakeup_clock", source="the design file"):
+    """The macro with every cell that it instantiates, in one netlist."""
+    template = environment().get_template("wakeup_clock.sp.j2")
+    return template.render(name=name, cells=list(cells(design, source).values()),
+                           source=source)
+
+
 def cells(design, source="the design file"):
     """Every cell of the ring, in the order a deck includes them."""
     return {
@@ -143,7 +150,9 @@ def build(design_path, out_dir):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, text in cells(design, Path(design_path).name).items():
+    source = Path(design_path).name
+    views = {**cells(design, source), "wakeup_clock": wakeup_clock(design, source=source)}
+    for name, text in views.items():
         target = out_dir / f"{name}.spice"
         target.write_text(text)
         written.append(target)

@@ -27,6 +27,7 @@ build/gds` with DESIGN the sized file, `designs/wakeup_40mhz.sized.toml`. The co
 | `titrate size TARGET` | sizes the ring and bias for least supply current and writes TARGET.sized.toml |
 | `titrate size-check SIZED` | compares the sizer's prediction for a sized file with ngspice at every corner and supply |
 | `titrate bias-check DESIGN` | runs the bias core's loop gain, start-up and bias_ok comparator at every corner and supply and in 40 mismatch samples at tt, prints their tables, and fails when a figure misses its limit |
+| `titrate bench-cost DESIGN` | times one run of each sign-off bench at every corner and prints one-core seconds |
 | `titrate sleep-budget DESIGN` | sums each device's sleep current over the bias core, the ring and the clock gate, compares the sum with the sleep operating point of the whole schematic, and fails over the sleep row (`--corner`, `--supply`) |
 
 A table older than `titrate/tables.py`, or swept at another corner, is swept
@@ -65,8 +66,9 @@ the Debian packages and the Python environment itself.
 | `tb/`               | controller testbench |
 | `designs/`          | target files and sizes |
 | `signoff/`          | sign-off configuration, locked limits and the pending list |
+| `benches/`          | ngspice benches of the macro that sign-off runs |
 | `tests/`            | pytest tests, with own inputs in `tests/cases/` |
-| `doc/`              | design review, bias study and sizer |
+| `doc/`              | design review, bias study, sizer and benches |
 
 Generated netlists and layouts are written under `build/` and never committed.
 

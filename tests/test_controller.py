@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -193,7 +194,12 @@ def test_case(bench_results, case):
 # ----------------------------------------------------------------------------
 
 def test_every_patch_is_listed():
-    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(PATCHES)
+    # The circuit faults are planted by sign-off, from its [[fault]] entries
+    with open(ROOT / "signoff" / "wakeup_clock.toml", "rb") as handle:
+        entries = tomllib.load(handle).get("fault", [])
+    circuit = [Path(entry["patch"]).stem for entry in entries]
+    assert circuit and not set(circuit) & set(PATCHES)
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(PATCHES + circuit)
 
 
 @pytest.mark.parametrize("fault", PATCHES)

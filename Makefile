@@ -98,8 +98,15 @@ size: $(VENV)/.installed
 signoff: build
 	signoff run $(SIGNOFF)
 
-test: signoff check
-	$(PYTHON) -m pytest -q
+# The sign-off run starts first, and the gain check and the tests run beside
+# it, save the tests that read its extracted netlists and bench waveforms,
+# which wait for its end.
+test: build
+	signoff run $(SIGNOFF) > build/signoff.out 2>&1 & run=$$!; \
+	$(MAKE) --no-print-directory check && $(PYTHON) -m pytest -q -m "not signoff_output"; tests=$$?; \
+	wait $$run; signoff=$$?; cat build/signoff.out; \
+	$(PYTHON) -m pytest -q -m signoff_output; output=$$?; \
+	test $$tests -eq 0 -a $$signoff -eq 0 -a $$output -eq 0
 
 clean:
 	rm -rf build

@@ -45,7 +45,7 @@ print supply_ua
 
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata run_waves.txt v(clk_out) v(vdd) v(en_a) v(clk_ready) i(vdd)
 .endc
 

@@ -159,12 +159,13 @@ architecture and the run that covers each.
        to 5 % with the resistor ratio, densities, input width and headroom (the architecture,
        section 1.3).
      - Covered on the schematic by the bias study (Bias study of the wake-up clock, sections 3 and
-       4) and by ``test_chosen_bias_drift_within_five_percent``, which runs the ring with the chosen
-       bias at every corner and 1.08, 1.2 and 1.32 V. The worst drift is -3.5 % at ss, -40 C. The
-       sizer holds drift to 5 % with V_trip from simulated stage tables, and ``titrate size-check``
-       gives -3.1 % at worst for the sized 40 MHz design on the schematic with lumped wiring
-       (Sizer of the wake-up clock, section 4). The drift row of the extracted block is not yet
-       covered.
+       4), whose run at every corner gave -3.5 % at worst, at ss, -40 C, and by
+       ``test_chosen_bias_drift_within_five_percent``, which runs the ring with the chosen bias at
+       tt and ss_cold and 1.08, 1.2 and 1.32 V. The sizer holds drift to 5 % with V_trip from
+       simulated stage tables, and ``titrate size-check`` gives -3.1 % at worst for the sized
+       40 MHz design on the schematic with lumped wiring (Sizer of the wake-up clock, section 4).
+       The sign-off run measures the drift row of the sized macro on the schematic at every
+       corner, 2.77 % at most (ff_cold). The drift row of the extracted block is not yet covered.
    * - O4
      - An asynchronous drop of gate_en races the latch. At ss, -40 C and 1.08 V a fall 25 ps before
        the clock edge gave a 0.31 ns runt, a window that a few fixed disable instants miss.
@@ -269,6 +270,32 @@ architecture and the run that covers each.
        so it stays in signoff/pending with the corner that it turns from passing to failing
        (ss_hot, 42.19 to 27.57 MHz). The patch halves the width, because the starving devices
        are not yet banks of units.
+   * - R1
+     - unlatched_enable gives no runt when the controller's output follows clk_ring within 0.1 ns
+       (44 uV on clk_out at tt). The clock stops one pulse early and cleanly, so min_pulse passes.
+       A runt of 0.1 to 1 ns appears from 0.2 ns of delay.
+     - high
+     - The port table allows gate_en 0.1 to 3 ns after a clk_ring rise. The run and modes benches
+       pass the controller's outputs through d_buffer delays of the deck parameter ctrl_delay,
+       and the modes rows run at 0.1 and 3 ns (the architecture, sections 1.1, 4.2 and 4.3).
+     - The modes rows at both delays in the sign-off run on the schematic, and the ``[[fault]]``
+       entry unlatched_enable in ``signoff/wakeup_clock.toml``, which must fail spec:min_pulse.
+       The figures are in "Benches of the wake-up clock", section 4. On this clock gate the
+       fault gives a high pulse of 1.12 to 1.15 ns at the stop of each enable that ran, at tt
+       and the 0.1 ns delay (min_pulse 5.55 %), unlike the review's finding. The deck's bridge
+       ramps gate_en over 0.1 ns, so its midpoint lies 0.05 ns after the delay.
+   * - R5
+     - The modes figures could not see a re-enable that never starts, or a clk_ready left high
+       after an aborted count, so every row would pass.
+     - medium
+     - The row ready_every takes modes.ready_us over every enable held 1 us or longer, the
+       re-enable included, and an enable that never raises clk_ready fails the measure.
+       ready_glitches counts every departure from one rise an enable that runs and one fall a
+       stop, and a clk_ready high at the end (the architecture, sections 2 and 4.2).
+     - The ready_every and ready_glitches rows at every corner and both delays in sign-off, and
+       the post script's tests on made-up waveforms in ``tests/test_benches.py``
+       (``test_re_enable_that_never_starts_fails`` and ``test_each_ready_departure_counts``,
+       which holds a clk_ready left high).
 
 ---------------------
 3 Smaller corrections

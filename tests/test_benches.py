@@ -230,7 +230,7 @@ def test_edge_at_bench_step_matches_a_20_ps_run(run_tt, tmp_path):
     found, _ = run_tt
     coarse = post.run_figures(found.folder)["edge_ns"]
     fine_run = benches.run("run", design(), corner("tt"), SUPPLY, tmp_path / "fine",
-                           replace=[(STEP, "tran 10p 1150n 0 20p")])
+                           replace=[(STEP, "tran 10p 620n 0 20p")])
     fine = post.run_figures(fine_run.folder)["edge_ns"]
     assert coarse == pytest.approx(fine, rel=0.1)
 
@@ -240,12 +240,13 @@ def test_edge_at_bench_step_matches_a_20_ps_run(run_tt, tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.ngspice
-def test_drift_matches_the_run_bench_at_three_supplies(tmp_path):
+def test_drift_matches_the_run_bench_at_three_supplies(run_tt, tmp_path):
     drift = benches.run("drift", design(), corner("tt"), SUPPLY, tmp_path / "drift",
                         figures=("drift_pct",))
     freq = {supply: benches.run("run", design(), corner("tt"), supply,
                                 tmp_path / f"run_{supply:g}", figures=("freq_mhz",))
-            .figures["freq_mhz"] for supply in (1.08, 1.2, 1.32)}
+            .figures["freq_mhz"] for supply in (1.08, 1.32)}
+    freq[1.2] = run_tt[0].figures["freq_mhz"]
     changes = [100 * (freq[supply] / freq[1.2] - 1) for supply in (1.08, 1.32)]
     assert drift.figures["drift_pct"] == pytest.approx(max(map(abs, changes)), abs=0.3)
 
@@ -270,3 +271,177 @@ def test_cost_table_gives_a_row_a_bench_in_corner_order():
     lines = benches.cost_table(found, "cmd").splitlines()
     assert lines[2] == "| Bench | tt | ff_cold |"
     assert lines[4:] == ["| run | 14.3 | 15.8 |", "| sleep | 0.3 | 0.2 |"]
+
+
+# ----------------------------------------------------------------------------
+# Modes figures on made-up waveforms
+# ----------------------------------------------------------------------------
+
+NS       = 1e-9
+ENABLES  = ((30, 45), (150, 380), (600, 1150), (1300, 1850), (1890, 2940))
+READY    = ((960, 1200), (1660, 1900), (2280, 3000))
+RING     = ((195, 440), (645, 1200), (1345, 1900), (1960, 3000))
+PERIOD   = 20
+
+
+def levels(time, spans, supply=SUPPLY):
+    value = np.zeros_like(time)
+    for start, end in spans:
+        value[(time >= start * NS) & (time < end * NS)] = supply
+    return value
+
+
+def modes_waves(enables=ENABLES, ready=READY, ring=RING, short=None, stop=3400, step=0.1):
+    time = np.arange(0, stop * NS, step * NS)
+    pulses = []
+    for start, end in ready:
+        pulses += [(at, at + PERIOD / 2) for at in np.arange(start + 10, end - 5, PERIOD)]
+    if short:
+        index, width = short
+        pulses[index] = (pulses[index][0], pulses[index][0] + width)
+    return {"time": time, "v(en_a)": levels(time, enables), "v(clk_ready)": levels(time, ready),
+            "v(ring_en)": levels(time, ring), "v(clk_out)": levels(time, pulses),
+            "v(vdd)": np.full_like(time, SUPPLY)}
+
+
+def test_clean_modes_have_no_departure():
+    waves = modes_waves()
+    time, enable, ready = waves["time"], waves["v(en_a)"], waves["v(clk_ready)"]
+    assert post.ready_us(time, enable, ready, SUPPLY) == pytest.approx(0.39, abs=1e-3)
+    assert post.ready_glitches(time, enable, ready, SUPPLY) == 0
+    assert post.min_pulse_pct(time, waves["v(clk_out)"], SUPPLY) == pytest.approx(50, abs=1)
+    assert post.stop_v(time, waves["v(clk_out)"], waves["v(ring_en)"], SUPPLY) == 0
+    assert waveform.edges_while_low(time, waves["v(clk_out)"], ready, SUPPLY) == 0
+
+
+@pytest.mark.parametrize("held", [999, 1001])
+def test_enable_held_just_either_side_of_one_microsecond(held):
+    enables = ENABLES[:4] + ((1890, 1890 + held),)
+    ready = READY[:2] + ((1890 + 600, 1890 + held + 50),)
+    waves = modes_waves(enables, ready)
+    time, enable, ready = waves["time"], waves["v(en_a)"], waves["v(clk_ready)"]
+    if held > 1000:
+        assert post.ready_us(time, enable, ready, SUPPLY) == pytest.approx(0.6, abs=1e-3)
+    else:
+        with pytest.raises(post.PostError, match="no enable is held"):
+            post.ready_us(time, enable, ready, SUPPLY)
+
+
+def test_re_enable_that_never_starts_fails():
+    waves = modes_waves(ready=READY[:2])
+    with pytest.raises(post.PostError, match="never raises clk_ready"):
+        post.ready_us(waves["time"], waves["v(en_a)"], waves["v(clk_ready)"], SUPPLY)
+
+
+@pytest.mark.parametrize("ready, count", [
+    (READY[:2] + ((2280, 3500),), 1),                     # still high at the end
+    (((960, 1000), (1010, 1200)) + READY[1:], 2),         # a second rise and fall in one enable
+    (((960, 1100),) + READY[1:], 1),                      # falls while en is still high
+    (READY + ((3100, 3150),), 2),                         # rises and falls while en is low
+    (((200, 300),) + READY, 1),                           # falls in an aborted enable before its stop
+])
+def test_each_ready_departure_counts(ready, count):
+    waves = modes_waves(ready=ready)
+    found = post.ready_glitches(waves["time"], waves["v(en_a)"], waves["v(clk_ready)"], SUPPLY)
+    assert found == count
+
+
+@pytest.mark.parametrize("index", [3, 40])
+def test_shortest_pulse_is_found_wherever_it_lies(index):
+    waves = modes_waves(short=(index, 7.9))
+    found = post.min_pulse_pct(waves["time"], waves["v(clk_out)"], SUPPLY)
+    assert found == pytest.approx(100 * 7.9 / PERIOD, abs=0.5)
+
+
+@pytest.mark.parametrize("width", [7.97, 8.03])
+def test_pulse_just_either_side_of_forty_percent(width):
+    waves = modes_waves(short=(10, width), step=0.01)
+    found = post.min_pulse_pct(waves["time"], waves["v(clk_out)"], SUPPLY)
+    assert bool(found < 40) is (width < 8)
+
+
+@pytest.mark.parametrize("late", [0, 2])
+def test_highest_level_after_a_stop_is_found(late):
+    waves = modes_waves()
+    time = waves["time"]
+    stops = waveform.crossings(time, waves["v(ring_en)"], SUPPLY / 2, False)
+    clock = waves["v(clk_out)"].copy()
+    for index, level in ((late, 0.11), (1, 0.05)):
+        clock[np.abs(time - (stops[index] + 50 * NS)) < 1 * NS] = level
+    assert post.stop_v(time, clock, waves["v(ring_en)"], SUPPLY) == pytest.approx(0.11)
+
+
+def test_stop_too_near_the_end_fails():
+    waves = modes_waves(stop=3030)
+    with pytest.raises(post.PostError, match="too late"):
+        post.stop_v(waves["time"], waves["v(clk_out)"], waves["v(ring_en)"], SUPPLY)
+
+
+def test_ring_that_never_stops_fails():
+    waves = modes_waves(ring=((195, 4000),))
+    with pytest.raises(post.PostError, match="never falls"):
+        post.stop_v(waves["time"], waves["v(clk_out)"], waves["v(ring_en)"], SUPPLY)
+
+
+def test_edge_before_ready_counts():
+    waves = modes_waves()
+    clock = waves["v(clk_out)"] + levels(waves["time"], ((500, 510),))
+    assert waveform.edges_while_low(waves["time"], clock, waves["v(clk_ready)"], SUPPLY) == 1
+
+
+def write_modes(path, waves):
+    names = post.MODES_COLUMNS
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{waves[name][row]:.9e}" for name in names)
+              for row in range(0, len(waves["time"]), 5)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_modes_command_prints_five_figures(tmp_path, capsys):
+    write_modes(tmp_path / post.MODES_WAVES, modes_waves())
+    assert post.main(["modes", str(tmp_path)]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["ready_us", "ready_glitches", "min_pulse_pct", "stop_v", "early_edges"]
+
+
+@pytest.mark.parametrize("text", ["", "time v(clk_out)\n0 0\n1e-9 1.2\n", "garbled\n1 2 x\n"])
+def test_bad_modes_file_fails_and_prints_no_figure(text, tmp_path, capsys):
+    (tmp_path / post.MODES_WAVES).write_text(text)
+    assert post.main(["modes", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Modes bench against a plain reading of its waveform
+# ----------------------------------------------------------------------------
+
+# The sign-off run leaves the waveform of each modes run; make test runs
+# this test once the sign-off has ended.
+MODES_RUN = ROOT / "build" / "signoff" / "wakeup_clock" / "spec" / "modes" / "tt_ctrl_delay_3n"
+
+
+@pytest.mark.signoff_output
+def test_minimum_pulse_matches_a_plain_reading():
+    path = MODES_RUN / post.MODES_WAVES
+    if not path.is_file():
+        pytest.fail(f"{path}: no modes waveform, make signoff writes it")
+    waves = waveform.read(path, post.MODES_COLUMNS, repeats=True)
+    figure = post.modes_figures(MODES_RUN)["min_pulse_pct"]
+    reported = (MODES_RUN / "post.log").read_text()
+    assert f"min_pulse_pct = {figure:.6g}" in reported
+
+    # Samples on either side of half the supply, each edge read at its later sample
+    time, high = waves["time"], waves["v(clk_out)"] > SUPPLY / 2
+    edges = time[1:][high[1:] != high[:-1]]
+    widths = np.diff(edges)
+    period = 2 * np.median(widths)
+    inside = widths[widths < 1.5 * period]
+    assert len(inside) > 40
+    assert 100 * inside.min() / period == pytest.approx(figure, abs=1.0)
+
+
+def test_parameter_of_the_bench_is_replaced_in_its_own_line():
+    deck = benches.deck("modes", design(), corner("tt"), SUPPLY, find_kit(),
+                        params={"ctrl_delay": "3n", "scale": "1"})
+    assert ".param ctrl_delay = 3n" in deck and ".param ctrl_delay = 0.3n" not in deck
+    assert deck.count(".param ctrl_delay") == 1 and ".param scale = 1" in deck

@@ -100,17 +100,23 @@ def test_bias_core_candidate_starts_from_the_design_file():
 # Chosen bias on the schematic
 # ----------------------------------------------------------------------------
 
+# The sign-off run measures drift and frequency of the sized macro at every
+# corner, so the chosen bias of the study runs here at tt and at ss_cold,
+# where the study found its worst drift.
+CHOSEN_CORNERS = ("tt", "ss_cold")
+
+
 @pytest.fixture(scope="module")
 def chosen(tmp_path_factory):
     candidate = bias_study.load_candidate(STUDY, "summed", netlist.load_design(DESIGN))
     folder = tmp_path_factory.mktemp("study")
     return bias_study.study(candidate, LIMITS, folder, tables.workers_default(),
-                            progress=lambda line: None)
+                            progress=lambda line: None, names=CHOSEN_CORNERS)
 
 
 @pytest.mark.ngspice
 def test_chosen_bias_drift_within_five_percent(chosen):
-    assert len(chosen) == 7
+    assert [entry.corner for entry in chosen] == list(CHOSEN_CORNERS)
     drifts = {entry.corner: entry.drift_pct() for entry in chosen}
     assert all(abs(value) <= DRIFT_MAX for value in drifts.values()), drifts
 

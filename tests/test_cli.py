@@ -103,3 +103,9 @@ def test_bias_check_bad_limits_is_one_line_and_non_zero(tmp_path, capsys):
     error = capsys.readouterr().err.strip().splitlines()
     assert status == 1
     assert len(error) == 1 and "no [[corner]]" in error[0]
+
+
+def test_bench_cost_refuses_an_unknown_bench():
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["bench-cost", str(DESIGN), "--bench", "jitter_nokit"])
+    assert stop.value.code != 0

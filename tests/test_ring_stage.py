@@ -163,6 +163,7 @@ RISE_LOW_MISS = ("titrate:miss:extracted_rise_delay_low: the sized stage rises 2
 # Both stages of the bench are the extracted cell, so the load carries its
 # own wiring as a ring neighbour would.
 @pytest.mark.ngspice
+@pytest.mark.signoff_output
 @pytest.mark.parametrize("reset, edge", [
     ("low", "fall"), ("high", "fall"), ("high", "rise"),
     pytest.param("low", "rise", marks=pytest.mark.xfail(strict=True, reason=RISE_LOW_MISS)),

@@ -138,3 +138,27 @@ def test_waveform_file_reads(tmp_path):
     path.write_text("time v(a)\n0 0\n1e-9 1.2\n")
     found = waveform.read(path, ("time", "v(a)"))
     assert list(found["v(a)"]) == [0.0, 1.2]
+
+
+# ----------------------------------------------------------------------------
+# Repeated last point
+# ----------------------------------------------------------------------------
+
+def write_rows(path, times):
+    lines = [" time  v(a)"] + [f"{at:.7e} {index:.3e}" for index, at in enumerate(times)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_repeated_time_is_dropped_only_when_asked(tmp_path):
+    write_rows(tmp_path / "w.txt", [0.0, 1e-9, 2e-9, 3.15e-6, 3.15e-6])
+    with pytest.raises(WaveformError, match="does not rise"):
+        waveform.read(tmp_path / "w.txt", ("time", "v(a)"))
+    found = waveform.read(tmp_path / "w.txt", ("time", "v(a)"), repeats=True)
+    assert list(found["time"]) == [0.0, 1e-9, 2e-9, 3.15e-6]
+    assert found["v(a)"][-1] == 3.0
+
+
+def test_falling_time_fails_even_with_repeats(tmp_path):
+    write_rows(tmp_path / "w.txt", [0.0, 2e-9, 1e-9, 3e-9])
+    with pytest.raises(WaveformError, match="does not rise"):
+        waveform.read(tmp_path / "w.txt", ("time", "v(a)"), repeats=True)

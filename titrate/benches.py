@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import re
 import resource
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,8 +43,15 @@ def deck(name, design, corner, supply, kit, seed=0, params=None, replace=()):
               f".temp {corner.temp:g}", f".param vdd = {supply:g}"]
     if seed:
         header.append(f".option seed={seed}")
-    header += [f".param {key} = {value}" for key, value in (params or {}).items()]
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+
+    # A parameter that the bench sets itself is set in its own line
+    for key, value in (params or {}).items():
+        line = re.compile(rf"^\.param\s+{re.escape(key)}\s*=.*$", re.MULTILINE)
+        if line.search(body):
+            body = line.sub(f".param {key} = {value}", body)
+        else:
+            header.append(f".param {key} = {value}")
     for old, new in replace:
         if body.count(old) != 1:
             raise BenchError(f"{path}: expects one {old!r}")
@@ -71,7 +79,7 @@ def run(name, design, corner, supply, folder, kit=None, seed=0, params=None, fig
 
 # Every corner of the limits is at 1.2 V, and sign-off runs the sleep bench
 # at 27 C alone
-NAMES  = ("run", "drift", "sleep")
+NAMES  = ("run", "modes", "drift", "sleep")
 SUPPLY = 1.2
 TEMPS  = {"sleep": 27.0}
 

@@ -25,8 +25,8 @@ RELEASE_SHARE = 0.01
 SETTLE_SHARE  = 0.01
 
 EN_AT         = 10e-9
-STOP          = 400e-9
-STEP          = 50e-12
+STOP          = 250e-9
+STEP          = 100e-12
 SETTLE_SPAN   = 50e-9
 OK_HIGH       = 100e-9
 AC_POINTS     = 20

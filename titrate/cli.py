@@ -97,9 +97,12 @@ def check_bias(arguments):
 def bench_cost(arguments):
     design = netlist.load_design(arguments.design)
     corners = tables.corners(arguments.limits)
-    found = benches.costs(design, corners, arguments.folder, progress=print)
+    names = arguments.bench or benches.NAMES
+    found = benches.costs(design, corners, arguments.folder, names, progress=print)
+    command = f"titrate bench-cost {arguments.design}"
+    command += "".join(f" --bench {name}" for name in arguments.bench or ())
     print()
-    print(benches.cost_table(found, f"titrate bench-cost {arguments.design}"))
+    print(benches.cost_table(found, command))
     return 0
 
 
@@ -183,6 +186,8 @@ def parser():
                          help="limits file that lists the corners")
     command.add_argument("--folder", default=str(Path("build") / "bench_cost"),
                          help="folder of the runs")
+    command.add_argument("--bench", action="append", choices=benches.NAMES,
+                         help="one bench to time, every bench when left out")
     command.set_defaults(action=bench_cost)
 
     command = commands.add_parser("size", help="size a design for least supply current")

@@ -41,7 +41,7 @@ def edge_ns(time, clock, supply, periods=PERIODS):
 def run_figures(folder):
     path = Path(folder) / RUN_WAVES
     try:
-        waves = waveform.read(path, RUN_COLUMNS)
+        waves = waveform.read(path, RUN_COLUMNS, repeats=True)
     except waveform.WaveformError as error:
         raise PostError(str(error)) from None
     supply = float(np.median(waves["v(vdd)"]))
@@ -51,10 +51,133 @@ def run_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# Modes bench
+# ----------------------------------------------------------------------------
+
+MODES_WAVES   = "modes_waves.txt"
+MODES_COLUMNS = ("time", "v(clk_out)", "v(vdd)", "v(en_a)", "v(clk_ready)", "v(ring_en)")
+HELD          = 1e-6
+STOP_WAIT     = 50e-9
+REGULAR       = 1.5
+
+
+def segments(time, enable, supply):
+    """(rise, fall) of every enable, fall None for one still high at the end."""
+    half = supply / 2
+    rises = waveform.crossings(time, enable, half, True)
+    falls = waveform.crossings(time, enable, half, False)
+    if not len(rises):
+        raise PostError("en never rises")
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        found.append((float(rise), float(later[0]) if len(later) else None))
+    return found
+
+
+def ready_us(time, enable, ready, supply, held=HELD):
+    """Largest en-to-clk_ready time over the enables held for held or longer."""
+    rises = waveform.crossings(time, ready, supply / 2, True)
+    found = []
+    for rise, fall in segments(time, enable, supply):
+        end = time[-1] if fall is None else fall
+        if end - rise < held:
+            continue
+        inside = rises[(rises > rise) & (rises < end)]
+        if not len(inside):
+            raise PostError(f"the enable at {rise * 1e9:.1f} ns, held {(end - rise) * 1e6:.2f} us, "
+                            f"never raises clk_ready")
+        found.append(inside[0] - rise)
+    if not found:
+        raise PostError(f"no enable is held for {held * 1e6:g} us")
+    return 1e6 * max(found)
+
+
+def ready_glitches(time, enable, ready, supply):
+    """clk_ready edges that depart from one rise an enable and one fall a stop.
+
+    clk_ready must alternate, starting with a rise. A rise counts as a
+    departure when en is low or when the same enable has risen it before, a
+    fall when en has not fallen since the rise before it, and a clk_ready
+    still high at the end counts once.
+    """
+    half = supply / 2
+    starts = np.array([rise for rise, _ in segments(time, enable, supply)])
+    stops = waveform.crossings(time, enable, half, False)
+    edges = sorted([(float(at), True) for at in waveform.crossings(time, ready, half, True)]
+                   + [(float(at), False) for at in waveform.crossings(time, ready, half, False)])
+    count, high, risen_at, risen_by = 0, False, None, set()
+    for at, rising in edges:
+        if rising == high:
+            count += 1
+        if rising:
+            owner = int(np.sum(starts < at))
+            if waveform.level_at(time, enable, at) < half or owner in risen_by:
+                count += 1
+            risen_by.add(owner)
+            risen_at = at
+        elif risen_at is not None and not np.any((stops > risen_at) & (stops < at)):
+            count += 1
+        high = rising
+    if ready[-1] > half:
+        count += 1
+    return count
+
+
+def mean_period(time, clock, supply):
+    rises = waveform.crossings(time, clock, supply / 2, True)
+    if len(rises) < 3:
+        raise PostError(f"clk_out rises {len(rises)} times, too few for a period")
+    steps = np.diff(rises)
+    regular = steps[steps < REGULAR * np.median(steps)]
+    return float(np.mean(regular))
+
+
+def min_pulse_pct(time, clock, supply):
+    period = mean_period(time, clock, supply)
+    try:
+        groups = waveform.bursts(time, clock, supply, REGULAR * period)
+        return waveform.shortest_pulse(groups, period)
+    except waveform.WaveformError as error:
+        raise PostError(str(error)) from None
+
+
+def stop_v(time, clock, ring, supply, wait=STOP_WAIT):
+    """Highest clk_out level a wait after each fall of ring_en."""
+    stops = waveform.crossings(time, ring, supply / 2, False)
+    if not len(stops):
+        raise PostError("ring_en never falls, so no stop completes")
+    try:
+        return max(waveform.level_at(time, clock, at + wait) for at in stops)
+    except waveform.WaveformError as error:
+        raise PostError(f"a stop ends too late to read, {error}") from None
+
+
+def modes_figures(folder):
+    path = Path(folder) / MODES_WAVES
+    try:
+        waves = waveform.read(path, MODES_COLUMNS, repeats=True)
+    except waveform.WaveformError as error:
+        raise PostError(str(error)) from None
+    supply = float(np.median(waves["v(vdd)"]))
+    if supply <= 0:
+        raise PostError(f"{path}: the supply reads {supply:g} V")
+    time, clock = waves["time"], waves["v(clk_out)"]
+    enable, ready = waves["v(en_a)"], waves["v(clk_ready)"]
+    return {
+        "ready_us":       ready_us(time, enable, ready, supply),
+        "ready_glitches": ready_glitches(time, enable, ready, supply),
+        "min_pulse_pct":  min_pulse_pct(time, clock, supply),
+        "stop_v":         stop_v(time, clock, waves["v(ring_en)"], supply),
+        "early_edges":    waveform.edges_while_low(time, clock, ready, supply),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
-BENCHES = {"run": run_figures}
+BENCHES = {"run": run_figures, "modes": modes_figures}
 
 
 def main(argv=None):

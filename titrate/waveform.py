@@ -17,8 +17,12 @@ class WaveformError(Exception):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, names, repeats=False):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    With repeats, a row at the same time as the row before it is dropped,
+    because ngspice can print its last point twice.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -49,7 +53,11 @@ def read(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    steps = np.diff(data[:, 0])
+    if repeats:
+        data = data[np.concatenate(([True], steps != 0))]
+        steps = np.diff(data[:, 0])
+    if np.any(steps <= 0):
         raise WaveformError(f"{path}: time does not rise at every point")
     return {name: data[:, header.index(name)] for name in names}
 

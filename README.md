@@ -11,7 +11,7 @@ The first block is `wakeup_clock`, a 40 MHz clock into 50 fF, specified in
 After a clone, two commands are needed.
 
     make          # virtual environment, netlists and layouts, sign-off
-    make test     # the same, then every test
+    make test     # the views, then sign-off with every test beside it
 
 The views are written under `build/` by the `titrate` command, which `make`
 calls as `titrate netlist DESIGN build/netlist` and `titrate layout DESIGN
@@ -31,9 +31,11 @@ build/gds` with DESIGN the sized file, `designs/wakeup_40mhz.sized.toml`. The co
 | `titrate sleep-budget DESIGN` | sums each device's sleep current over the bias core, the ring and the clock gate, compares the sum with the sleep operating point of the whole schematic, and fails over the sleep row (`--corner`, `--supply`) |
 
 A table older than `titrate/tables.py`, or swept at another corner, is swept
-again. `make check` runs `titrate check` on the sized design, and `make test`
-runs it before the tests. The tests run the bias check and the sleep budget
-themselves.
+again. `make check` runs `titrate check` on the sized design. `make test`
+starts the sign-off run, runs the check and the tests beside it, and runs the
+tests that read the sign-off run's extracted netlists and bench waveforms once
+it has ended. It fails when any of the three fails. The tests run the bias
+check and the sleep budget themselves.
 
 The sign-off is `signoff run signoff/wakeup_clock.toml`. Only a report whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every

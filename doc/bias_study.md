@@ -241,7 +241,9 @@ operating point. Two AC runs from 1 kHz to 10 GHz, one with vz and one with iz e
 
 and the phase margin is 180 degrees plus the phase of T where |T| crosses unity, the least over
 every crossing. The figures of the other two benches are defined in the following table. In every
-bench bias_en rises at 10 ns with ring_en held low, and the transient runs to 400 ns in 50 ps steps.
+bench bias_en rises at 10 ns with ring_en held low, and the transient runs to 250 ns in steps of
+100 ps at most. An earlier run to 400 ns in 50 ps steps gave the same ratios and times within
+0.2 ns; the shorter run was taken to bring the CI run under its budget.
 
 | Figure | Definition |
 |---|---|
@@ -322,25 +324,25 @@ The start-up at every corner and supply is listed in the following table. Times 
 |---------|--------|--------------|---------|---------|--------|-----------|--------------|----|
 | tt      | 1.08 V | 1.34 uA | 42.5 ns | 49.6 ns |  7.1 ns | +0.0 % | 1, 0 | 1.075 V |
 | tt      | 1.20 V | 1.34 uA | 35.9 ns | 42.0 ns |  6.1 ns | +0.0 % | 1, 0 | 1.194 V |
-| tt      | 1.32 V | 1.35 uA | 31.4 ns | 36.7 ns |  5.4 ns | +0.0 % | 1, 0 | 1.313 V |
+| tt      | 1.32 V | 1.35 uA | 31.4 ns | 36.7 ns |  5.3 ns | +0.0 % | 1, 0 | 1.313 V |
 | ss_cold | 1.08 V | 1.50 uA | 52.3 ns | 59.4 ns |  7.1 ns | +0.1 % | 1, 0 | 1.075 V |
-| ss_cold | 1.20 V | 1.51 uA | 42.7 ns | 48.3 ns |  5.5 ns | +0.1 % | 1, 0 | 1.195 V |
+| ss_cold | 1.20 V | 1.51 uA | 42.7 ns | 48.3 ns |  5.6 ns | +0.1 % | 1, 0 | 1.195 V |
 | ss_cold | 1.32 V | 1.51 uA | 36.5 ns | 41.1 ns |  4.6 ns | +0.1 % | 1, 0 | 1.314 V |
-| ss_hot  | 1.08 V | 1.16 uA | 57.4 ns | 67.8 ns | 10.4 ns | +0.0 % | 1, 0 | 1.074 V |
-| ss_hot  | 1.20 V | 1.17 uA | 45.8 ns | 54.6 ns |  8.8 ns | +0.0 % | 1, 0 | 1.194 V |
+| ss_hot  | 1.08 V | 1.16 uA | 57.2 ns | 67.6 ns | 10.3 ns | +0.0 % | 1, 0 | 1.074 V |
+| ss_hot  | 1.20 V | 1.17 uA | 45.7 ns | 54.5 ns |  8.8 ns | +0.0 % | 1, 0 | 1.194 V |
 | ss_hot  | 1.32 V | 1.17 uA | 38.9 ns | 46.7 ns |  7.8 ns | +0.0 % | 1, 0 | 1.313 V |
 | ff_cold | 1.08 V | 1.44 uA | 31.3 ns | 36.4 ns |  5.1 ns | +0.0 % | 1, 0 | 1.075 V |
-| ff_cold | 1.20 V | 1.45 uA | 27.4 ns | 31.9 ns |  4.5 ns | +0.0 % | 1, 0 | 1.194 V |
+| ff_cold | 1.20 V | 1.45 uA | 27.5 ns | 31.9 ns |  4.4 ns | +0.0 % | 1, 0 | 1.194 V |
 | ff_cold | 1.32 V | 1.45 uA | 24.6 ns | 28.7 ns |  4.1 ns | +0.0 % | 1, 0 | 1.314 V |
-| ff_hot  | 1.08 V | 0.98 uA | 27.8 ns | 37.0 ns |  9.2 ns | +0.0 % | 1, 0 | 1.073 V |
-| ff_hot  | 1.20 V | 0.98 uA | 23.7 ns | 32.3 ns |  8.6 ns | +0.0 % | 1, 0 | 1.192 V |
-| ff_hot  | 1.32 V | 0.99 uA | 20.9 ns | 28.9 ns |  8.1 ns | +0.0 % | 1, 0 | 1.311 V |
-| sf      | 1.08 V | 1.45 uA | 40.0 ns | 47.1 ns |  7.2 ns | +0.0 % | 1, 0 | 1.075 V |
+| ff_hot  | 1.08 V | 0.98 uA | 27.8 ns | 36.9 ns |  9.1 ns | +0.0 % | 1, 0 | 1.073 V |
+| ff_hot  | 1.20 V | 0.98 uA | 23.8 ns | 32.3 ns |  8.5 ns | +0.0 % | 1, 0 | 1.192 V |
+| ff_hot  | 1.32 V | 0.99 uA | 21.0 ns | 28.9 ns |  8.0 ns | +0.0 % | 1, 0 | 1.311 V |
+| sf      | 1.08 V | 1.45 uA | 40.0 ns | 47.1 ns |  7.1 ns | +0.0 % | 1, 0 | 1.075 V |
 | sf      | 1.20 V | 1.46 uA | 33.9 ns | 40.0 ns |  6.1 ns | +0.0 % | 1, 0 | 1.194 V |
 | sf      | 1.32 V | 1.46 uA | 29.6 ns | 35.1 ns |  5.5 ns | +0.0 % | 1, 0 | 1.314 V |
 | fs      | 1.08 V | 1.23 uA | 45.5 ns | 52.7 ns |  7.2 ns | +0.0 % | 1, 0 | 1.074 V |
 | fs      | 1.20 V | 1.23 uA | 38.4 ns | 44.5 ns |  6.0 ns | +0.0 % | 1, 0 | 1.194 V |
-| fs      | 1.32 V | 1.24 uA | 33.5 ns | 38.8 ns |  5.3 ns | +0.0 % | 1, 0 | 1.313 V |
+| fs      | 1.32 V | 1.24 uA | 33.6 ns | 38.8 ns |  5.3 ns | +0.0 % | 1, 0 | 1.313 V |
 
 The comparator's copy and sink at every corner and supply are listed in the following table, with both drains at mid-rail.
 
@@ -368,7 +370,7 @@ The comparator's copy and sink at every corner and supply are listed in the foll
 | fs      | 1.20 V | 1.253 uA | 0.154 uA | 8.13 |
 | fs      | 1.32 V | 1.262 uA | 0.167 uA | 7.56 |
 
-With 40 mismatch samples at tt, 27 C and 1.2 V, from the same run, bias_ok rose exactly once in each, 5.7 ns or more after the start-up released, the overshoot was under 0.05 %, and the copy carried 7.82 to 9.81 times the sink. The least phase margin is 73.8 degrees at ff_cold and 1.32 V, and the least copy over sink is 6.69 at ff_hot and 1.32 V, where the earlier core had 1.03. ok settles within 0.7 % of vdd at every point, and bias_ok rises 29 to 68 ns after bias_en.
+With 40 mismatch samples at tt, 27 C and 1.2 V, from the same run, bias_ok rose exactly once in each, 5.6 ns or more after the start-up released, the overshoot was under 0.05 %, and the copy carried 7.82 to 9.81 times the sink. The least phase margin is 73.8 degrees at ff_cold and 1.32 V, and the least copy over sink is 6.69 at ff_hot and 1.32 V, where the earlier core had 1.03. ok settles within 0.7 % of vdd at every point, and bias_ok rises 29 to 68 ns after bias_en.
 
 ## 7 Sleep budget
 

@@ -281,8 +281,8 @@ architecture and the run that covers each.
      - The modes rows at both delays in the sign-off run on the schematic, and the ``[[fault]]``
        entry unlatched_enable in ``signoff/wakeup_clock.toml``, which must fail spec:min_pulse.
        The figures are in "Benches of the wake-up clock", section 4. On this clock gate the
-       fault gives a high pulse of 1.12 to 1.15 ns at the stop of each enable that ran, at tt
-       and the 0.1 ns delay (min_pulse 5.55 %), unlike the review's finding. The deck's bridge
+       fault gives a high pulse of 1.18 ns at the stop of each enable that ran, at tt and the
+       0.1 ns delay (min_pulse 5.83 %), unlike the review's finding. The deck's bridge
        ramps gate_en over 0.1 ns, so its midpoint lies 0.05 ns after the delay.
    * - R5
      - The modes figures could not see a re-enable that never starts, or a clk_ready left high

@@ -440,6 +440,36 @@ def test_minimum_pulse_matches_a_plain_reading():
     assert 100 * inside.min() / period == pytest.approx(figure, abs=1.0)
 
 
+# ----------------------------------------------------------------------------
+# Faults of the modes rows, read from the sign-off run's fault runs
+# ----------------------------------------------------------------------------
+
+FAULT_RUNS   = ROOT / "build" / "signoff" / "wakeup_clock" / "faults"
+NO_RUNT_MISS = ("titrate:miss:ungated_output_no_runt: with clk_out fed from clk_ring the ring "
+                "stops cleanly at every corner and delay, so min_pulse stays over 48 % and the "
+                "fault is caught by quiet alone")
+
+
+def fault_figures(fault, name):
+    found = {}
+    for log in sorted((FAULT_RUNS / fault / "run" / "spec" / "modes").glob("*/post.log")):
+        for line in log.read_text().splitlines():
+            key, _, value = line.partition(" = ")
+            if key == name:
+                found[log.parent.name] = float(value)
+    if len(found) != 14:
+        pytest.fail(f"{FAULT_RUNS / fault}: {len(found)} modes runs give {name}, 14 expected "
+                    f"(7 corners at two delays); make signoff writes them")
+    return found
+
+
+@pytest.mark.signoff_output
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=NO_RUNT_MISS)
+def test_ungated_output_gives_a_runt():
+    found = fault_figures("ungated_output", "min_pulse_pct")
+    assert min(found.values()) < 40, found
+
+
 def test_parameter_of_the_bench_is_replaced_in_its_own_line():
     deck = benches.deck("modes", design(), corner("tt"), SUPPLY, find_kit(),
                         params={"ctrl_delay": "3n", "scale": "1"})

@@ -1,7 +1,8 @@
 # ============================================================================
-# test_sizer.py    sizer rows, sized files and the stage delay
+# test_sizer.py    sizer rows, sized files, stage delay and the stage tables
 # ============================================================================
 
+import json
 import math
 from pathlib import Path
 
@@ -25,7 +26,8 @@ def built():
     tables.build(LIMITS, ROOT / tables.FOLDER, tables.workers_default(),
                  progress=lambda line: None)
     return stage_tables.build(design, LIMITS, ROOT / stage_tables.FOLDER,
-                              tables.workers_default(), progress=lambda line: None)
+                              tables.workers_default(), progress=lambda line: None,
+                              runs=ROOT / stage_tables.RUNS)
 
 
 # ----------------------------------------------------------------------------
@@ -166,3 +168,43 @@ def test_device_charge_matches_the_tables(built):
     charge, swing = built.figures("tt", 1.2, density)
     from_tables = sizer.device_capacitance(model, stage) / stage["inv_nmos"]["w"]
     assert charge / swing == pytest.approx(from_tables, rel=0.15)
+
+
+# ----------------------------------------------------------------------------
+# Committed stage tables
+# ----------------------------------------------------------------------------
+
+def stored_table(folder, **changes):
+    design = netlist.load_design(DESIGN)
+    record = {"key": {**stage_tables.key(design, tables.corners(LIMITS)), **changes},
+              "stage": {}, "sheet": {}}
+    stage_tables.table_path(folder).write_text(json.dumps(record))
+    return design
+
+
+def test_table_with_its_own_key_is_up_to_date(tmp_path):
+    design = stored_table(tmp_path)
+    assert not stage_tables.stale(tmp_path, design, tables.corners(LIMITS))
+
+
+@pytest.mark.parametrize("changes", [{"generator": "0" * 16}, {"supplies": [1.2]}])
+def test_table_of_another_generator_or_grid_is_stale(tmp_path, changes):
+    design = stored_table(tmp_path, **changes)
+    assert stage_tables.stale(tmp_path, design, tables.corners(LIMITS))
+    with pytest.raises(stage_tables.StageError, match="rebuild it"):
+        stage_tables.load(tmp_path, design, LIMITS)
+
+
+def test_missing_table_is_stale_and_garbled_table_fails(tmp_path):
+    design = netlist.load_design(DESIGN)
+    assert stage_tables.stale(tmp_path, design, tables.corners(LIMITS))
+    stage_tables.table_path(tmp_path).write_text("{ garbled")
+    with pytest.raises(stage_tables.StageError, match="cannot be read"):
+        stage_tables.stale(tmp_path, design, tables.corners(LIMITS))
+
+
+def test_committed_table_matches_the_generator_and_the_design():
+    # A clone checks files out with fresh times, so only the key can say
+    # whether the committed table is current
+    design = netlist.load_design(DESIGN)
+    assert not stage_tables.stale(ROOT / stage_tables.FOLDER, design, tables.corners(LIMITS))

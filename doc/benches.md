@@ -94,28 +94,31 @@ The rows that run at 1.08, 1.2 and 1.32 V are listed in the following table.
 | fs      | 0.368 0.365 0.367 | 0.150 0.124 0.107   | 21.08 24.01 27.07   |
 
 The modes rows at every corner and both controller delays are listed in the following table.
-stop_v is the highest of four levels, one after each fall of ring_en.
+stop_v is the highest of three levels, one after each fall of ring_en.
 
 | Corner  | Delay  | ready_us | ready_glitches | min_pulse_pct | stop_v   | early_edges |
 |---------|--------|----------|----------------|---------------|----------|-------------|
-| tt      | 0.1 ns | 0.394    | 0              | 49.10         |  0.09 uV | 0           |
-| tt      | 3 ns   | 0.387    | 0              | 49.12         |  0.06 uV | 0           |
-| ss_cold | 0.1 ns | 0.395    | 0              | 49.22         |  0.00 uV | 0           |
-| ss_cold | 3 ns   | 0.408    | 0              | 49.21         |  0.00 uV | 0           |
-| ss_hot  | 0.1 ns | 0.473    | 0              | 49.16         |  0.70 uV | 0           |
-| ss_hot  | 3 ns   | 0.462    | 0              | 49.19         |  0.70 uV | 0           |
-| ff_cold | 0.1 ns | 0.333    | 0              | 49.01         |  0.04 uV | 0           |
-| ff_cold | 3 ns   | 0.346    | 0              | 49.01         |  0.05 uV | 0           |
-| ff_hot  | 0.1 ns | 0.427    | 0              | 49.21         | 18.66 uV | 0           |
-| ff_hot  | 3 ns   | 0.417    | 0              | 49.22         | 18.66 uV | 0           |
-| sf      | 0.1 ns | 0.384    | 0              | 48.36         |  0.16 uV | 0           |
-| sf      | 3 ns   | 0.397    | 0              | 48.36         |  0.16 uV | 0           |
-| fs      | 0.1 ns | 0.385    | 0              | 49.89         |  0.05 uV | 0           |
-| fs      | 3 ns   | 0.398    | 0              | 49.88         |  0.04 uV | 0           |
+| tt      | 0.1 ns | 0.375    | 0              | 49.11         |  0.09 uV | 0           |
+| tt      | 3 ns   | 0.388    | 0              | 49.12         |  0.06 uV | 0           |
+| ss_cold | 0.1 ns | 0.396    | 0              | 49.22         |  0.00 uV | 0           |
+| ss_cold | 3 ns   | 0.409    | 0              | 49.20         |  0.00 uV | 0           |
+| ss_hot  | 0.1 ns | 0.451    | 0              | 49.16         |  0.70 uV | 0           |
+| ss_hot  | 3 ns   | 0.464    | 0              | 49.19         |  0.70 uV | 0           |
+| ff_cold | 0.1 ns | 0.335    | 0              | 49.01         |  0.04 uV | 0           |
+| ff_cold | 3 ns   | 0.348    | 0              | 49.02         |  0.05 uV | 0           |
+| ff_hot  | 0.1 ns | 0.428    | 0              | 49.21         | 18.66 uV | 0           |
+| ff_hot  | 3 ns   | 0.418    | 0              | 49.22         | 18.66 uV | 0           |
+| sf      | 0.1 ns | 0.385    | 0              | 48.36         |  0.16 uV | 0           |
+| sf      | 3 ns   | 0.378    | 0              | 48.36         |  0.16 uV | 0           |
+| fs      | 0.1 ns | 0.386    | 0              | 49.88         |  0.05 uV | 0           |
+| fs      | 3 ns   | 0.400    | 0              | 49.89         |  0.04 uV | 0           |
 
-stopped_na is 2.65 nA at tt, 2.93 nA at sf and 3.96 nA at fs, the corners at 27 C where the row is
-specified. min_pulse_pct lies between 48.36 % (sf) and 49.89 % (fs), so neither delay cuts a pulse
-short, and the re-enable 40 ns into the second stop raises clk_ready 0.333 to 0.473 us later.
+stopped_na is 2.63 nA at tt, 2.90 nA at sf and 3.93 nA at fs, the corners at 27 C where the row is
+specified, from runs at the deck's own delay of 0.3 ns. min_pulse_pct lies between 48.36 % (sf) and
+49.89 % (fs), so neither delay cuts a pulse short, and the re-enable 40 ns into the first full
+cycle's stop raises clk_ready 0.375 to 0.464 us later. ring_en falls for the last time at
+2135.5 ns at the latest (ss_hot), 324.5 ns before the window of stopped_na. The figures come from
+the sign-off run on 6 cores of section 5.
 
 With 40 mismatch samples at tt the frequency lies between 44.81 and 55.52 MHz, 6 samples over
 the 52 MHz of the window, and ready_us between 0.326 and 0.392 us. The spread is 5.3 % (sigma over
@@ -152,55 +155,73 @@ figures of the patched schematic are listed in the following table, from the fau
 `build/signoff/wakeup_clock/faults/`. Sign-off counts both as caught, because the clean schematic
 meets quiet and min_pulse at every corner and delay.
 
-| Corner  | Delay  | ungated_output early_edges | ungated_output stop_v | unlatched_enable min_pulse_pct |
-|---------|--------|----------------------------|-----------------------|--------------------------------|
-| tt      | 0.1 ns | 60                         | 0.06 uV               | 5.55                           |
-| tt      | 3 ns   | 60                         | 0.07 uV               | 20.37                          |
-| ss_cold | 0.1 ns | 60                         | 0.00 uV               | 5.78                           |
-| ss_cold | 3 ns   | 59                         | 0.00 uV               | 20.18                          |
-| ss_hot  | 0.1 ns | 58                         | 0.70 uV               | 4.91                           |
-| ss_hot  | 3 ns   | 58                         | 0.70 uV               | 17.36                          |
-| ff_cold | 0.1 ns | 62                         | 1.200 V               | 6.49                           |
-| ff_cold | 3 ns   | 62                         | 0.09 uV               | 22.81                          |
-| ff_hot  | 0.1 ns | 60                         | 1.200 V               | 5.05                           |
-| ff_hot  | 3 ns   | 59                         | 18.66 uV              | 18.19                          |
-| sf      | 0.1 ns | 60                         | 0.17 uV               | 5.79                           |
-| sf      | 3 ns   | 60                         | 5.38 uV               | 20.37                          |
-| fs      | 0.1 ns | 60                         | 1.47 uV               | 5.78                           |
-| fs      | 3 ns   | 60                         | 0.04 uV               | 20.19                          |
+| Corner  | Delay  | ungated_output early_edges | ungated_output stop_v | ungated_output min_pulse_pct | unlatched_enable min_pulse_pct |
+|---------|--------|----------------------------|-----------------------|------------------------------|--------------------------------|
+| tt      | 0.1 ns | 44                         | 0.06 uV               | 48.92                        | 5.83                           |
+| tt      | 3 ns   | 44                         | 0.07 uV               | 48.94                        | 20.03                          |
+| ss_cold | 0.1 ns | 44                         | 0.00 uV               | 49.04                        | 5.79                           |
+| ss_cold | 3 ns   | 43                         | 0.00 uV               | 49.04                        | 20.13                          |
+| ss_hot  | 0.1 ns | 42                         | 0.70 uV               | 48.96                        | 4.93                           |
+| ss_hot  | 3 ns   | 42                         | 0.70 uV               | 48.97                        | 17.34                          |
+| ff_cold | 0.1 ns | 46                         | 1.200 V               | 48.83                        | 6.56                           |
+| ff_cold | 3 ns   | 46                         | 0.09 uV               | 48.85                        | 22.80                          |
+| ff_hot  | 0.1 ns | 44                         | 1.200 V               | 48.94                        | 5.05                           |
+| ff_hot  | 3 ns   | 43                         | 18.67 uV              | 48.97                        | 18.08                          |
+| sf      | 0.1 ns | 44                         | 0.17 uV               | 48.15                        | 5.85                           |
+| sf      | 3 ns   | 44                         | 5.36 uV               | 48.21                        | 20.48                          |
+| fs      | 0.1 ns | 44                         | 1.47 uV               | 49.71                        | 5.79                           |
+| fs      | 3 ns   | 44                         | 0.04 uV               | 49.75                        | 20.16                          |
 
-Sign-off reports ungated_output as caught by quiet (62 early edges at ff_cold, 0.1 ns) and
-unlatched_enable as caught by min_pulse (4.91 % at ss_hot, 0.1 ns). unlatched_enable fails
-min_pulse at the 3 ns delay too, at 17.36 % or more. The ungated output also stays at the supply
-after two stops, at ff_cold and ff_hot with the 0.1 ns delay, where the ring halts with its output
-high, so it would fail stop_low as well; its other figures are those of the clean schematic. The
-figures come from the sign-off run on 8 cores whose time is given in section 5.
+Sign-off reports ungated_output as caught by quiet (46 early edges at ff_cold, 0.1 ns) and
+unlatched_enable as caught by min_pulse (4.93 % at ss_hot, 0.1 ns). unlatched_enable fails
+min_pulse at the 3 ns delay too, at 17.34 % or more. At tt and 0.1 ns its shortest pulses are
+high pulses of 1.18 ns at the stops of the two enables that ran. The ungated output gives no runt:
+its min_pulse stays at 48.15 % or more, so that weakness is listed as the miss
+titrate:miss:ungated_output_no_runt. It also stays at the supply after two stops, at ff_cold and
+ff_hot with the 0.1 ns delay, where the ring halts with its output high, so it would fail stop_low
+as well. The figures come from the sign-off run on 6 cores of section 5.
 
 ## 5 Cost
 
 The one-core seconds of one run of each bench at each corner's supply are listed in the following
-table, made by `titrate bench-cost designs/wakeup_40mhz.sized.toml`; the modes row comes from a
-later run of the same command with `--bench modes` on an otherwise idle machine.
+table, made by `titrate bench-cost designs/wakeup_40mhz.sized.toml`. The modes row comes from a
+later run of the same command with `--bench modes` on one core, while a CI run held two others
+(that CI run was stopped when it ran over its budget, see below) and the rest were idle.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
 | run | 14.3 | 14.2 | 13.9 | 15.8 | 14.5 | 14.2 | 14.6 |
 | drift | 16.2 | 16.8 | 15.9 | 15.7 | 15.6 | 16.9 | 16.3 |
-| modes | 65.6 | 68.2 | 61.2 | 69.2 | 67.0 | 69.6 | 66.3 |
+| modes | 59.0 | 56.2 | 54.2 | 59.8 | 56.4 | 56.7 | 59.6 |
 | sleep | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |
 
-The architecture's budget is 20 s of one core for one run of `run` (section 5). On the schematic
+The architecture's budget is 20 s of one core for one run of `run` (section 4.2). On the schematic
 a run takes 14.3 s at tt and 15.8 s at the slowest corner, ff_cold, and `drift`, which runs three
 transients of 500 ns, takes 15.6 to 16.9 s. The edge at the bench's 100 ps step read 0.1146 ns at
-tt and 1.2 V against 0.1121 ns at a 20 ps step (2.3 %), and that run cost 57 s. The budget of
-`modes` is 90 s of one core on the extracted netlist, and on the schematic a run of its 3.15 us
-transient at the default delay of 0.3 ns takes 65.6 s at tt and 69.6 s at the slowest corner, sf.
+tt and 1.2 V against 0.1121 ns at a 20 ps step (2.3 %), and that run cost 57 s. The
+architecture's budget of `modes` is 60 s of one core on the schematic and 90 s on the extracted
+netlist (sections 4.2 and 5). A first version of the bench held two full cycles and a separate
+re-enable in 3.15 us and took 61.2 to 69.6 s on the otherwise idle machine, over the budget. The
+bench was shortened by letting the re-enable close the second full cycle, which keeps every
+sequence of section 4.2 and every row, and its 2.56 us now take 54.2 to 59.8 s, 59.8 s at
+ff_cold. That leaves almost no margin, so the first extracted netlist will need the bench split
+in two decks or the budget of 90 s checked again.
 
-The full `signoff run signoff/wakeup_clock.toml` on the 8 cores of this machine, with nothing else
-running, took 18 min 30 s of wall time and 110 core-minutes, against the 30 minutes of the
-architecture's CI budget (section 5). Its spec group took 535 s and its faults group 574 s.
+A full `signoff run signoff/wakeup_clock.toml` of the first version on the 8 cores of this machine,
+with nothing else running, took 18 min 30 s of wall time and 110 core-minutes, against the 30
+minutes of the architecture's CI budget (section 5). Its spec group took 535 s and its faults
+group 574 s. The shortened bench was run in sign-off only on 6 cores beside a CI run on the other
+two, where it took 19 min 29 s of wall time and 99 core-minutes; the run on 8 idle cores was not
+repeated.
 
-The time of the whole CI run on a clean clone is given in the following paragraph.
+A first CI run of this work on a clean clone (empty HOME, `taskset -c 0,1`), beside the 6-core
+sign-off run above, was stopped after 52 minutes with 102 core-minutes spent, its tests half done
+and its sign-off run still in the spec group. The largest share of its tests was the 126 runs of
+the stage tables, which a clean clone built again (54 core-minutes on 8 workers). The fitted table
+is now committed ("Sizer of the wake-up clock", section 2), the bias loop's runs in the tests end
+at 250 ns in steps of 100 ps ("Bias study of the wake-up clock", section 6), and the test of the
+study's chosen bias runs at tt and ss_cold. The CI run of this version on a clean clone is timed
+in the next paragraph.
 
 ## 6 Runs not made
 

@@ -220,8 +220,14 @@ and its sign-off run still in the spec group. The largest share of its tests was
 the stage tables, which a clean clone built again (54 core-minutes on 8 workers). The fitted table
 is now committed ("Sizer of the wake-up clock", section 2), the bias loop's runs in the tests end
 at 250 ns in steps of 100 ps ("Bias study of the wake-up clock", section 6), and the test of the
-study's chosen bias runs at tt and ss_cold. The CI run of this version on a clean clone is timed
-in the next paragraph.
+study's chosen bias runs at tt and ss_cold.
+
+The CI run of that version (commit "Commit the fitted stage tables") on a clean clone, with an
+empty HOME, under `taskset -c 0,1` and with the machine otherwise idle, passed in 52 min 35 s of
+wall time and 101 core-minutes, against the 60 minutes of the budget. Its tests ended after
+29 minutes, beside the sign-off run, whose spec group took 2192 s and faults group 916 s. The
+margin of about 7 minutes will not hold once the benches run on extracted netlists, so the next
+costs to cut are the tests' own bench runs that the sign-off run already makes.
 
 ## 6 Runs not made
 

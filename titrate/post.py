@@ -38,15 +38,21 @@ def edge_ns(time, clock, supply, periods=PERIODS):
         raise PostError(str(error)) from None
 
 
-def run_figures(folder):
-    path = Path(folder) / RUN_WAVES
+def read_waves(folder, name, columns):
+    """Columns of one bench's waveform file and the supply that they were run at."""
+    path = Path(folder) / name
     try:
-        waves = waveform.read(path, RUN_COLUMNS, repeats=True)
+        waves = waveform.read(path, columns, repeats=True)
     except waveform.WaveformError as error:
         raise PostError(str(error)) from None
     supply = float(np.median(waves["v(vdd)"]))
     if supply <= 0:
         raise PostError(f"{path}: the supply reads {supply:g} V")
+    return waves, supply
+
+
+def run_figures(folder):
+    waves, supply = read_waves(folder, RUN_WAVES, RUN_COLUMNS)
     return {"edge_ns": edge_ns(waves["time"], waves["v(clk_out)"], supply)}
 
 
@@ -154,14 +160,7 @@ def stop_v(time, clock, ring, supply, wait=STOP_WAIT):
 
 
 def modes_figures(folder):
-    path = Path(folder) / MODES_WAVES
-    try:
-        waves = waveform.read(path, MODES_COLUMNS, repeats=True)
-    except waveform.WaveformError as error:
-        raise PostError(str(error)) from None
-    supply = float(np.median(waves["v(vdd)"]))
-    if supply <= 0:
-        raise PostError(f"{path}: the supply reads {supply:g} V")
+    waves, supply = read_waves(folder, MODES_WAVES, MODES_COLUMNS)
     time, clock = waves["time"], waves["v(clk_out)"]
     enable, ready = waves["v(en_a)"], waves["v(clk_ready)"]
     return {

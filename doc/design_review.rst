@@ -162,10 +162,11 @@ architecture and the run that covers each.
        4), whose run at every corner gave -3.5 % at worst, at ss, -40 C, and by
        ``test_chosen_bias_drift_within_five_percent``, which runs the ring with the chosen bias at
        tt and ss_cold and 1.08, 1.2 and 1.32 V. The sizer holds drift to 5 % with V_trip from
-       simulated stage tables, and ``titrate size-check`` gives -3.1 % at worst for the sized
-       40 MHz design on the schematic with lumped wiring (Sizer of the wake-up clock, section 4).
-       The sign-off run measures the drift row of the sized macro on the schematic at every
-       corner, 2.77 % at most (ff_cold). The drift row of the extracted block is not yet covered.
+       simulated stage tables, and ``titrate size-check`` gives -3.3 % at worst for the sized
+       40 MHz design on the whole macro's schematic with lumped wiring (Sizer of the wake-up clock, section 4).
+       The sign-off run of the re-sized design measures the drift row of the macro on the
+       schematic at every corner, 2.77 % at most (ff_cold). The drift row of the extracted block
+       is not yet covered.
    * - O4
      - An asynchronous drop of gate_en races the latch. At ss, -40 C and 1.08 V a fall 25 ps before
        the clock edge gave a 0.31 ns runt, a window that a few fixed disable instants miss.
@@ -215,10 +216,10 @@ architecture and the run that covers each.
        0.94 V and its inverter drew 8 uA of crowbar current. With mismatch bias_ok might never
        rise.
      - high
-     - The sink is a 0.295/28 nmos from vbn, about a tenth of the loop current.
-     - Covered on the schematic by ``tests/test_bias_loop.py``. The copy carries 6.69 times the
+     - The sink is a 0.28/28 nmos from vbn in the sized design, about a tenth of the loop current.
+     - Covered on the schematic by ``tests/test_bias_loop.py``. The copy carries 6.59 times the
        sink or more at every corner and supply, least at ff_hot and 1.32 V
-       (``test_comparator_ratio_at_every_corner_and_supply``), and 7.82 to 9.81 times in 40
+       (``test_comparator_ratio_at_every_corner_and_supply``), and 7.72 to 9.76 times in 40
        mismatch samples (``test_comparator_ratio_in_mismatch_samples``). A ratio of 1.99 and a
        stuck copy fail, and 2.01 passes (``test_ratio_just_either_side_of_two_and_stuck``). ok
        settles within 0.7 % of vdd. With the start-up held off ok stays low at tt and ss_cold
@@ -247,15 +248,15 @@ architecture and the run that covers each.
        the release, and by ``test_rise_before_release_fails`` on a made-up waveform.
    * - A1
      - The design reaches 40 MHz only with the sizer's 3.2 fF of wiring a stage, which the
-       schematic does not hold. The bare schematic runs 49.4 MHz at tt, so freq_typ fails, and
-       55.5 MHz at ff, -40 C, so freq_corners fails.
+       schematic does not hold. The bare schematic runs 49.6 MHz at tt, so freq_typ fails, and
+       55.8 MHz at ff, -40 C, so freq_corners fails.
      - high
      - Wiring of each stage read back from the extracted block, and the sizer run again until the
        extracted tt frequency is within 2 % of the target. The schematic's frequency rows stay
        pending with that reason (the architecture, section 3.4).
-     - Seen in the sign-off run on the macro's schematic (``signoff run
-       signoff/wakeup_clock.toml``, the run bench): 49.39 MHz at tt and 55.44 MHz at ff_cold,
-       and 6 of 40 mismatch samples over 52 MHz. The rows freq_typ, freq_corners and
+     - Seen in the sign-off run of the re-sized design on the macro's schematic (``signoff run
+       signoff/wakeup_clock.toml``, the run bench): 49.64 MHz at tt and 55.78 MHz at ff_cold,
+       and 7 of 40 mismatch samples over 52 MHz. The rows freq_typ, freq_corners and
        freq_mismatch stay in signoff/pending with that reason. The extracted block and the
        read-back are not yet built.
    * - R4
@@ -268,7 +269,7 @@ architecture and the run that covers each.
      - The ``[[fault]]`` entry halve_starving_nmos in ``signoff/wakeup_clock.toml`` patches the
        sized file. Sign-off refuses it, because spec:freq_corners fails without it at ff_cold,
        so it stays in signoff/pending with the corner that it turns from passing to failing
-       (ss_hot, 42.19 to 27.57 MHz). The patch halves the width, because the starving devices
+       (ss_hot, 42.35 to 27.73 MHz). The patch halves the width, because the starving devices
        are not yet banks of units.
    * - R1
      - unlatched_enable gives no runt when the controller's output follows clk_ring within 0.1 ns
@@ -281,8 +282,8 @@ architecture and the run that covers each.
      - The modes rows at both delays in the sign-off run on the schematic, and the ``[[fault]]``
        entry unlatched_enable in ``signoff/wakeup_clock.toml``, which must fail spec:min_pulse.
        The figures are in "Benches of the wake-up clock", section 4. On this clock gate the
-       fault gives a high pulse of 1.18 ns at the stop of each enable that ran, at tt and the
-       0.1 ns delay (min_pulse 5.83 %), unlike the review's finding. The deck's bridge
+       fault gives a high pulse of 1.17 to 1.20 ns at the stop of each enable that ran, at tt
+       and the 0.1 ns delay (min_pulse 5.83 %), unlike the review's finding. The deck's bridge
        ramps gate_en over 0.1 ns, so its midpoint lies 0.05 ns after the delay.
    * - R5
      - The modes figures could not see a re-enable that never starts, or a clk_ready left high
@@ -296,6 +297,31 @@ architecture and the run that covers each.
        the post script's tests on made-up waveforms in ``tests/test_benches.py``
        (``test_re_enable_that_never_starts_fails`` and ``test_each_ready_departure_counts``,
        which holds a clk_ready left high).
+   * - T1
+     - The sizer read only the frequency and start-up of the target. The load, the supply with its
+       range and the sleep current were constants in the code, so a target that changed them gave
+       the 40 MHz design again.
+     - high
+     - Every target field reaches a row of the sizer, and a field that none reads is refused
+       (the architecture, section 3.4). The load sizes the output driver for the edge row and
+       loads ``titrate size-check`` and the gate bench, and size-check runs the whole macro.
+     - ``tests/test_sizer.py`` with target tables of the project's own in tests/cases
+       (``field_*.toml``): ``test_load_sizes_the_driver``, ``test_load_beyond_the_driver_is_refused``,
+       ``test_supply_range_reaches_the_rows``, ``test_supply_over_the_tables_is_refused_by_name``,
+       ``test_sleep_field_binds_the_sizes``, ``test_sleep_out_of_reach_is_refused`` and
+       ``test_short_startup_is_refused``, and ``test_a_field_that_no_row_reads_is_refused``. The
+       outcomes are in "Sizer of the wake-up clock", section 3.
+   * - T2
+     - The device tables were swept at one width and scaled, which gave a 5.085 um by 1 um pmos
+       12 % more current than ngspice gives it, and their lengths stopped at 4 um.
+     - medium
+     - Tables with a width axis from 0.15 to 10 um and lengths from 0.13 to 12 um, and a lookup
+       outside the grid is an error (the architecture, section 3.3).
+     - ``test_table_matches_operating_point`` in ``tests/test_tables.py`` compares ID, gm/ID and
+       gds/ID at five width and length pairs between grid points with an ngspice operating point
+       (within 2 %, 0.7 % at worst in the run of this change), and
+       ``test_point_outside_table_raises`` fails widths of 0.1, 0.149, 10.01 and 12 um and lengths
+       of 0.12, 12.01 and 13 um.
 
 ---------------------
 3 Smaller corrections

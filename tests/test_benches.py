@@ -18,6 +18,7 @@ CASES   = Path(__file__).parent / "cases"
 FAULTS  = Path(__file__).parent / "faults"
 SUPPLY  = 1.2
 STEP    = "tran 50p 1150n 0 100p"
+SPEC    = ROOT / "build" / "signoff" / "wakeup_clock" / "spec"
 
 
 def design():
@@ -150,8 +151,9 @@ def test_fault_patch_says_it_is_a_test_bug_and_applies(tmp_path):
     assert result.returncode == 0, result.stderr
     changed = [line for line in patch.read_text().splitlines()
                if line.startswith(("+starve", "-starve"))]
-    assert changed == ["-starve_nmos       = { w = 0.53, l = 1 }",
-                       "+starve_nmos       = { w = 0.265, l = 1 }"]
+    width = design()["sizing"]["ring_stage"]["starve_nmos"]["w"]
+    assert changed == [f"-starve_nmos       = {{ w = {width:g}, l = 1 }}",
+                       f"+starve_nmos       = {{ w = {width / 2:g}, l = 1 }}"]
 
 
 # ----------------------------------------------------------------------------
@@ -239,16 +241,26 @@ def test_edge_at_bench_step_matches_a_20_ps_run(run_tt, tmp_path):
 # Drift and sleep benches against second simulations
 # ----------------------------------------------------------------------------
 
-@pytest.mark.ngspice
-def test_drift_matches_the_run_bench_at_three_supplies(run_tt, tmp_path):
-    drift = benches.run("drift", design(), corner("tt"), SUPPLY, tmp_path / "drift",
-                        figures=("drift_pct",))
-    freq = {supply: benches.run("run", design(), corner("tt"), supply,
-                                tmp_path / f"run_{supply:g}", figures=("freq_mhz",))
-            .figures["freq_mhz"] for supply in (1.08, 1.32)}
-    freq[1.2] = run_tt[0].figures["freq_mhz"]
+def printed(log, name):
+    """A figure that a bench of the sign-off run printed as name = value."""
+    if not log.is_file():
+        pytest.fail(f"{log}: not written, make signoff writes it")
+    for line in log.read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        if key.strip() == name:
+            return float(value)
+    pytest.fail(f"{log}: no {name} printed")
+
+
+@pytest.mark.signoff_output
+def test_drift_matches_the_run_bench_at_three_supplies():
+    # The drift bench of the sign-off run at tt against its run bench at the
+    # corner supply and 0.9 and 1.1 times it
+    drift = printed(SPEC / "drift" / "tt" / "run.log", "drift_pct")
+    freq = {supply: printed(SPEC / "run" / f"tt_vdd_{supply:g}" / "run.log", "freq_mhz")
+            for supply in (1.08, 1.2, 1.32)}
     changes = [100 * (freq[supply] / freq[1.2] - 1) for supply in (1.08, 1.32)]
-    assert drift.figures["drift_pct"] == pytest.approx(max(map(abs, changes)), abs=0.3)
+    assert drift == pytest.approx(max(map(abs, changes)), abs=0.3)
 
 
 @pytest.mark.ngspice
@@ -417,7 +429,7 @@ def test_bad_modes_file_fails_and_prints_no_figure(text, tmp_path, capsys):
 
 # The sign-off run leaves the waveform of each modes run; make test runs
 # this test once the sign-off has ended.
-MODES_RUN = ROOT / "build" / "signoff" / "wakeup_clock" / "spec" / "modes" / "tt_ctrl_delay_3n"
+MODES_RUN = SPEC / "modes" / "tt_ctrl_delay_3n"
 
 
 @pytest.mark.signoff_output
@@ -434,7 +446,10 @@ def test_minimum_pulse_matches_a_plain_reading():
     time, high = waves["time"], waves["v(clk_out)"] > SUPPLY / 2
     edges = time[1:][high[1:] != high[:-1]]
     widths = np.diff(edges)
-    period = 2 * np.median(widths)
+
+    # A period is a high and a low pulse together, because the driver's rise
+    # and fall differ and the duty cycle is not exactly half
+    period = np.median(widths[1:] + widths[:-1])
     inside = widths[widths < 1.5 * period]
     assert len(inside) > 40
     assert 100 * inside.min() / period == pytest.approx(figure, abs=1.0)

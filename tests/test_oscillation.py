@@ -88,7 +88,7 @@ class FixedTable:
     def __init__(self, points):
         self.points = points
 
-    def lookup(self, length, vgs, vds, vsb=0.0):
+    def lookup(self, width, length, vgs, vds, vsb=0.0):
         return self.points[length]
 
 

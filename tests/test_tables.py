@@ -104,11 +104,17 @@ def test_raw_with_wrong_count_fails(tmp_path):
 # Tables against ngspice
 # ----------------------------------------------------------------------------
 
-# VGS and VDS lie between grid points, L = 0.45 um between two lengths
-POINTS = [(1.0, 0.555, 0.455, 0.1), (0.45, 0.555, 0.455, 0.1), (0.13, 0.705, 0.235, 0.0)]
+# W, VGS, VDS and VSB lie between grid points, L = 0.45 and 11.8 um too
+POINTS = [
+    (5.085, 1.0,  0.555, 0.455, 0.1),
+    (0.53,  1.0,  0.555, 0.455, 0.1),
+    (0.45,  0.45, 0.555, 0.455, 0.1),
+    (1.78,  0.13, 0.705, 0.235, 0.0),
+    (2.0,   11.8, 0.555, 0.455, 0.1),
+]
 
 
-def operating_point(device, length, vgs, vds, vsb, folder):
+def operating_point(device, width, length, vgs, vds, vsb, folder):
     kit = find_kit()
     model = tables.MODELS[device]
     sign = 1 if device == "nmos" else -1
@@ -116,10 +122,11 @@ def operating_point(device, length, vgs, vds, vsb, folder):
         f"* {device} operating point",
         *kit.corner_lines("tt"),
         ".temp 27",
+        f".param width={width}u",
         f"vd d 0 {sign * vds}",
         f"vg g 0 {sign * vgs}",
         f"vb b 0 {-sign * vsb}",
-        f"x1 d g 0 b {model} w=1u l={length}u ng=1",
+        f"x1 d g 0 b {model} w={{width}} l={length}u ng=1",
         ".control",
         "op",
         *(f"let {name} = @n.x1.n{model}[{name}]" for name in ("ids", "gm", "gds")),
@@ -134,28 +141,70 @@ def operating_point(device, length, vgs, vds, vsb, folder):
 @pytest.mark.parametrize("device", tables.DEVICES)
 @pytest.mark.parametrize("point", POINTS)
 def test_table_matches_operating_point(built, device, point, tmp_path):
-    length, vgs, vds, vsb = point
-    direct = operating_point(device, length, vgs, vds, vsb, tmp_path / "op")
-    found = tables.load(TT, device, built).lookup(length, vgs, vds, vsb)
+    width, length, vgs, vds, vsb = point
+    direct = operating_point(device, width, length, vgs, vds, vsb, tmp_path / "op")
+    table = tables.load(TT, device, built)
+    found = table.lookup(width, length, vgs, vds, vsb)
 
     # The kit reports pmos ids, gm and gds as positive figures too
-    assert found.id_w == pytest.approx(direct["ids"] / 1.0, rel=0.02)
+    assert found.id_w * width == pytest.approx(direct["ids"], rel=0.02)
+    assert table.current(width, length, vgs, vds, vsb) == pytest.approx(direct["ids"], rel=0.02)
     assert found.gm_id == pytest.approx(direct["gm"] / direct["ids"], rel=0.02)
     assert found.gds_id == pytest.approx(direct["gds"] / direct["ids"], rel=0.02)
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("where", [
-    dict(length=5.0, vgs=0.6, vds=0.6),
-    dict(length=0.12, vgs=0.6, vds=0.6),
-    dict(length=1.0, vgs=1.4, vds=0.6),
-    dict(length=1.0, vgs=0.6, vds=0.0005),
-    dict(length=1.0, vgs=0.6, vds=0.6, vsb=0.7),
-    dict(length=1.0, vgs=-0.1, vds=0.6),
+    dict(width=0.1,   length=1.0,   vgs=0.6,  vds=0.6),
+    dict(width=0.149, length=1.0,   vgs=0.6,  vds=0.6),
+    dict(width=10.01, length=1.0,   vgs=0.6,  vds=0.6),
+    dict(width=12.0,  length=1.0,   vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=13.0,  vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=12.01, vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=0.12,  vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=1.0,   vgs=1.4,  vds=0.6),
+    dict(width=1.0,   length=1.0,   vgs=0.6,  vds=0.0005),
+    dict(width=1.0,   length=1.0,   vgs=0.6,  vds=0.6, vsb=0.7),
+    dict(width=1.0,   length=1.0,   vgs=-0.1, vds=0.6),
+    dict(width=float("nan"), length=1.0, vgs=0.6, vds=0.6),
 ])
 def test_point_outside_table_raises(built, where):
+    table = tables.load(TT, "nmos", built)
     with pytest.raises(TableError, match="outside the table"):
-        tables.load(TT, "nmos", built).lookup(**where)
+        table.lookup(**where)
+    with pytest.raises(TableError, match="outside the table"):
+        table.current(**where)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("width, length", [(0.15, 0.13), (10.0, 12.0), (0.15, 12.0), (10.0, 0.13)])
+def test_grid_corners_lie_inside(built, width, length):
+    table = tables.load(TT, "nmos", built)
+    assert table.current(width, length, 0.6, 0.6) > 0
+    assert table.lookup(width, length, 0.6, 0.6).gm_id > 0
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+def test_grid_is_exact_for_a_plane():
+    axes = ([0.0, 1.0, 3.0], [-1.0, 2.0], [0.5, 0.6, 0.9, 1.5])
+    mesh = np.meshgrid(*axes, indexing="ij")
+    values = np.stack([2.0 * mesh[0] - 3.0 * mesh[1] + 5.0 * mesh[2],
+                       -mesh[0] + 0.5 * mesh[2] + 1.0], axis=-1).astype(np.float32)
+    grid = tables.Grid(axes, values)
+    for point in ([0.3, 1.1, 0.75], [3.0, -1.0, 1.5], [0.0, 2.0, 0.5], [2.2, 0.0, 1.2]):
+        found = grid(point)
+        assert found[0] == pytest.approx(2 * point[0] - 3 * point[1] + 5 * point[2], abs=1e-5)
+        assert found[1] == pytest.approx(-point[0] + 0.5 * point[2] + 1.0, abs=1e-5)
+
+
+def test_grid_weights_both_neighbours():
+    grid = tables.Grid(([0.0, 1.0],), np.array([[1.0], [3.0]]))
+    assert grid([0.25])[0] == pytest.approx(1.5)
+    grid = tables.Grid(([0.0, 1.0],), np.array([[3.0], [1.0]]))
+    assert grid([0.25])[0] == pytest.approx(2.5)
 
 
 # ----------------------------------------------------------------------------
@@ -188,6 +237,52 @@ def test_table_of_another_corner_is_refused(built, tmp_path):
     assert tables.stale(tmp_path, TT, "nmos")
     with pytest.raises(TableError, match="expected nmos at tt 27 C"):
         tables.load(TT, "nmos", tmp_path)
+
+
+def small_table(path, **changes):
+    shape = (2, 2, 2, 3, 3)
+    arrays = {name: np.full(shape, 1e-6, dtype=np.float32) for name in tables.STORED}
+    keys = {"device": "nmos", "process": "tt", "temp": 27.0, "width": np.array([0.15, 10.0]),
+            "length": np.array([0.13, 12.0]), "vsb": np.array([0.0, 0.6]),
+            "vds": np.array([0.001, 0.6, 1.32]), "vgs": np.array([0.0, 0.6, 1.32])}
+    for name, value in changes.items():
+        (arrays if name in arrays else keys)[name] = value
+    np.savez(path, **arrays, **{f"key_{name}": value for name, value in keys.items()})
+    return path
+
+
+def test_small_table_reads(tmp_path):
+    table = tables.Table(small_table(tmp_path / "tt_nmos.npz"))
+    assert table.current(2.0, 1.0, 0.3, 0.3) == pytest.approx(2e-6, rel=1e-5)
+
+
+def test_table_without_width_axis_is_stale_and_refused(tmp_path):
+    # The single-width layout stored the width as one number and no gate or
+    # drain sums
+    path = tmp_path / "tt_nmos.npz"
+    shape = (2, 2, 3, 3)
+    np.savez(path, **{name: np.ones(shape, dtype=np.float32) for name in tables.PARAMS},
+             key_device="nmos", key_process="tt", key_temp=27.0, key_width=1.0,
+             key_length=np.array([0.13, 4.0]), key_vsb=np.array([0.0, 0.6]),
+             key_vds=np.array([0.001, 0.6, 1.32]), key_vgs=np.array([0.0, 0.6, 1.32]))
+    assert tables.stale(tmp_path, TT, "nmos")
+    with pytest.raises(TableError, match="table lacks cgate, cdrain"):
+        tables.Table(path)
+
+
+@pytest.mark.parametrize("changes, words", [
+    (dict(width=np.array([10.0, 0.15])),          "width axis"),
+    (dict(width=np.array(1.0)),                   "width axis"),
+    (dict(length=np.array([0.0, 12.0])),          "length axis"),
+    (dict(vgs=np.array([0.0, 0.6, 0.6])),         "vgs axis"),
+    (dict(ids=np.full((2, 2, 2, 3, 3), -1e-6, dtype=np.float32)), "ids is not positive"),
+    (dict(gds=np.full((2, 2, 2, 3, 3), np.nan, dtype=np.float32)), "gds is not positive"),
+    (dict(gm=np.full((2, 2, 2, 3, 3), np.nan, dtype=np.float32)), "not finite"),
+    (dict(gds=np.ones((2, 2, 2, 3), dtype=np.float32)), "gds has shape"),
+])
+def test_garbled_table_fails(tmp_path, changes, words):
+    with pytest.raises(TableError, match=words):
+        tables.Table(small_table(tmp_path / "tt_nmos.npz", **changes))
 
 
 def test_missing_table_fails(tmp_path):

@@ -113,8 +113,10 @@ def check_size(arguments):
     worst = max((entry.worst_error for entry in found), key=abs)
     drift = max((abs(entry.drift[1]) for entry in found))
     headroom = min(entry.headroom for entry in found)
+    edge = max((100 * (entry.edge[0] / entry.edge[1] - 1) for entry in found), key=abs)
     print(f"worst prediction error {worst:+.1f} % (aim {sizer.AIM:g} %), worst simulated "
-          f"drift {drift:.1f} %, least simulated headroom at 1.08 V {headroom * 1e3:.0f} mV")
+          f"drift {drift:.1f} %, least simulated headroom at {found[0].supplies[0]:g} V "
+          f"{headroom * 1e3:.0f} mV, worst edge error {edge:+.1f} %")
     return 0 if abs(worst) <= sizer.AIM else 1
 
 

@@ -7,14 +7,13 @@ import resource
 from dataclasses import dataclass
 from pathlib import Path
 
-from titrate import netlist, spice, tables, waveform
+from titrate import netlist, spice, tables, target, waveform
 
 ROOT       = Path(__file__).resolve().parents[1]
 LIBRARY    = ROOT / "build" / "rtl" / "wakeup_ctrl.so"
 OBJECTS    = ROOT / "build" / "rtl" / "wakeup_ctrl_obj_dir"
 PORT       = re.compile(r"VL_DATA\(\d+,(\w+),0,0\)")
 PERIOD     = 25e-9        # tap source, 40 MHz
-LOAD       = 50e-15       # clk_out
 BIAS_START = 50e-9        # bias_ok after bias_en
 STEP       = 50e-12
 STOP       = 1700e-9
@@ -53,9 +52,19 @@ def enable_source(supply):
     return f"ven    en_a  0  pwl({' '.join(points)})"
 
 
+def load_of(design, source="the sized design"):
+    if not isinstance(design, dict) or "target" not in design:
+        raise BenchError(f"{source}: no [target] table, the load on clk_out comes from it")
+    try:
+        return target.check(design["target"], source).load
+    except target.TargetError as error:
+        raise BenchError(str(error)) from None
+
+
 def deck(design, corner, supply, kit, step=STEP):
     if not LIBRARY.is_file():
         raise BenchError(f"{LIBRARY}: no controller library, make controller builds it")
+    load = load_of(design)
     inputs, outputs = ports("inputs"), ports("outputs")
     cells = netlist.cells(design, "the sized design")
     half = supply / 2
@@ -74,7 +83,7 @@ def deck(design, corner, supply, kit, step=STEP):
         "* macro under test",
         "xtap   tap  ring_en_a  clk_ring_a  vdd  vss  tap_buffer",
         "xgate  clk_ring_a  gate_en_a  gate_open_a  clk_out  vdd  vss  clock_gate",
-        f"cload  clk_out  0  {LOAD:g}",
+        f"cload  clk_out  0  {load:g}",
         "",
         "* controller and its bridges",
         "aadc   [reset_a en_a gate_open_a clk_ring_a] [reset_n en gate_open clk_ring] adc1",

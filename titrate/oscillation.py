@@ -134,7 +134,7 @@ def small_signal_gain(sizes, nmos, pmos, vbn, vbp, supply, v, vns, vps):
     inv_n, inv_p, reset = sizes["inv_nmos"], sizes["inv_pmos"], sizes["reset_nmos"]
 
     def figures(table, device, vgs, vds, vsb=0.0):
-        point = table.lookup(device["l"], vgs, vds, vsb)
+        point = table.lookup(device["w"], device["l"], vgs, vds, vsb)
         current = device["w"] * point.id_w
         return (current * point.gm_id, current * point.gds_id, current * point.gmb_id)
 

@@ -2,30 +2,36 @@
 # tables.py    swept device tables of the kit's MOS devices
 # ============================================================================
 
+import bisect
 import concurrent.futures
+import functools
+import math
 import os
 import time
 import zipfile
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from titrate import spice
 from titrate.files import read_toml
 from titrate.kit import MOS_SECTIONS, find_kit
 
+# Widths and lengths crowd where narrow- and short-channel effects bend the
+# per-width figures, VGS is finest through weak and moderate inversion and VDS
+# through the triode knee.
 DEVICES   = ("nmos", "pmos")
 MODELS    = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-WIDTH     = 1.0
-LENGTHS   = (0.13, 0.15, 0.18, 0.22, 0.27, 0.33, 0.4, 0.5, 0.65, 0.8,
-             1.0, 1.3, 1.6, 2.0, 2.5, 3.0, 4.0)
-VSB       = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
-VDS_FINE  = (0.001, 0.019, 0.002)
-VDS       = (0.02, 1.32, 0.02)
-VGS       = (0.0, 1.32, 0.01)
+WIDTHS    = (0.15, 0.2, 0.27, 0.36, 0.5, 0.7, 1.0, 1.5, 2.3, 3.6, 6.0, 10.0)
+LENGTHS   = (0.13, 0.15, 0.18, 0.22, 0.27, 0.33, 0.4, 0.5, 0.65, 0.8, 1.0, 1.4, 2.0,
+             3.0, 4.5, 7.0, 12.0)
+VSB       = (0.0, 0.2, 0.4, 0.6)
+VDS       = ((0.001, 0.017, 0.004), (0.02, 0.05, 0.01), (0.06, 0.26, 0.02), (0.28, 1.32, 0.04))
+VGS       = ((0.0, 0.16, 0.08), (0.2, 0.8, 0.02), (0.84, 1.32, 0.06))
 PARAMS    = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cdd", "cjd")
+STORED    = ("ids", "gm", "gds", "gmb", "cgate", "cdrain", "cgdol")
 LIMITS    = Path("signoff") / "wakeup_clock.limits.toml"
 FOLDER    = Path("build") / "tables"
 WORKERS   = 4
@@ -81,10 +87,11 @@ def steps(start, stop, step):
 
 def axes():
     return {
+        "width":  np.array(WIDTHS),
         "length": np.array(LENGTHS),
         "vsb":    np.array(VSB),
-        "vds":    np.concatenate([steps(*VDS_FINE), steps(*VDS)]),
-        "vgs":    steps(*VGS),
+        "vds":    np.concatenate([steps(*part) for part in VDS]),
+        "vgs":    np.concatenate([steps(*part) for part in VGS]),
     }
 
 
@@ -92,12 +99,19 @@ def axes():
 # Sweep deck
 # ----------------------------------------------------------------------------
 
-def instance(length_index, vsb_index):
-    return f"x{length_index}_{vsb_index}"
+def instances():
+    return [(width_index, length_index, vsb_index)
+            for width_index in range(len(WIDTHS))
+            for length_index in range(len(LENGTHS))
+            for vsb_index in range(len(VSB))]
 
 
-def vector(device, length_index, vsb_index, param):
-    return f"@n.{instance(length_index, vsb_index)}.n{MODELS[device]}[{param}]"
+def instance(width_index, length_index, vsb_index):
+    return f"x{width_index}_{length_index}_{vsb_index}"
+
+
+def vector(device, where, param):
+    return f"@n.{instance(*where)}.n{MODELS[device]}[{param}]"
 
 
 def deck(device, corner, kit):
@@ -119,23 +133,19 @@ def deck(device, corner, kit):
     ]
     for vsb_index, vsb in enumerate(VSB):
         lines.append(source(f"vb{vsb_index}", f"b{vsb_index}", f"{-vsb:g}"))
-    for length_index, length in enumerate(LENGTHS):
-        for vsb_index in range(len(VSB)):
-            lines.append(f"{instance(length_index, vsb_index)} d g 0 b{vsb_index} {model} "
-                         f"w={WIDTH:g}u l={length:g}u ng=1")
+    for width_index, length_index, vsb_index in instances():
+        lines.append(f"{instance(width_index, length_index, vsb_index)} d g 0 b{vsb_index} "
+                     f"{model} w={WIDTHS[width_index]:g}u l={LENGTHS[length_index]:g}u ng=1")
 
-    saved = [vector(device, length_index, vsb_index, param)
-             for length_index in range(len(LENGTHS))
-             for vsb_index in range(len(VSB))
-             for param in PARAMS]
+    saved = [vector(device, where, param) for where in instances() for param in PARAMS]
     lines += [
         "",
         ".control",
         "set filetype=binary",
         *(f"save {' '.join(saved[start:start + 8])}" for start in range(0, len(saved), 8)),
-        *(line for name, (start, stop, step) in (("fine", VDS_FINE), ("sweep", VDS))
-          for line in (f"dc vd {start:g} {stop:g} {step:g} vg {VGS[0]:g} {VGS[1]:g} {VGS[2]:g}",
-                       f"write {name}.raw")),
+        *(line for vgs_part, vgs in enumerate(VGS) for vds_part, vds in enumerate(VDS)
+          for line in ("dc vd {:g} {:g} {:g} vg {:g} {:g} {:g}".format(*vds, *vgs),
+                       f"write {raw_name(vds_part, vgs_part)}")),
         ".endc",
         ".end",
     ]
@@ -207,9 +217,12 @@ def key(corner, device):
         "device":  device,
         "process": corner.process,
         "temp":    corner.temp,
-        "width":   WIDTH,
         **{name: grid[name] for name in grid},
     }
+
+
+def raw_name(vds_part, vgs_part):
+    return f"vds{vds_part}_vgs{vgs_part}.raw"
 
 
 def sweep(corner, device, folder, kit):
@@ -219,23 +232,27 @@ def sweep(corner, device, folder, kit):
         spice.run(deck(device, corner, kit), run, kit=kit)
     except spice.SpiceError as error:
         raise TableError(str(error)) from None
-    grid = axes()
-    parts = []
-    for name, sweep_axis in (("fine", VDS_FINE), ("sweep", VDS)):
-        raw = {unwrap(label): values for label, values in read_raw(run / f"{name}.raw").items()}
-        parts.append(arrays_of(raw, device, len(steps(*sweep_axis)), len(grid["vgs"]),
-                               run / f"{name}.raw"))
-    arrays = {param: np.concatenate([part[param] for part in parts], axis=2)
-              for param in PARAMS}
 
-    for param in ("ids", "gds"):
-        if np.any(arrays[param] <= 0):
-            raise TableError(f"{run}: {param} is not positive at every point")
+    # Blocks of VDS by VGS, joined along VDS and then along VGS
+    rows = []
+    for vgs_part, vgs in enumerate(VGS):
+        row = []
+        for vds_part, vds in enumerate(VDS):
+            path = run / raw_name(vds_part, vgs_part)
+            raw = {unwrap(label): values for label, values in read_raw(path).items()}
+            row.append(arrays_of(raw, device, len(steps(*vds)), len(steps(*vgs)), path))
+        rows.append({name: np.concatenate([block[name] for block in row], axis=3)
+                     for name in STORED})
+    arrays = {name: np.concatenate([row[name] for row in rows], axis=4) for name in STORED}
+
+    for name in ("ids", "gds"):
+        if np.any(arrays[name] <= 0):
+            raise TableError(f"{run}: {name} is not positive at every point")
 
     target = table_path(folder, corner, device)
     partial = target.with_suffix(".part.npz")
-    np.savez(partial, **arrays, **{f"key_{name}": value
-                                   for name, value in key(corner, device).items()})
+    np.savez_compressed(partial, **arrays, **{f"key_{name}": value
+                                              for name, value in key(corner, device).items()})
     partial.replace(target)
     for path in run.iterdir():
         if path.suffix == ".raw":
@@ -244,23 +261,25 @@ def sweep(corner, device, folder, kit):
 
 
 def arrays_of(raw, device, vds_count, vgs_count, path):
-    shape = (len(LENGTHS), len(VSB), vds_count, vgs_count)
-    arrays = {}
-    for param in PARAMS:
-        array = np.empty(shape, dtype=np.float32)
-        for length_index in range(len(LENGTHS)):
-            for vsb_index in range(len(VSB)):
-                name = vector(device, length_index, vsb_index, param)
-                if name not in raw:
-                    raise TableError(f"{path}: no vector {name}")
-                values = raw[name]
-                if len(values) != vds_count * vgs_count or not np.all(np.isfinite(values)):
-                    raise TableError(f"{path}: {name} has {len(values)} points, "
-                                     f"expected {vds_count * vgs_count} finite values")
-                # ngspice sweeps VDS inside VGS
-                array[length_index, vsb_index] = \
-                    values.reshape(vgs_count, vds_count).T / WIDTH
-        arrays[param] = array
+    shape = (len(WIDTHS), len(LENGTHS), len(VSB), vds_count, vgs_count)
+    arrays = {name: np.empty(shape, dtype=np.float32) for name in STORED}
+    for where in instances():
+        values = {}
+        for param in PARAMS:
+            name = vector(device, where, param)
+            if name not in raw:
+                raise TableError(f"{path}: no vector {name}")
+            found = raw[name]
+            if len(found) != vds_count * vgs_count or not np.all(np.isfinite(found)):
+                raise TableError(f"{path}: {name} has {len(found)} points, "
+                                 f"expected {vds_count * vgs_count} finite values")
+            # ngspice sweeps VDS inside VGS
+            values[param] = found.reshape(vgs_count, vds_count).T / WIDTHS[where[0]]
+
+        values["cgate"]  = values["cgg"] + values["cgsol"] + values["cgdol"]
+        values["cdrain"] = values["cdd"] + values["cgdol"] + values["cjd"]
+        for name in STORED:
+            arrays[name][where] = values[name]
     return arrays
 
 
@@ -322,6 +341,29 @@ class Point:
     cgdol_w:   float
 
 
+FIGURES = ("log_id", "gm_id", "log_gds_id", "gmb_id", "cgate_w", "cdrain_w", "cgdol_w")
+
+
+# One point a call, because the root searches of the sizer make thousands of
+# calls and RegularGridInterpolator spends about 0.5 ms on each.
+class Grid:
+    def __init__(self, axes, values):
+        self.axes = [[float(value) for value in axis] for axis in axes]
+        self.values = values
+
+    def __call__(self, point):
+        """Every figure at one point inside the grid, multilinear."""
+        corner, fractions = [], []
+        for axis, value in zip(self.axes, point):
+            low = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            corner.append(slice(low, low + 2))
+            fractions.append((value - axis[low]) / (axis[low + 1] - axis[low]))
+        block = self.values[tuple(corner)].astype(float)
+        for fraction in fractions:
+            block = block[0] + fraction * (block[1] - block[0])
+        return block
+
+
 def load_arrays(path, keys_only=False):
     try:
         with np.load(path) as stored:
@@ -329,7 +371,7 @@ def load_arrays(path, keys_only=False):
                     if not keys_only or name.startswith("key_")}
     except FileNotFoundError:
         raise TableError(f"{path}: table not found, run titrate tables") from None
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
         raise TableError(f"{path}: table cannot be read ({error}), "
                          f"remove it and run titrate tables") from None
 
@@ -338,8 +380,8 @@ class Table:
     def __init__(self, path):
         self.path = Path(path)
         stored = load_arrays(self.path)
-        missing = [name for name in (*PARAMS, "key_length", "key_vsb", "key_vds", "key_vgs",
-                                     "key_device", "key_process", "key_temp")
+        missing = [name for name in (*STORED, "key_width", "key_length", "key_vsb", "key_vds",
+                                     "key_vgs", "key_device", "key_process", "key_temp")
                    if name not in stored]
         if missing:
             raise TableError(f"{self.path}: table lacks {', '.join(missing)}")
@@ -347,69 +389,97 @@ class Table:
         self.device  = str(stored["key_device"])
         self.process = str(stored["key_process"])
         self.temp    = float(stored["key_temp"])
-        self.length  = stored["key_length"]
-        self.vsb     = stored["key_vsb"]
-        self.vds     = stored["key_vds"]
-        self.vgs     = stored["key_vgs"]
+        self.width   = self.axis(stored, "width")
+        self.length  = self.axis(stored, "length")
+        self.vsb     = self.axis(stored, "vsb")
+        self.vds     = self.axis(stored, "vds")
+        self.vgs     = self.axis(stored, "vgs")
 
-        shape = (len(self.length), len(self.vsb), len(self.vds), len(self.vgs))
-        for param in PARAMS:
-            if stored[param].shape != shape:
-                raise TableError(f"{self.path}: {param} has shape {stored[param].shape}, "
+        shape = (len(self.width), len(self.length), len(self.vsb), len(self.vds),
+                 len(self.vgs))
+        for name in STORED:
+            if stored[name].shape != shape:
+                raise TableError(f"{self.path}: {name} has shape {stored[name].shape}, "
                                  f"expected {shape}")
 
-        ids = stored["ids"].astype(float)
-        # Logarithms of L, VDS, ID and gds/ID keep the triode region, where
+        # Logarithms of W, L, VDS, ID and gds/ID keep the triode region, where
         # ID follows VDS and gds/ID follows 1/VDS, exact between grid points.
-        grid = (np.log(self.length), self.vsb, np.log(self.vds), self.vgs)
-        figures = {
-            "log_id":   np.log(ids),
-            "gm_id":    stored["gm"] / ids,
-            "log_gds_id": np.log(stored["gds"] / ids),
-            "gmb_id":   stored["gmb"] / ids,
-            "cgate_w":  stored["cgg"] + stored["cgsol"] + stored["cgdol"],
-            "cdrain_w": stored["cdd"] + stored["cgdol"] + stored["cjd"],
-            "cgdol_w":  stored["cgdol"],
-        }
-        self.interpolators = {name: RegularGridInterpolator(grid, values.astype(float))
-                              for name, values in figures.items()}
+        # The figures stay in single precision to keep the fourteen tables the
+        # sizer holds at once within a few hundred megabytes.
+        for name in ("ids", "gds"):
+            if not np.all(stored[name] > 0):
+                raise TableError(f"{self.path}: {name} is not positive at every point, "
+                                 f"remove it and run titrate tables")
+        ids = stored["ids"]
+        figures = np.empty((*shape, len(FIGURES)), dtype=np.float32)
+        for index, values in enumerate((np.log(ids), stored["gm"] / ids,
+                                        np.log(stored["gds"] / ids), stored["gmb"] / ids,
+                                        stored["cgate"], stored["cdrain"], stored["cgdol"])):
+            figures[..., index] = values
+        if not np.all(np.isfinite(figures)):
+            raise TableError(f"{self.path}: table holds values that are not finite, "
+                             f"remove it and run titrate tables")
+        self.grid = Grid((np.log(self.width), np.log(self.length), self.vsb,
+                          np.log(self.vds), self.vgs), figures)
+
+    def axis(self, stored, name):
+        values = np.asarray(stored[f"key_{name}"], dtype=float)
+        if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0) \
+                or (name in ("width", "length", "vds") and values[0] <= 0):
+            raise TableError(f"{self.path}: {name} axis {values} is not a rising list "
+                             f"of two or more values, above zero for W, L and VDS")
+        return values
 
     def check(self, name, value, axis):
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
             raise TableError(f"{self.path}: {name} = {value:g} lies outside the table, "
                              f"{axis[0]:g} to {axis[-1]:g}")
+        return min(max(value, axis[0]), axis[-1])
 
-    def where(self, length, vgs, vds, vsb):
-        for name, value, axis in (("L", length, self.length), ("VGS", vgs, self.vgs),
-                                  ("VDS", vds, self.vds), ("VSB", vsb, self.vsb)):
-            self.check(name, value, axis)
-        return [(np.log(np.clip(length, self.length[0], self.length[-1])),
-                 np.clip(vsb, self.vsb[0], self.vsb[-1]),
-                 np.log(np.clip(vds, self.vds[0], self.vds[-1])),
-                 np.clip(vgs, self.vgs[0], self.vgs[-1]))]
+    def where(self, width, length, vgs, vds, vsb):
+        return (math.log(self.check("W", width, self.width)),
+                math.log(self.check("L", length, self.length)),
+                self.check("VSB", vsb, self.vsb),
+                math.log(self.check("VDS", vds, self.vds)),
+                self.check("VGS", vgs, self.vgs))
 
-    def figure(self, name, where):
-        return float(np.asarray(self.interpolators[name](where)).ravel()[0])
-
-    def lookup(self, length, vgs, vds, vsb=0.0):
-        """Figures at L in um and VGS, VDS, VSB in V (magnitudes for pmos)."""
-        where = self.where(length, vgs, vds, vsb)
-        values = {name: self.figure(name, where) for name in self.interpolators}
+    def lookup(self, width, length, vgs, vds, vsb=0.0):
+        """Figures per um of width at W and L in um and VGS, VDS, VSB in V
+        (magnitudes for pmos)."""
+        values = dict(zip(FIGURES, (float(value) for value
+                                    in self.grid(self.where(width, length, vgs, vds, vsb)))))
         return Point(id_w=float(np.exp(values.pop("log_id"))),
                      gds_id=float(np.exp(values.pop("log_gds_id"))), **values)
 
     def current(self, width, length, vgs, vds, vsb=0.0):
-        return width * float(np.exp(self.figure("log_id", self.where(length, vgs, vds, vsb))))
+        log_id = self.grid(self.where(width, length, vgs, vds, vsb))[0]
+        return width * float(np.exp(log_id))
 
 
 def load(corner, device, folder=FOLDER):
-    table = Table(table_path(folder, corner, device))
+    table = read(table_path(folder, corner, device))
     if table.device != device or table.process != corner.process \
             or table.temp != corner.temp:
         raise TableError(f"{table.path}: holds {table.device} at {table.process} "
                          f"{table.temp:g} C, expected {device} at {corner.process} "
                          f"{corner.temp:g} C")
     return table
+
+
+def read(path):
+    """A table, read once a process while its file stays unchanged."""
+    try:
+        stat = Path(path).stat()
+    except OSError:
+        return Table(path)
+    return read_unchanged(str(path), stat.st_mtime_ns, stat.st_size)
+
+
+# The sizer and its tests build many models from the same fourteen files,
+# and each takes about 0.4 s to decompress
+@functools.lru_cache(maxsize=16)
+def read_unchanged(path, mtime_ns, size):
+    return Table(path)
 
 
 def workers_default():

@@ -25,7 +25,7 @@ build/gds` with DESIGN the sized file, `designs/wakeup_40mhz.sized.toml`. The co
 | `titrate check DESIGN`       | checks the target of a design file and prints the ring stage's gain at its switching point at every corner and at the minimum, nominal and maximum supply |
 | `titrate bias-study DESIGN STUDY NAME` | runs the ring with one bias candidate of a study file at every corner and supply and prints its table |
 | `titrate size TARGET` | sizes the ring and bias for least supply current and writes TARGET.sized.toml |
-| `titrate size-check SIZED` | compares the sizer's prediction for a sized file with ngspice at every corner and supply |
+| `titrate size-check SIZED` | runs the whole macro with the target's load at every corner and supply and compares it with the sizer's prediction |
 | `titrate bias-check DESIGN` | runs the bias core's loop gain, start-up and bias_ok comparator at every corner and supply and in 40 mismatch samples at tt, prints their tables, and fails when a figure misses its limit |
 | `titrate bench-cost DESIGN` | times one run of each sign-off bench at every corner and prints one-core seconds |
 | `titrate sleep-budget DESIGN` | sums each device's sleep current over the bias core, the ring and the clock gate, compares the sum with the sleep operating point of the whole schematic, and fails over the sleep row (`--corner`, `--supply`) |

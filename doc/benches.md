@@ -47,7 +47,7 @@ The figures are defined in the following table. Levels are read at half the supp
 | modes.min_pulse_pct | shortest high or low pulse of clk_out inside a burst, over the mean of the clk_out periods that are shorter than 1.5 times their median. A burst ends where clk_out stays low for 1.5 periods |
 | modes.stop_v | highest clk_out level 50 ns after each fall of ring_en |
 | modes.early_edges | rising edges of clk_out while clk_ready is low |
-| modes.stopped_na | mean supply current from 2460 to 2560 ns, 300 ns or more after the last stop (ring_en falls at 2135.5 ns at the latest, ss_hot) |
+| modes.stopped_na | mean supply current from 2460 to 2560 ns, 300 ns or more after the last stop (ring_en falls at 2135.6 ns at the latest, ss_hot) |
 | drift.drift_pct | magnitude of the larger change of the clk_ring frequency, eight periods from its third rising edge, at 0.9 and at 1.1 times the corner supply against the corner supply |
 | sleep.supply_na | supply current of the DC operating point |
 
@@ -60,68 +60,68 @@ Each kind of figure was compared once with a second measure, in `tests/test_benc
 | supply_ua | trapezoid integral of i(vdd) from the written waveform, within 1 %, and above the charge of five 21 fF nodes and 50 fF swung once a period | test_supply_matches_a_hand_integral |
 | ready_us | en and clk_ready of the controller's own digital trace (eprvcd), within 1 ns | test_ready_matches_the_controller_trace |
 | edge_ns | the same bench at a 20 ps maximum step, within 10 % | test_edge_at_bench_step_matches_a_20_ps_run |
-| drift_pct | freq_mhz of the run bench at 1.08, 1.2 and 1.32 V, within 0.3 points | test_drift_matches_the_run_bench_at_three_supplies |
+| drift_pct | freq_mhz of the run bench at 1.08, 1.2 and 1.32 V, within 0.3 points, both read from the sign-off run at tt | test_drift_matches_the_run_bench_at_three_supplies |
 | supply_na | the whole-schematic operating point of `titrate sleep-budget` at ff, 27 C and 1.32 V, within 1 % | test_sleep_matches_the_sleep_budget_schematic |
 
 ## 3 Results on the schematic
 
-The figures below were made by `signoff run signoff/wakeup_clock.toml` and read from its
-`build/signoff/wakeup_clock/spec/values.csv`. The schematic lacks the 3.2 fF of wiring on each
-stage output that the sizing counts, so its frequency reads about 24 % high (49.4 MHz at tt against
-39.97 MHz with the wiring in the sizer's check). The frequency, drift and sleep current at every
-corner are listed in the following table.
+The figures below were made by the sign-off run of the re-sized design (`signoff run
+signoff/wakeup_clock.toml`) and read from its `build/signoff/wakeup_clock/spec/values.csv`. The
+schematic lacks the 3.2 fF of wiring on each stage output that the sizing counts, so its frequency
+reads about 25 % high (49.6 MHz at tt against 39.70 MHz with the wiring in the sizer's check). The
+frequency, drift and sleep current at every corner are listed in the following table.
 
 | Corner  | freq_mhz | drift_pct | supply_na at 27 C, 1.2 V | supply_na at 27 C, 1.32 V |
 |---------|----------|-----------|--------------------------|---------------------------|
-| tt      | 49.39    | 2.58      | 2.35                     | 3.25                      |
-| ss_cold | 48.88    | 2.35      | 0.45                     | 0.69                      |
-| ss_hot  | 42.19    | 2.16      | 0.45                     | 0.69                      |
-| ff_cold | 55.44    | 2.77      | 12.19                    | 15.63                     |
-| ff_hot  | 44.51    | 2.08      | 12.19                    | 15.63                     |
-| sf      | 49.73    | 2.68      | 2.60                     | 3.35                      |
-| fs      | 49.01    | 2.34      | 3.71                     | 5.16                      |
+| tt      | 49.64    | 2.55      | 2.10                     | 2.90                      |
+| ss_cold | 48.96    | 2.50      | 0.41                     | 0.62                      |
+| ss_hot  | 42.35    | 2.12      | 0.41                     | 0.62                      |
+| ff_cold | 55.78    | 2.77      | 10.72                    | 13.74                     |
+| ff_hot  | 44.83    | 2.08      | 10.72                    | 13.74                     |
+| sf      | 49.97    | 2.67      | 2.21                     | 2.88                      |
+| fs      | 49.25    | 2.32      | 3.39                     | 4.68                      |
 
 The rows that run at 1.08, 1.2 and 1.32 V are listed in the following table.
 
 | Corner  | ready_us          | edge_ns             | supply_ua           |
 |---------|-------------------|---------------------|---------------------|
-| tt      | 0.362 0.360 0.363 | 0.138 0.115 0.100   | 21.41 24.35 27.46   |
-| ss_cold | 0.389 0.370 0.365 | 0.164 0.128 0.107   | 19.27 21.98 24.75   |
-| ss_hot  | 0.434 0.427 0.427 | 0.179 0.149 0.129   | 18.37 20.84 23.61   |
-| ff_cold | 0.313 0.316 0.320 | 0.106 0.088 0.076   | 24.70 28.16 31.98   |
-| ff_hot  | 0.384 0.386 0.389 | 0.115 0.101 0.089   | 23.70 27.24 31.02   |
-| sf      | 0.356 0.356 0.360 | 0.129 0.106 0.092   | 21.68 24.62 27.81   |
-| fs      | 0.368 0.365 0.367 | 0.150 0.124 0.107   | 21.08 24.01 27.07   |
+| tt      | 0.359 0.358 0.361 | 0.366 0.309 0.267   | 19.71 22.45 25.37   |
+| ss_cold | 0.388 0.368 0.363 | 0.452 0.347 0.293   | 17.65 20.23 22.80   |
+| ss_hot  | 0.430 0.424 0.424 | 0.490 0.401 0.344   | 16.92 19.25 21.85   |
+| ff_cold | 0.311 0.313 0.318 | 0.296 0.239 0.206   | 22.78 26.02 29.60   |
+| ff_hot  | 0.380 0.383 0.386 | 0.339 0.290 0.256   | 21.98 25.34 29.03   |
+| sf      | 0.354 0.354 0.357 | 0.407 0.325 0.275   | 19.97 22.74 25.75   |
+| fs      | 0.366 0.363 0.364 | 0.408 0.336 0.286   | 19.38 22.14 25.08   |
 
 The modes rows at every corner and both controller delays are listed in the following table.
 stop_v is the highest of three levels, one after each fall of ring_en.
 
 | Corner  | Delay  | ready_us | ready_glitches | min_pulse_pct | stop_v   | early_edges |
 |---------|--------|----------|----------------|---------------|----------|-------------|
-| tt      | 0.1 ns | 0.375    | 0              | 49.11         |  0.09 uV | 0           |
-| tt      | 3 ns   | 0.388    | 0              | 49.12         |  0.06 uV | 0           |
-| ss_cold | 0.1 ns | 0.396    | 0              | 49.22         |  0.00 uV | 0           |
-| ss_cold | 3 ns   | 0.409    | 0              | 49.20         |  0.00 uV | 0           |
-| ss_hot  | 0.1 ns | 0.451    | 0              | 49.16         |  0.70 uV | 0           |
-| ss_hot  | 3 ns   | 0.464    | 0              | 49.19         |  0.70 uV | 0           |
-| ff_cold | 0.1 ns | 0.335    | 0              | 49.01         |  0.04 uV | 0           |
-| ff_cold | 3 ns   | 0.348    | 0              | 49.02         |  0.05 uV | 0           |
-| ff_hot  | 0.1 ns | 0.428    | 0              | 49.21         | 18.66 uV | 0           |
-| ff_hot  | 3 ns   | 0.418    | 0              | 49.22         | 18.66 uV | 0           |
-| sf      | 0.1 ns | 0.385    | 0              | 48.36         |  0.16 uV | 0           |
-| sf      | 3 ns   | 0.378    | 0              | 48.36         |  0.16 uV | 0           |
-| fs      | 0.1 ns | 0.386    | 0              | 49.88         |  0.05 uV | 0           |
-| fs      | 3 ns   | 0.400    | 0              | 49.89         |  0.04 uV | 0           |
+| tt      | 0.1 ns | 0.390    | 0              | 48.94         |  0.08 uV | 0           |
+| tt      | 3 ns   | 0.383    | 0              | 48.96         |  0.08 uV | 0           |
+| ss_cold | 0.1 ns | 0.393    | 0              | 49.03         |  0.00 uV | 0           |
+| ss_cold | 3 ns   | 0.406    | 0              | 49.05         |  0.00 uV | 0           |
+| ss_hot  | 0.1 ns | 0.469    | 0              | 49.03         |  0.82 uV | 0           |
+| ss_hot  | 3 ns   | 0.458    | 0              | 49.02         |  0.82 uV | 0           |
+| ff_cold | 0.1 ns | 0.328    | 0              | 48.85         |  0.04 uV | 0           |
+| ff_cold | 3 ns   | 0.341    | 0              | 48.85         |  0.17 uV | 0           |
+| ff_hot  | 0.1 ns | 0.420    | 0              | 49.05         | 23.52 uV | 0           |
+| ff_hot  | 3 ns   | 0.411    | 0              | 49.05         | 23.52 uV | 0           |
+| sf      | 0.1 ns | 0.380    | 0              | 48.10         |  0.22 uV | 0           |
+| sf      | 3 ns   | 0.393    | 0              | 48.08         |  0.22 uV | 0           |
+| fs      | 0.1 ns | 0.381    | 0              | 49.85         |  0.04 uV | 0           |
+| fs      | 3 ns   | 0.394    | 0              | 49.85         |  0.04 uV | 0           |
 
-stopped_na is 2.63 nA at tt, 2.90 nA at sf and 3.93 nA at fs, the corners at 27 C where the row is
-specified, from runs at the deck's own delay of 0.3 ns. min_pulse_pct lies between 48.36 % (sf) and
-49.89 % (fs), so neither delay cuts a pulse short, and the re-enable 40 ns into the first full
-cycle's stop raises clk_ready 0.375 to 0.464 us later. ring_en falls for the last time at
-2135.5 ns at the latest (ss_hot), 324.5 ns before the window of stopped_na. The figures come from
-the sign-off run on 6 cores of section 5.
+stopped_na is 2.36 nA at tt, 2.49 nA at sf and 3.61 nA at fs, the corners at 27 C where the row is
+specified, from runs at the deck's own delay of 0.3 ns. min_pulse_pct lies between 48.08 % (sf) and
+49.85 % (fs), so neither delay cuts a pulse short, and the re-enable 40 ns into the first full
+cycle's stop raises clk_ready 0.328 to 0.469 us later. ring_en falls for the last time at
+2135.6 ns at the latest (ss_hot), 324.4 ns before the window of stopped_na. The figures come from
+the sign-off run of the re-sized design.
 
-With 40 mismatch samples at tt the frequency lies between 44.81 and 55.52 MHz, 6 samples over
-the 52 MHz of the window, and ready_us between 0.326 and 0.392 us. The spread is 5.3 % (sigma over
+With 40 mismatch samples at tt the frequency lies between 44.90 and 55.97 MHz, 7 samples over
+the 52 MHz of the window, and ready_us between 0.323 and 0.391 us. The spread is 5.5 % (sigma over
 mean), against the 3 % stretch row. freq_typ, freq_corners and freq_mismatch fail on the schematic
 for the missing wiring alone and stay in signoff/pending with that reason, and every other row of
 these benches is met on the schematic.
@@ -136,13 +136,13 @@ fault's run in `build/signoff/wakeup_clock/faults/`.
 
 | Corner  | Clean     | Patched   |
 |---------|-----------|-----------|
-| tt      | 49.39 MHz | 33.28 MHz |
-| ss_cold | 48.88 MHz | 28.57 MHz |
-| ss_hot  | 42.19 MHz | 27.57 MHz |
-| ff_cold | 55.44 MHz | 39.62 MHz |
-| ff_hot  | 44.51 MHz | 33.42 MHz |
-| sf      | 49.73 MHz | 33.23 MHz |
-| fs      | 49.01 MHz | 33.36 MHz |
+| tt      | 49.64 MHz | 33.59 MHz |
+| ss_cold | 48.96 MHz | 28.67 MHz |
+| ss_hot  | 42.35 MHz | 27.73 MHz |
+| ff_cold | 55.78 MHz | 40.15 MHz |
+| ff_hot  | 44.83 MHz | 33.84 MHz |
+| sf      | 49.97 MHz | 33.47 MHz |
+| fs      | 49.25 MHz | 33.74 MHz |
 
 The fault turns ss_hot from passing to failing. The clean schematic already fails freq_corners at
 ff_cold, so sign-off cannot count the catch, and the entry stays in signoff/pending until the
@@ -157,36 +157,38 @@ meets quiet and min_pulse at every corner and delay.
 
 | Corner  | Delay  | ungated_output early_edges | ungated_output stop_v | ungated_output min_pulse_pct | unlatched_enable min_pulse_pct |
 |---------|--------|----------------------------|-----------------------|------------------------------|--------------------------------|
-| tt      | 0.1 ns | 44                         | 0.06 uV               | 48.92                        | 5.83                           |
-| tt      | 3 ns   | 44                         | 0.07 uV               | 48.94                        | 20.03                          |
-| ss_cold | 0.1 ns | 44                         | 0.00 uV               | 49.04                        | 5.79                           |
-| ss_cold | 3 ns   | 43                         | 0.00 uV               | 49.04                        | 20.13                          |
-| ss_hot  | 0.1 ns | 42                         | 0.70 uV               | 48.96                        | 4.93                           |
-| ss_hot  | 3 ns   | 42                         | 0.70 uV               | 48.97                        | 17.34                          |
-| ff_cold | 0.1 ns | 46                         | 1.200 V               | 48.83                        | 6.56                           |
-| ff_cold | 3 ns   | 46                         | 0.09 uV               | 48.85                        | 22.80                          |
-| ff_hot  | 0.1 ns | 44                         | 1.200 V               | 48.94                        | 5.05                           |
-| ff_hot  | 3 ns   | 43                         | 18.67 uV              | 48.97                        | 18.08                          |
-| sf      | 0.1 ns | 44                         | 0.17 uV               | 48.15                        | 5.85                           |
-| sf      | 3 ns   | 44                         | 5.36 uV               | 48.21                        | 20.48                          |
-| fs      | 0.1 ns | 44                         | 1.47 uV               | 49.71                        | 5.79                           |
-| fs      | 3 ns   | 44                         | 0.04 uV               | 49.75                        | 20.16                          |
+| tt      | 0.1 ns | 44                         | 0.08 uV               | 48.78                        | 5.83                           |
+| tt      | 3 ns   | 44                         | 0.08 uV               | 48.80                        | 20.52                          |
+| ss_cold | 0.1 ns | 44                         | 0.00 uV               | 48.83                        | 5.88                           |
+| ss_cold | 3 ns   | 44                         | 0.00 uV               | 48.84                        | 19.95                          |
+| ss_hot  | 0.1 ns | 42                         | 0.82 uV               | 48.76                        | 5.05                           |
+| ss_hot  | 3 ns   | 42                         | 0.82 uV               | 48.77                        | 17.31                          |
+| ff_cold | 0.1 ns | 46                         | 1.200 V               | 48.65                        | 6.67                           |
+| ff_cold | 3 ns   | 46                         | 232.62 uV             | 48.65                        | 23.04                          |
+| ff_hot  | 0.1 ns | 44                         | 1.200 V               | 48.76                        | 5.20                           |
+| ff_hot  | 3 ns   | 43                         | 23.52 uV              | 48.78                        | 18.53                          |
+| sf      | 0.1 ns | 44                         | 0.22 uV               | 47.86                        | 6.11                           |
+| sf      | 3 ns   | 44                         | 1.44 uV               | 47.87                        | 20.78                          |
+| fs      | 0.1 ns | 44                         | 0.04 uV               | 49.72                        | 5.53                           |
+| fs      | 3 ns   | 44                         | 0.04 uV               | 49.73                        | 20.24                          |
 
 Sign-off reports ungated_output as caught by quiet (46 early edges at ff_cold, 0.1 ns) and
-unlatched_enable as caught by min_pulse (4.93 % at ss_hot, 0.1 ns). unlatched_enable fails
-min_pulse at the 3 ns delay too, at 17.34 % or more. At tt and 0.1 ns its shortest pulses are
-high pulses of 1.18 ns at the stops of the two enables that ran. The ungated output gives no runt:
-its min_pulse stays at 48.15 % or more, so that weakness is listed as the miss
+unlatched_enable as caught by min_pulse (5.05 % at ss_hot, 0.1 ns). unlatched_enable fails
+min_pulse at the 3 ns delay too, at 17.31 % or more. At tt and 0.1 ns its shortest pulses are
+high pulses of 1.17 and 1.20 ns at the stops of the two enables that ran. The ungated output gives
+no runt: its min_pulse stays at 47.86 % or more, so that weakness is listed as the miss
 titrate:miss:ungated_output_no_runt. It also stays at the supply after two stops, at ff_cold and
 ff_hot with the 0.1 ns delay, where the ring halts with its output high, so it would fail stop_low
-as well. The figures come from the sign-off run on 6 cores of section 5.
+as well. The figures come from the sign-off run of the re-sized design.
 
 ## 5 Cost
 
 The one-core seconds of one run of each bench at each corner's supply are listed in the following
 table, made by `titrate bench-cost designs/wakeup_40mhz.sized.toml`. The modes row comes from a
 later run of the same command with `--bench modes` on one core, while a CI run held two others
-(that CI run was stopped when it ran over its budget, see below) and the rest were idle.
+(that CI run was stopped when it ran over its budget, see below) and the rest were idle. These
+costs were measured on the earlier design of 4.24 uA a stage and were not measured again for the
+re-sized design.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|

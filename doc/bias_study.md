@@ -194,8 +194,8 @@ The bias generator is the template `bias_core`. Its parts are listed in the foll
 | bias_ok | xod1, xod2, xob3 to xob8 | ok delayed by the 0.15/8 pmos xod1, then ANDed with the start-up's off state |
 | pulls | xpn, xpp, xpg, xpy | vbn, y to vss and vbp, the loop gate to vdd while disabled |
 
-The comparator sets its sink from vbn with a 0.295/28 nmos, 0.12 to 0.20 uA against a loop
-current of 1.0 to 1.5 uA (section 6). With the loop stuck the copy carries nothing while R_bias
+The comparator sets its sink from vbn with a 0.28/28 nmos in the sized design, 0.11 to 0.19 uA
+against a loop current of 0.9 to 1.4 uA (section 6). With the loop stuck the copy carries nothing while R_bias
 still feeds the sink, so ok and bias_ok stay low. The schematic tests of `tests/test_bias_core.py`
 are listed in the following table.
 
@@ -261,7 +261,8 @@ the sink. The mismatch samples use the kit's mos_tt_mismatch, res_typ_mismatch a
 sections with ngspice seeds 1 to 40. The start-up bench and the comparator bench each draw their
 own samples from the same seeds.
 
-The phase margin was compared once with a transient step at tt, 27 C and 1.2 V
+The phase margin was compared once with a transient step at tt, 27 C and 1.2 V, on the 4.24 uA
+design that the sizer wrote before its tables had a width axis
 (`test_loop_gain_predicts_the_transient_step` in `tests/test_bias_loop.py`). A 1 mV step of vz in
 the closed loop moves y by -Tv / (1 + Tv) of the step, which is close to -T / (1 + T) while the
 gate of xm2 loads y lightly. The step response of T / (1 + T) was computed from the AC result. The comparison is listed in the following table.
@@ -298,7 +299,7 @@ command (section 6.3).
 
 The loop itself was not changed. Its 5 by 5 um cap_cmim on y already gives more than 60 degrees,
 and the ringing of the earlier core was the large-signal kick, not the small-signal loop. The sink
-of 0.295/28 is long so that it carries a tenth of the loop current from vbn at a width the kit
+(0.28/28 in the sized design) is long so that it carries a tenth of the loop current from vbn at a width the kit
 allows.
 
 ### 6.3 Results
@@ -310,67 +311,67 @@ The phase margin at every corner and supply is listed in the following table, wi
 
 | Corner  | 1.08 V | 1.2 V | 1.32 V | Least unity-gain frequency |
 |---------|--------|-------|--------|----------------------------|
-| tt      |  77.5 |  76.9 |  76.4 | 31.4 MHz |
-| ss_cold |  76.2 |  74.9 |  74.2 | 40.2 MHz |
-| ss_hot  |  81.4 |  80.8 |  80.3 | 17.8 MHz |
-| ff_cold |  74.8 |  74.2 |  73.8 | 47.2 MHz |
-| ff_hot  |  86.5 |  86.0 |  85.7 | 17.1 MHz |
-| sf      |  77.4 |  76.7 |  76.1 | 33.1 MHz |
-| fs      |  77.8 |  77.2 |  76.8 | 29.6 MHz |
+| tt      |  76.4 |  75.7 |  75.2 | 29.4 MHz |
+| ss_cold |  75.1 |  73.8 |  73.1 | 37.8 MHz |
+| ss_hot  |  80.0 |  79.3 |  78.9 | 16.7 MHz |
+| ff_cold |  73.9 |  73.3 |  72.9 | 44.1 MHz |
+| ff_hot  |  85.1 |  84.7 |  84.3 | 15.9 MHz |
+| sf      |  76.3 |  75.5 |  74.9 | 31.1 MHz |
+| fs      |  76.6 |  76.0 |  75.6 | 27.7 MHz |
 
 The start-up at every corner and supply is listed in the following table. Times are from bias_en, and the overshoot is the loop current's peak after release over its settled value.
 
 | Corner  | Supply | Loop current | Release | bias_ok | Margin | Overshoot | Rises, falls | ok |
 |---------|--------|--------------|---------|---------|--------|-----------|--------------|----|
-| tt      | 1.08 V | 1.34 uA | 42.5 ns | 49.6 ns |  7.1 ns | +0.0 % | 1, 0 | 1.075 V |
-| tt      | 1.20 V | 1.34 uA | 35.9 ns | 42.0 ns |  6.1 ns | +0.0 % | 1, 0 | 1.194 V |
-| tt      | 1.32 V | 1.35 uA | 31.4 ns | 36.7 ns |  5.3 ns | +0.0 % | 1, 0 | 1.313 V |
-| ss_cold | 1.08 V | 1.50 uA | 52.3 ns | 59.4 ns |  7.1 ns | +0.1 % | 1, 0 | 1.075 V |
-| ss_cold | 1.20 V | 1.51 uA | 42.7 ns | 48.3 ns |  5.6 ns | +0.1 % | 1, 0 | 1.195 V |
-| ss_cold | 1.32 V | 1.51 uA | 36.5 ns | 41.1 ns |  4.6 ns | +0.1 % | 1, 0 | 1.314 V |
-| ss_hot  | 1.08 V | 1.16 uA | 57.2 ns | 67.6 ns | 10.3 ns | +0.0 % | 1, 0 | 1.074 V |
-| ss_hot  | 1.20 V | 1.17 uA | 45.7 ns | 54.5 ns |  8.8 ns | +0.0 % | 1, 0 | 1.194 V |
-| ss_hot  | 1.32 V | 1.17 uA | 38.9 ns | 46.7 ns |  7.8 ns | +0.0 % | 1, 0 | 1.313 V |
-| ff_cold | 1.08 V | 1.44 uA | 31.3 ns | 36.4 ns |  5.1 ns | +0.0 % | 1, 0 | 1.075 V |
-| ff_cold | 1.20 V | 1.45 uA | 27.5 ns | 31.9 ns |  4.4 ns | +0.0 % | 1, 0 | 1.194 V |
-| ff_cold | 1.32 V | 1.45 uA | 24.6 ns | 28.7 ns |  4.1 ns | +0.0 % | 1, 0 | 1.314 V |
-| ff_hot  | 1.08 V | 0.98 uA | 27.8 ns | 36.9 ns |  9.1 ns | +0.0 % | 1, 0 | 1.073 V |
-| ff_hot  | 1.20 V | 0.98 uA | 23.8 ns | 32.3 ns |  8.5 ns | +0.0 % | 1, 0 | 1.192 V |
-| ff_hot  | 1.32 V | 0.99 uA | 21.0 ns | 28.9 ns |  8.0 ns | +0.0 % | 1, 0 | 1.311 V |
-| sf      | 1.08 V | 1.45 uA | 40.0 ns | 47.1 ns |  7.1 ns | +0.0 % | 1, 0 | 1.075 V |
-| sf      | 1.20 V | 1.46 uA | 33.9 ns | 40.0 ns |  6.1 ns | +0.0 % | 1, 0 | 1.194 V |
-| sf      | 1.32 V | 1.46 uA | 29.6 ns | 35.1 ns |  5.5 ns | +0.0 % | 1, 0 | 1.314 V |
-| fs      | 1.08 V | 1.23 uA | 45.5 ns | 52.7 ns |  7.2 ns | +0.0 % | 1, 0 | 1.074 V |
-| fs      | 1.20 V | 1.23 uA | 38.4 ns | 44.5 ns |  6.0 ns | +0.0 % | 1, 0 | 1.194 V |
-| fs      | 1.32 V | 1.24 uA | 33.6 ns | 38.8 ns |  5.3 ns | +0.0 % | 1, 0 | 1.313 V |
+| tt      | 1.08 V | 1.27 uA | 41.6 ns | 48.7 ns |  7.1 ns | +0.1 % | 1, 0 | 1.074 V |
+| tt      | 1.20 V | 1.27 uA | 35.0 ns | 41.1 ns |  6.1 ns | +0.1 % | 1, 0 | 1.194 V |
+| tt      | 1.32 V | 1.27 uA | 30.5 ns | 35.8 ns |  5.3 ns | +0.1 % | 1, 0 | 1.313 V |
+| ss_cold | 1.08 V | 1.42 uA | 51.4 ns | 58.5 ns |  7.0 ns | +0.1 % | 1, 0 | 1.075 V |
+| ss_cold | 1.20 V | 1.43 uA | 41.8 ns | 47.3 ns |  5.5 ns | +0.2 % | 1, 0 | 1.195 V |
+| ss_cold | 1.32 V | 1.43 uA | 35.5 ns | 40.1 ns |  4.6 ns | +0.2 % | 1, 0 | 1.314 V |
+| ss_hot  | 1.08 V | 1.10 uA | 54.3 ns | 64.8 ns | 10.4 ns | +0.1 % | 1, 0 | 1.074 V |
+| ss_hot  | 1.20 V | 1.10 uA | 44.7 ns | 53.6 ns |  8.8 ns | +0.1 % | 1, 0 | 1.193 V |
+| ss_hot  | 1.32 V | 1.11 uA | 38.0 ns | 45.8 ns |  7.8 ns | +0.1 % | 1, 0 | 1.313 V |
+| ff_cold | 1.08 V | 1.36 uA | 30.5 ns | 35.6 ns |  5.1 ns | +0.0 % | 1, 0 | 1.074 V |
+| ff_cold | 1.20 V | 1.37 uA | 26.6 ns | 31.1 ns |  4.5 ns | +0.0 % | 1, 0 | 1.194 V |
+| ff_cold | 1.32 V | 1.37 uA | 23.7 ns | 27.9 ns |  4.1 ns | +0.0 % | 1, 0 | 1.313 V |
+| ff_hot  | 1.08 V | 0.92 uA | 27.0 ns | 36.1 ns |  9.0 ns | +0.0 % | 1, 0 | 1.072 V |
+| ff_hot  | 1.20 V | 0.92 uA | 23.3 ns | 31.6 ns |  8.3 ns | +0.0 % | 1, 0 | 1.192 V |
+| ff_hot  | 1.32 V | 0.93 uA | 20.6 ns | 28.3 ns |  7.7 ns | +0.0 % | 1, 0 | 1.311 V |
+| sf      | 1.08 V | 1.37 uA | 39.2 ns | 46.3 ns |  7.1 ns | +0.1 % | 1, 0 | 1.075 V |
+| sf      | 1.20 V | 1.38 uA | 33.0 ns | 39.2 ns |  6.2 ns | +0.1 % | 1, 0 | 1.194 V |
+| sf      | 1.32 V | 1.38 uA | 28.8 ns | 34.2 ns |  5.4 ns | +0.1 % | 1, 0 | 1.314 V |
+| fs      | 1.08 V | 1.16 uA | 44.6 ns | 51.7 ns |  7.1 ns | +0.1 % | 1, 0 | 1.074 V |
+| fs      | 1.20 V | 1.17 uA | 37.5 ns | 43.5 ns |  6.0 ns | +0.1 % | 1, 0 | 1.194 V |
+| fs      | 1.32 V | 1.17 uA | 32.6 ns | 37.9 ns |  5.3 ns | +0.1 % | 1, 0 | 1.313 V |
 
 The comparator's copy and sink at every corner and supply are listed in the following table, with both drains at mid-rail.
 
 | Corner  | Supply | Copy | Sink | Ratio |
 |---------|--------|------|------|-------|
-| tt      | 1.08 V | 1.355 uA | 0.143 uA | 9.46 |
-| tt      | 1.20 V | 1.367 uA | 0.156 uA | 8.74 |
-| tt      | 1.32 V | 1.377 uA | 0.169 uA | 8.13 |
-| ss_cold | 1.08 V | 1.507 uA | 0.160 uA | 9.43 |
-| ss_cold | 1.20 V | 1.525 uA | 0.174 uA | 8.76 |
-| ss_cold | 1.32 V | 1.538 uA | 0.188 uA | 8.18 |
-| ss_hot  | 1.08 V | 1.176 uA | 0.117 uA | 10.06 |
-| ss_hot  | 1.20 V | 1.185 uA | 0.128 uA | 9.28 |
-| ss_hot  | 1.32 V | 1.192 uA | 0.138 uA | 8.62 |
-| ff_cold | 1.08 V | 1.467 uA | 0.172 uA | 8.55 |
-| ff_cold | 1.20 V | 1.482 uA | 0.187 uA | 7.91 |
-| ff_cold | 1.32 V | 1.494 uA | 0.203 uA | 7.37 |
-| ff_hot  | 1.08 V | 1.000 uA | 0.127 uA | 7.85 |
-| ff_hot  | 1.20 V | 1.007 uA | 0.140 uA | 7.22 |
-| ff_hot  | 1.32 V | 1.014 uA | 0.152 uA | 6.69 |
-| sf      | 1.08 V | 1.472 uA | 0.147 uA | 10.04 |
-| sf      | 1.20 V | 1.485 uA | 0.160 uA | 9.28 |
-| sf      | 1.32 V | 1.496 uA | 0.173 uA | 8.64 |
-| fs      | 1.08 V | 1.243 uA | 0.141 uA | 8.81 |
-| fs      | 1.20 V | 1.253 uA | 0.154 uA | 8.13 |
-| fs      | 1.32 V | 1.262 uA | 0.167 uA | 7.56 |
+| tt      | 1.08 V | 1.282 uA | 0.137 uA | 9.38 |
+| tt      | 1.20 V | 1.293 uA | 0.149 uA | 8.66 |
+| tt      | 1.32 V | 1.302 uA | 0.162 uA | 8.06 |
+| ss_cold | 1.08 V | 1.427 uA | 0.152 uA | 9.40 |
+| ss_cold | 1.20 V | 1.443 uA | 0.165 uA | 8.73 |
+| ss_cold | 1.32 V | 1.456 uA | 0.178 uA | 8.16 |
+| ss_hot  | 1.08 V | 1.113 uA | 0.111 uA | 10.00 |
+| ss_hot  | 1.20 V | 1.122 uA | 0.122 uA | 9.23 |
+| ss_hot  | 1.32 V | 1.129 uA | 0.132 uA | 8.57 |
+| ff_cold | 1.08 V | 1.386 uA | 0.164 uA | 8.44 |
+| ff_cold | 1.20 V | 1.400 uA | 0.179 uA | 7.81 |
+| ff_cold | 1.32 V | 1.411 uA | 0.194 uA | 7.28 |
+| ff_hot  | 1.08 V | 0.942 uA | 0.122 uA | 7.74 |
+| ff_hot  | 1.20 V | 0.949 uA | 0.133 uA | 7.11 |
+| ff_hot  | 1.32 V | 0.956 uA | 0.145 uA | 6.59 |
+| sf      | 1.08 V | 1.393 uA | 0.140 uA | 9.97 |
+| sf      | 1.20 V | 1.405 uA | 0.152 uA | 9.22 |
+| sf      | 1.32 V | 1.416 uA | 0.165 uA | 8.59 |
+| fs      | 1.08 V | 1.174 uA | 0.135 uA | 8.71 |
+| fs      | 1.20 V | 1.184 uA | 0.147 uA | 8.04 |
+| fs      | 1.32 V | 1.193 uA | 0.159 uA | 7.48 |
 
-With 40 mismatch samples at tt, 27 C and 1.2 V, from the same run, bias_ok rose exactly once in each, 5.6 ns or more after the start-up released, the overshoot was under 0.05 %, and the copy carried 7.82 to 9.81 times the sink. The least phase margin is 73.8 degrees at ff_cold and 1.32 V, and the least copy over sink is 6.69 at ff_hot and 1.32 V, where the earlier core had 1.03. ok settles within 0.7 % of vdd at every point, and bias_ok rises 29 to 68 ns after bias_en.
+With 40 mismatch samples at tt, 27 C and 1.2 V, from the same run, bias_ok rose exactly once in each, 5.6 ns or more after the start-up released, the overshoot was at most 0.1 %, and the copy carried 7.72 to 9.76 times the sink. The least phase margin is 72.9 degrees at ff_cold and 1.32 V, and the least copy over sink is 6.59 at ff_hot and 1.32 V, where the earlier core had 1.03. ok settles within 0.7 % of vdd at every point, and bias_ok rises 28 to 65 ns after bias_en. The run was made on the design that the sizer wrote with its width-axis tables (4.0 uA a stage).
 
 ## 7 Sleep budget
 

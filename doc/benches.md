@@ -231,6 +231,14 @@ wall time and 101 core-minutes, against the 60 minutes of the budget. Its tests 
 margin of about 7 minutes will not hold once the benches run on extracted netlists, so the next
 costs to cut are the tests' own bench runs that the sign-off run already makes.
 
+The device tables with their width axis cost 111 s of one core a corner against 51 s
+("Sizer of the wake-up clock", section 2), and the test of the drift against the run bench now
+reads the sign-off run's own benches. The CI run of the re-sized design (commit "Every target
+field reaches the sizer, device tables with a width axis, and size-check on the whole macro"),
+under the same conditions, passed in 54 min 14 s of wall time and 104 core-minutes, with its
+tests ending after 21 minutes and the sign-off run's spec group at 2352 s and faults group at
+854 s. That leaves about 6 minutes of the 60.
+
 ## 6 Runs not made
 
 The jitter bench is not built. No bench has been run on an extracted netlist, because the macro

@@ -96,12 +96,43 @@ def bias_name(candidate):
     return Path(candidate.template).name.split(".")[0]
 
 
-def probes():
+def probes(ring="xring"):
     lines = []
     for stage in range(1, 6):
-        lines.append(f"@n.xring.xs{stage}.xmns.nsg13_lv_nmos[vdss]")
-        lines.append(f"@n.xring.xs{stage}.xmps.nsg13_lv_pmos[vdss]")
+        lines.append(f"@n.{ring}.xs{stage}.xmns.nsg13_lv_nmos[vdss]")
+        lines.append(f"@n.{ring}.xs{stage}.xmps.nsg13_lv_pmos[vdss]")
     return lines
+
+
+def headroom_measures(supply, ring="xring", crossing=6):
+    """Starving devices at the instant their stage output crosses mid-rail."""
+    half = supply / 2
+    lines = []
+    for stage in range(1, 6):
+        node, path = f"{ring}.n{stage}", f"{ring}.xs{stage}"
+        lines += [
+            f"meas tran t_fall{stage} when v({node})={half:g} fall={crossing}",
+            f"meas tran vds_n{stage} find v({path}.nn) at=t_fall{stage}",
+            f"meas tran sat_n{stage} find @n.{path}.xmns.nsg13_lv_nmos[vdss] "
+            f"at=t_fall{stage}",
+            f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
+            f"print head_n{stage}",
+            f"meas tran t_rise{stage} when v({node})={half:g} rise={crossing}",
+            f"meas tran v_np{stage} find v({path}.np) at=t_rise{stage}",
+            f"meas tran sat_p{stage} find @n.{path}.xmps.nsg13_lv_pmos[vdss] "
+            f"at=t_rise{stage}",
+            f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
+            f"print head_p{stage}",
+        ]
+    return lines
+
+
+def with_wiring(cells, wiring_ff):
+    """Cells with the wiring estimate lumped on each stage output of the ring."""
+    if wiring_ff:
+        wires = "".join(f"cw{stage}  n{stage}  vss  {wiring_ff:g}f\n" for stage in range(1, 6))
+        cells["ring"] = cells["ring"].replace(".ends ring", wires + ".ends ring")
+    return cells
 
 
 def deck(candidate, corner, supply, kit, timing=TIMING):
@@ -116,33 +147,14 @@ def deck(candidate, corner, supply, kit, timing=TIMING):
         "print supply_ua",
     ]
 
-    # Starving devices at the instant their stage output crosses mid-rail
-    for stage in range(1, 6):
-        node = f"xring.n{stage}"
-        measures += [
-            f"meas tran t_fall{stage} when v({node})={half:g} fall=6",
-            f"meas tran vds_n{stage} find v(xring.xs{stage}.nn) at=t_fall{stage}",
-            f"meas tran sat_n{stage} find @n.xring.xs{stage}.xmns.nsg13_lv_nmos[vdss] "
-            f"at=t_fall{stage}",
-            f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
-            f"print head_n{stage}",
-            f"meas tran t_rise{stage} when v({node})={half:g} rise=6",
-            f"meas tran v_np{stage} find v(xring.xs{stage}.np) at=t_rise{stage}",
-            f"meas tran sat_p{stage} find @n.xring.xs{stage}.xmps.nsg13_lv_pmos[vdss] "
-            f"at=t_rise{stage}",
-            f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
-            f"print head_p{stage}",
-        ]
+    measures += headroom_measures(supply)
 
     # The candidate's own bias template replaces the design file's bias core
     cells = netlist.cells(candidate.design, "the study's design")
     cells.pop("bias_core")
 
     # Extracted wiring of each stage output, lumped in the bench alone
-    if candidate.wiring_ff:
-        wires = "".join(f"cw{stage}  n{stage}  vss  {candidate.wiring_ff:g}f\n"
-                        for stage in range(1, 6))
-        cells["ring"] = cells["ring"].replace(".ends ring", wires + ".ends ring")
+    with_wiring(cells, candidate.wiring_ff)
     return "\n".join([
         f"* bias study, {candidate.name} at {corner.name} and {supply:g} V",
         *kit.corner_lines(corner.process, corner.res, corner.cap),

@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from titrate import netlist, spice, tables, target
+from titrate import bias_study, netlist, spice, tables, target
 from titrate.kit import find_kit
 
 FOLDER     = Path("build") / "macro_bench"
@@ -15,6 +15,7 @@ STEP       = 50e-12
 BIAS_START = 1e-9
 RAMP       = 1e-10
 STAGES     = range(1, 6)
+RING       = "xdut.xring"
 CROSSING   = 6          # stage output crossing for the headroom figures
 SOURCE     = "the macro bench's design"
 
@@ -99,9 +100,7 @@ def macro_text(design, wiring_ff):
         raise BenchError(str(error)) from None
 
     # Wiring estimate on each stage output, which the schematic lacks
-    if wiring_ff:
-        wires = "".join(f"cw{stage}  n{stage}  vss  {wiring_ff:g}f\n" for stage in STAGES)
-        cells["ring"] = cells["ring"].replace(".ends ring", wires + ".ends ring")
+    bias_study.with_wiring(cells, wiring_ff)
     template = netlist.environment().get_template("wakeup_clock.sp.j2")
     return template.render(name="wakeup_clock", cells=list(cells.values()), source=SOURCE)
 
@@ -118,14 +117,6 @@ def head_names():
 def figure_names(timing=TIMING):
     return ["bias_ok_ns", "lag_ns", "freq_mhz", "supply_ua", *edge_names(timing),
             *head_names()]
-
-
-def probes():
-    lines = []
-    for stage in STAGES:
-        lines.append(f"@n.xdut.xring.xs{stage}.xmns.nsg13_lv_nmos[vdss]")
-        lines.append(f"@n.xdut.xring.xs{stage}.xmps.nsg13_lv_pmos[vdss]")
-    return lines
 
 
 def measures(supply, timing):
@@ -156,23 +147,7 @@ def measures(supply, timing):
             lines.append(f"meas tran {name} trig v(clk_out) val={high:g} fall={number} "
                          f"targ v(clk_out) val={low:g} fall={number}")
 
-    # Starving devices at the instant their stage output crosses mid-rail
-    for stage in STAGES:
-        node = f"xdut.xring.n{stage}"
-        path = f"xdut.xring.xs{stage}"
-        lines += [
-            f"meas tran t_fall{stage} when v({node})={half:g} fall={CROSSING}",
-            f"meas tran vds_n{stage} find v({path}.nn) at=t_fall{stage}",
-            f"meas tran sat_n{stage} find @n.{path}.xmns.nsg13_lv_nmos[vdss] at=t_fall{stage}",
-            f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
-            f"print head_n{stage}",
-            f"meas tran t_rise{stage} when v({node})={half:g} rise={CROSSING}",
-            f"meas tran v_np{stage} find v({path}.np) at=t_rise{stage}",
-            f"meas tran sat_p{stage} find @n.{path}.xmps.nsg13_lv_pmos[vdss] at=t_rise{stage}",
-            f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
-            f"print head_p{stage}",
-        ]
-    return lines
+    return lines + bias_study.headroom_measures(supply, RING, CROSSING)
 
 
 def step_source(name, net, supply, at):
@@ -205,7 +180,7 @@ def deck(design, corner, supply, load, kit, timing=TIMING, wiring_ff=None):
         f"cload    clk_out  vss  {load:g}",
         "",
         ".control",
-        f"save all {' '.join(probes())}",
+        f"save all {' '.join(bias_study.probes(RING))}",
         f"tran {STEP:g} {timing.stop:g} 0 {STEP:g}",
         *measures(supply, timing),
         ".endc",

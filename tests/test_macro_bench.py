@@ -16,8 +16,10 @@ SIZED  = ROOT / "designs" / "wakeup_40mhz.sized.toml"
 LIMITS = ROOT / tables.LIMITS
 CASES  = Path(__file__).resolve().parent / "cases"
 
-# Bias core and ring of the sized 40 MHz design on clk_ring at tt and 1.2 V,
-# from Sizer of the wake-up clock, section 4
+# Bias core and ring alone on clk_ring at tt and 1.2 V, from the size check
+# of the 40 MHz design of 4.24 uA a stage that came before the whole-macro
+# bench. The re-sized design's macro runs at 39.70 MHz and draws 21.2 uA there
+# (Sizer of the wake-up clock, section 4).
 RING_MHZ = 39.97
 RING_UA  = 18.5
 

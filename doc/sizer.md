@@ -77,12 +77,12 @@ at one width and scaled had given a 5.085 um by 1 um pmos 12.2 % more current th
 it, and the width axis takes that to 0.08 %. At the five width and length pairs of
 `test_table_matches_operating_point` (5.085/1, 0.53/1, 0.45/0.45, 1.78/0.13 and 2.0/11.8 um, both
 types, between grid points) ID, gm/ID and gds/ID agree with an ngspice operating point within
-0.7 %. Over 300 to 400 random points a device at tt, ss_cold and ff_hot, the 95th percentile of the
-ID error was 0.5 to 2.2 %. The grid is weakest for devices narrower than 0.2 um at lengths near
+0.7 %. A scratch comparison with ngspice at 300 to 400 random points a device at tt, ss_cold and
+ff_hot (its script was not kept) gave a 95th percentile of the ID error of 0.5 to 2.2 %. The grid is weakest for devices narrower than 0.2 um at lengths near
 0.13 um, where the narrow-width effect changes the current per um by 1.6 times between 0.15 and
 0.2 um and ID between grid points is off by up to 9 % (nmos) and 15 % (pmos). No device of the
-design lies there. One corner costs 111 s of one core on this machine (both types), against 51 s
-for the single-width tables, and the 14 compressed tables take 488 MB.
+design lies there. `titrate tables --workers 1` at tt took 111 s of one core on this machine
+(both types), against 51 s for the single-width tables, and the 14 compressed tables take 488 MB.
 
 The other rows are modelled as follows.
 

@@ -23,9 +23,10 @@ module wakeup_ctrl (
     //   STOP    0     1        1     0        1
 
     // Latches and asynchronous paths, all intended
-    //   kill      set-dominant SR latch, clears busy, stop, gate_en and edge_count
-    //   ring_on   reset-dominant SR latch, cleared by kill or the level stop
-    //   busy low  sets en_meta and en_sync
+    //   kill        set-dominant SR latch, clears every flop but the synchroniser
+    //   ring_on     reset-dominant SR latch, cleared by kill or the level stop
+    //   busy low    sets en_meta and en_sync
+    //   en falling  sets en_dropped
 
     // The two latches are intended, so Verilator is told not to flag them
     /* verilator lint_off LATCH */
@@ -37,10 +38,13 @@ module wakeup_ctrl (
     reg [3:0] edge_count;
     reg       en_meta;
     reg       en_sync;
+    reg       en_dropped;
+    reg       ready;
 
     wire kill_set;
     wire cleared;
     wire ring_clear;
+    wire last_edge;
 
     // ------------------------------------------------------------------------
     // Kill flag
@@ -52,6 +56,7 @@ module wakeup_ctrl (
     // every flop reads cleared, so no clear pulse is cut short.
     assign kill_set = !reset_n || (!en && !busy) || (busy && !ring_on);
     assign cleared  = !busy && !stop && !gate_en && edge_count == 4'd0
+                      && !en_dropped && !ready
                       && !ring_on && !clk_ring && !bias_ok;
 
     always @*
@@ -64,8 +69,8 @@ module wakeup_ctrl (
     // Ring enable
     // ------------------------------------------------------------------------
 
-    // Level stop, gate closed and clk_ring low
-    assign ring_clear = kill || (stop && !gate_open && !clk_ring);
+    // Level stop, gate closed, clk_ready low and clk_ring low
+    assign ring_clear = kill || (stop && !gate_open && !ready && !clk_ring);
 
     always @*
         if (ring_clear)
@@ -89,9 +94,28 @@ module wakeup_ctrl (
         end
 
     // ------------------------------------------------------------------------
+    // Fall of en
+    // ------------------------------------------------------------------------
+
+    // Any fall of en sets the flag until OFF, so that a drop too short for
+    // the synchroniser still ends the count in STOP. Before the first edge
+    // the early abort acts instead, and the kill flag holds this one clear.
+    always @(negedge en or posedge kill)
+        if (kill)
+            en_dropped <= 1'b0;
+        else
+            en_dropped <= 1'b1;
+
+    // ------------------------------------------------------------------------
     // Count, run and stop
     // ------------------------------------------------------------------------
 
+    assign last_edge = edge_count == 4'd15;
+
+    // Only the 16th edge samples en_dropped, which can be set at any time.
+    // Its result is read no sooner than the next fall of clk_ring, because
+    // the gate latch is opaque and ring_clear is held off while clk_ring is
+    // high.
     always @(posedge clk_ring or posedge kill)
         if (kill) begin
             busy       <= 1'b0;
@@ -103,15 +127,30 @@ module wakeup_ctrl (
 
             // The first edge after OFF never stops, because a simulator
             // that starts the synchroniser at 0 gives it no busy edge to
-            // set it by
-            if (busy && !stop && !en_sync) begin
+            // set it by. STOP clears gate_en at every edge, so that a 16th
+            // edge whose sample of en_dropped sets both stop and gate_en
+            // still closes the gate.
+            if (stop || (busy && (!en_sync || (last_edge && en_dropped)))) begin
                 stop    <= 1'b1;
                 gate_en <= 1'b0;
-            end else if (!stop && !gate_en) begin
+            end else if (!gate_en) begin
                 edge_count <= edge_count + 4'd1;
-                gate_en    <= edge_count == 4'd15;
+                gate_en    <= last_edge;
             end
         end
+
+    // ------------------------------------------------------------------------
+    // Ready
+    // ------------------------------------------------------------------------
+
+    // clk_ready reaches the system with no latch in front of it, so its rise
+    // is taken half a period after gate_en, once the sample of en_dropped has
+    // settled. gate_open holds it high until the latch has closed.
+    always @(negedge clk_ring or posedge kill)
+        if (kill)
+            ready <= 1'b0;
+        else
+            ready <= gate_en;
 
     // ------------------------------------------------------------------------
     // Outputs
@@ -122,6 +161,6 @@ module wakeup_ctrl (
 
     assign bias_en   = !kill;
     assign ring_en   = ring_on && !kill;
-    assign clk_ready = gate_en || gate_open;
+    assign clk_ready = ready || gate_open;
 
 endmodule

@@ -20,7 +20,19 @@ module wakeup_ctrl_tb;
     parameter real BIAS_STOP   = 5.0;     // bias_en fall to bias_ok fall
     parameter real SLOW_GATE   = 0.4;     // latch and clk_out at a slow corner
     parameter real FAST_FLOP   = 0.2;
-    parameter real WATCHDOG    = 2.0e6;
+    parameter real WATCHDOG    = 2.0e7;
+
+    // Controller delays of the benches, ring periods of the late drops and
+    // the ready row
+    parameter real FLOP_DELAY_MIN = 0.1;
+    parameter real FLOP_DELAY_MAX = 3.0;
+    parameter real PERIOD_FF_COLD = 17.93;   // 55.78 MHz, shortest of the corners
+    parameter real PERIOD_SS_HOT  = 23.61;   // 42.35 MHz, longest of the corners
+    parameter real PERIOD_28MHZ   = 35.71;   // lower end of freq_corners
+    parameter real READY_LIMIT    = 1000.0;
+
+    // Times are compared to within one step of the 1 ps time precision
+    localparam real TIME_STEP = 0.001;
 
     real flop_delay;
     real latch_delay;
@@ -162,6 +174,9 @@ module wakeup_ctrl_tb;
     integer  ready_falls;
     integer  bias_ok_rises;
     integer  bias_ok_falls;
+    integer  en_falls;
+    integer  stops;
+    integer  count_rises;
 
     realtime ring_rise_at;
     realtime out_rise_at;
@@ -175,12 +190,20 @@ module wakeup_ctrl_tb;
     realtime bias_ok_rise_at;
     realtime bias_ok_fall_at;
     realtime gate_open_fall_at;
+    realtime ring_fall_at;
+    realtime ready_rise_at;
+    realtime en_fall_at;
+    realtime count_end_at;
+    realtime count_drop_at;
 
     integer  runts;
     integer  early_edges;
     integer  gate_outside;
     integer  ready_stopped;
     integer  count_stalled;
+    integer  ready_before_en;
+    integer  ready_late;
+    integer  ready_dropped;
     realtime ready_stopped_since;
     realtime count_stalled_since;
 
@@ -198,11 +221,16 @@ module wakeup_ctrl_tb;
             ready_falls   = 0;
             bias_ok_rises = 0;
             bias_ok_falls = 0;
+            en_falls      = 0;
+            stops         = 0;
             runts         = 0;
             early_edges   = 0;
             gate_outside  = 0;
             ready_stopped = 0;
             count_stalled = 0;
+            ready_before_en = 0;
+            ready_late      = 0;
+            ready_dropped   = 0;
             out_rise_at   = -1.0;
             out_fall_at   = -1.0;
             ready_stopped_since = -1.0;
@@ -213,7 +241,12 @@ module wakeup_ctrl_tb;
     always @(posedge clk_ring) begin
         ring_rises   = ring_rises + 1;
         ring_rise_at = $realtime;
+        count_rises  = count_rises + 1;
+        if (count_rises == 16)
+            count_end_at = $realtime;
     end
+
+    always @(negedge clk_ring) ring_fall_at = $realtime;
 
     always @(posedge bias_en) begin
         bias_en_rises   = bias_en_rises + 1;
@@ -225,9 +258,13 @@ module wakeup_ctrl_tb;
         bias_en_fall_at = $realtime;
     end
 
+    // Each count starts at a rise of ring_en
     always @(posedge ring_en) begin
         ring_en_rises   = ring_en_rises + 1;
         ring_en_rise_at = $realtime;
+        count_rises     = 0;
+        count_end_at    = -1.0;
+        count_drop_at   = -1.0;
     end
 
     always @(negedge ring_en) begin
@@ -235,11 +272,33 @@ module wakeup_ctrl_tb;
         ring_en_fall_at = $realtime;
     end
 
-    always @(posedge clk_ready) ready_rises = ready_rises + 1;
+    always @(negedge en) begin
+        en_falls   = en_falls + 1;
+        en_fall_at = $realtime;
+        if (ring_en === 1'b1 && count_drop_at < 0.0)
+            count_drop_at = $realtime;
+    end
+
+    always @(posedge dut.stop) stops = stops + 1;
+
+    // clk_ready rises for no enable whose en fell before the 16th edge, and
+    // with en low only within t_w of a fall after that edge
+    always @(posedge clk_ready) begin
+        ready_rises   = ready_rises + 1;
+        ready_rise_at = $realtime;
+        if (count_drop_at >= 0.0 && (count_end_at < 0.0 || count_drop_at < count_end_at))
+            ready_dropped = ready_dropped + 1;
+        if (en !== 1'b1 && (count_end_at < 0.0 || en_fall_at < count_end_at
+                            || $realtime - en_fall_at
+                               > ring_period / 2.0 + FLOP_DELAY_MAX + TIME_STEP))
+            ready_late = ready_late + 1;
+    end
 
     always @(negedge clk_ready) begin
         ready_falls   = ready_falls + 1;
         ready_fall_at = $realtime;
+        if (en_falls == 0)
+            ready_before_en = ready_before_en + 1;
     end
 
     always @(posedge bias_ok) begin
@@ -334,19 +393,28 @@ module wakeup_ctrl_tb;
         end
     endtask
 
+    // Monitors since the last clear, with a short prefix naming the run
+    task check_sequence(input [8*60:1] where);
+        begin
+            if (ready_stopped_since >= 0.0 && $realtime - ready_stopped_since > 0.1)
+                ready_stopped = ready_stopped + 1;
+            if (count_stalled_since >= 0.0 && $realtime - count_stalled_since > 0.1)
+                count_stalled = count_stalled + 1;
+            check(runts == 0, {where, "clk_out pulse shorter than 40 % of the period"});
+            check(early_edges == 0, {where, "clk_out rose with clk_ready low"});
+            check(gate_outside == 0, {where, "gate_en changed outside the window after a rise"});
+            check(ready_stopped == 0, {where, "clk_ready high with ring_en low"});
+            check(count_stalled == 0, {where, "busy set with bias_en high and ring_en low"});
+            check(ready_before_en == 0, {where, "clk_ready fell before en fell"});
+            check(ready_dropped == 0, {where, "clk_ready rose for an en that fell in the count"});
+            check(ready_late == 0, {where, "clk_ready rose with en low outside t_w"});
+        end
+    endtask
+
     task end_case(input [8*32:1] name);
         begin
-            if (invariants_on) begin
-                if (ready_stopped_since >= 0.0 && $realtime - ready_stopped_since > 0.1)
-                    ready_stopped = ready_stopped + 1;
-                if (count_stalled_since >= 0.0 && $realtime - count_stalled_since > 0.1)
-                    count_stalled = count_stalled + 1;
-                check(runts == 0, "clk_out pulse shorter than 40 % of the period");
-                check(early_edges == 0, "clk_out rose with clk_ready low");
-                check(gate_outside == 0, "gate_en changed outside the window after a clk_ring rise");
-                check(ready_stopped == 0, "clk_ready high with ring_en low");
-                check(count_stalled == 0, "busy set with bias_en high and ring_en low");
-            end
+            if (invariants_on)
+                check_sequence("");
             cases = cases + 1;
             if (failed)
                 $display("RESULT %0s FAIL %0s", name, reason);
@@ -444,16 +512,21 @@ module wakeup_ctrl_tb;
         end
     endtask
 
-    task check_off;
+    task check_off_after(input [8*60:1] where);
         begin
             check(bias_en === 1'b0 && ring_en === 1'b0 && gate_en === 1'b0 && clk_ready === 1'b0,
-                  "an output is still high at the end");
+                  {where, "an output is still high at the end"});
             check(clk_ring === 1'b0 && clk_out === 1'b0 && bias_ok === 1'b0,
-                  "the macro is not off at the end");
+                  {where, "the macro is not off at the end"});
             check(dut.kill === 1'b1 && dut.ring_on === 1'b0 && dut.busy === 1'b0
-                  && dut.stop === 1'b0 && dut.gate_en === 1'b0 && dut.edge_count === 4'd0,
-                  "controller registers not in OFF at the end");
+                  && dut.stop === 1'b0 && dut.gate_en === 1'b0 && dut.edge_count === 4'd0
+                  && dut.en_dropped === 1'b0 && dut.ready === 1'b0,
+                  {where, "controller registers not in OFF at the end"});
         end
+    endtask
+
+    task check_off;
+        check_off_after("");
     endtask
 
     task check_run;
@@ -510,8 +583,10 @@ module wakeup_ctrl_tb;
             start_rises = ring_rises;
             wait_for(GATE_EN_HIGH, ring_start + 17.0 * ring_period, "gate_en never rose");
             check(ring_rises - start_rises == 16, "gate_en did not rise at the 16th clk_ring rise");
-            #0.01;
-            check(clk_ready === 1'b1 && ready_rises == 1, "clk_ready did not rise with gate_en");
+            check(clk_ready === 1'b0, "clk_ready rose before the fall of clk_ring after gate_en");
+            wait_for(READY_HIGH, ring_period / 2.0 + flop_delay + 0.1, "clk_ready did not rise");
+            check(ready_rises == 1 && ring_fall_at > ring_rise_at && ready_rise_at >= ring_fall_at,
+                  "clk_ready did not rise once, after the fall of clk_ring");
             check(out_rises == 0, "clk_out ran before RUN");
             check_run;
             check(ready_rises == 1 && bias_en_falls == 0 && ring_en_falls == 0,
@@ -631,9 +706,12 @@ module wakeup_ctrl_tb;
         end
     endtask
 
-    // A drop between two edges is never sampled
+    // A drop between two edges, which the synchroniser never samples, still
+    // ends the count in STOP at the 16th edge, and the enable that follows
+    // starts again from OFF
     task case_count_en_rise;
-        integer start_rises;
+        integer  start_rises;
+        realtime risen;
         begin
             begin_case;
             power_on;
@@ -644,12 +722,13 @@ module wakeup_ctrl_tb;
             #(ring_period / 4.0);
             en = 1'b0;
             #(ring_period / 4.0);
+            risen = $realtime;
             en = 1'b1;
-            wait_for(GATE_EN_HIGH, 14.0 * ring_period, "gate_en never rose");
-            check(ring_rises - start_rises == 16, "gate_en did not rise at the 16th clk_ring rise");
-            check_run;
-            check(ready_rises == 1 && ring_en_falls == 0 && bias_en_falls == 0,
-                  "the count was disturbed");
+            wait_for(RING_EN_LOW, 14.0 * ring_period, "ring_en never fell");
+            check(ring_rises - start_rises == 16 && stops == 1 && gate_en_rises == 0
+                  && ready_rises == 0, "the count did not end in STOP at the 16th clk_ring rise");
+            check_restart(risen);
+            check(ready_rises == 1, "clk_ready did not rise exactly once");
             end_case("count_en_rise");
         end
     endtask
@@ -814,13 +893,15 @@ module wakeup_ctrl_tb;
     // afterwards, so each latch then settles at its real inputs as in
     // silicon. kill is always given a rising edge when it ends high, because
     // its clear acts at a level in silicon and at an edge in simulation.
-    task force_state(input [10:0] state);
+    task force_state(input [12:0] state);
         begin
             dut.stop       = state[3];
             dut.gate_en    = state[4];
             dut.en_meta    = state[5];
             dut.en_sync    = state[6];
             dut.edge_count = state[10:7];
+            dut.en_dropped = state[11];
+            dut.ready      = state[12];
             if (state[2]) begin
                 force dut.busy = 1'b1;
             end else begin
@@ -855,7 +936,7 @@ module wakeup_ctrl_tb;
             begin_case;
             invariants_on = 1'b0;
             power_on;
-            for (state = 0; state < 2048 && !failed; state = state + 1) begin
+            for (state = 0; state < 8192 && !failed; state = state + 1) begin
                 en      = 1'b0;
                 reset_n = 1'b1;
                 force_state(state);
@@ -863,15 +944,16 @@ module wakeup_ctrl_tb;
 
                 reset_n = 1'b0;
                 #(flop_delay + ring_stop + latch_delay + flop_delay + 1.0);
-                $sformat(text, "state %b not OFF under reset_n", state[10:0]);
+                $sformat(text, "state %b not OFF under reset_n", state[12:0]);
                 check(bias_en === 1'b0 && ring_en === 1'b0 && gate_en === 1'b0 && clk_ready === 1'b0
                       && clk_ring === 1'b0 && dut.kill === 1'b1 && dut.ring_on === 1'b0
-                      && dut.busy === 1'b0 && dut.stop === 1'b0 && dut.edge_count === 4'd0, text);
+                      && dut.busy === 1'b0 && dut.stop === 1'b0 && dut.edge_count === 4'd0
+                      && dut.en_dropped === 1'b0 && dut.ready === 1'b0, text);
 
                 #5.0;
                 reset_n = 1'b1;
                 #(bias_stop + ring_period);
-                $sformat(text, "state %b left OFF after reset_n", state[10:0]);
+                $sformat(text, "state %b left OFF after reset_n", state[12:0]);
                 check(bias_en === 1'b0 && ring_en === 1'b0 && gate_en === 1'b0 && clk_ready === 1'b0
                       && bias_ok === 1'b0 && dut.kill === 1'b1 && dut.busy === 1'b0, text);
             end
@@ -903,8 +985,9 @@ module wakeup_ctrl_tb;
         end
     endtask
 
-    // Both outcomes must be seen, so that the sweep straddles the edge
-    task sweep_drop(input realtime target, input [8*16:1] label);
+    // With straddle set both outcomes must be seen, so that the sweep
+    // straddles the edge; without it every drop must end the count in STOP
+    task sweep_drop(input realtime target, input [8*16:1] label, input straddle);
         integer step;
         integer fewest;
         integer most;
@@ -918,17 +1001,18 @@ module wakeup_ctrl_tb;
                 en = 1'b0;
                 settle_off;
                 $sformat(text, "en fell %0d ps from the %0s edge: ", 10 * step, label);
-                check(ready_rises <= 1 && ready_stopped == 0 && count_stalled == 0
-                      && early_edges == 0 && runts == 0, {text, "bad sequence"});
-                check(bias_en === 1'b0 && ring_en === 1'b0 && gate_en === 1'b0 && clk_ready === 1'b0
-                      && bias_ok === 1'b0 && clk_ring === 1'b0 && dut.kill === 1'b1
-                      && dut.ring_on === 1'b0 && dut.busy === 1'b0 && dut.stop === 1'b0,
-                      {text, "not OFF at the end"});
+                check_sequence(text);
+                check(ready_rises <= 1, {text, "clk_ready rose more than once"});
+                if (!straddle)
+                    check(stops == 1 && gate_en_rises == 0 && ready_rises == 0,
+                          {text, "the count did not end in STOP"});
+                check_off_after(text);
                 if (ring_rises < fewest) fewest = ring_rises;
                 if (ring_rises > most)   most   = ring_rises;
             end
             $sformat(text, "sweep across the %0s edge saw one outcome only", label);
-            check(fewest < most, text);
+            if (straddle)
+                check(fewest < most, text);
         end
     endtask
 
@@ -936,19 +1020,132 @@ module wakeup_ctrl_tb;
         begin
             begin_case;
             measure_count;
-            sweep_drop(first_rise, "first");
+            sweep_drop(first_rise, "first", 1'b1);
             end_case("first_edge_abort");
         end
     endtask
 
-    // The 14th edge is where the synchroniser decides between RUN and STOP
+    // A drop just before the 14th edge reaches the 16th through the
+    // synchroniser, and one just after it through en_dropped alone, so both
+    // must end the count in STOP
     task case_last_edge_abort;
         begin
             begin_case;
             measure_count;
-            sweep_drop(last_rise, "16th");
-            sweep_drop(last_rise - 2.0 * ring_period, "14th");
+            sweep_drop(last_rise, "16th", 1'b1);
+            sweep_drop(last_rise - 2.0 * ring_period, "14th", 1'b0);
             end_case("last_edge_abort");
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Drops of en late in the count
+    // ------------------------------------------------------------------------
+
+    integer drops_before;
+    integer drops_after;
+
+    // Sweeps start three periods before the 16th edge and end three tenths
+    // of a period after it, in steps of a tenth. Every position is moved one
+    // time step late, because a fall of en at the very instant of a clk_ring
+    // rise is decided by the order of processes in a zero-delay simulation.
+    task drop_late(input integer step);
+        begin
+            clear_counts;
+            en = 1'b1;
+            #(last_rise + step * ring_period / 10.0 + TIME_STEP);
+            en = 1'b0;
+        end
+    endtask
+
+    // Before the 16th edge the count ends in STOP with no rise of clk_ready,
+    // after it in RUN
+    task sweep_late_drop;
+        integer  step;
+        realtime fell;
+        begin
+            measure_count;
+            for (step = -30; step <= 3 && !failed; step = step + 1) begin
+                drop_late(step);
+                fell = $realtime;
+                settle_off;
+                $sformat(text, "delay %0.1f ns, en fell %0.1f periods from the 16th edge: ",
+                         flop_delay, step / 10.0);
+                check_sequence(text);
+                if (count_end_at < 0.0 || fell < count_end_at) begin
+                    drops_before = drops_before + 1;
+                    check(stops == 1 && gate_en_rises == 0 && ready_rises == 0 && out_rises == 0,
+                          {text, "the count did not end in STOP"});
+                end else begin
+                    drops_after = drops_after + 1;
+                    check(gate_en_rises == 1 && ready_rises <= 1, {text, "the count did not end in RUN"});
+                end
+                check_off_after(text);
+            end
+        end
+    endtask
+
+    // en low for a tenth to nine tenths of a period. A drop before the 16th
+    // edge must restart from OFF and raise clk_ready once, after en rose
+    // again. A drop after it may keep RUN, in which case clk_ready stays high.
+    task pulse_late_drop;
+        integer  step;
+        integer  width;
+        integer  rises;
+        integer  falls;
+        reg      before;
+        realtime fell;
+        realtime risen;
+        begin
+            measure_count;
+            for (step = -30; step <= 3 && !failed; step = step + 1)
+                for (width = 1; width <= 9 && !failed; width = width + 1) begin
+                    drop_late(step);
+                    fell = $realtime;
+                    #(width * ring_period / 10.0);
+                    en = 1'b1;
+                    risen  = $realtime;
+                    rises  = ready_rises;
+                    falls  = ready_falls;
+                    before = count_end_at < 0.0 || fell < count_end_at;
+                    #(READY_LIMIT);
+                    $sformat(text, "delay %0.1f ns, en low %0.1f periods at %0.1f from the 16th: ",
+                             flop_delay, width / 10.0, step / 10.0);
+                    check(clk_ready === 1'b1 && ready_rise_at - risen <= READY_LIMIT,
+                          {text, "clk_ready not high within 1 us"});
+                    check(ready_rises - rises <= 1 && ready_falls - falls <= 1,
+                          {text, "clk_ready rose or fell more than once"});
+                    if (before) begin
+                        drops_before = drops_before + 1;
+                        check(rises == 0 && ready_rises - rises == 1,
+                              {text, "clk_ready did not rise once, after en rose"});
+                        check(bias_en_fall_at > fell && bias_ok_fall_at > bias_en_fall_at
+                              && bias_en_rise_at >= bias_ok_fall_at,
+                              {text, "the enable did not restart from OFF"});
+                    end else begin
+                        drops_after = drops_after + 1;
+                    end
+                    check_run;
+                    en = 1'b0;
+                    settle_off;
+                    check_sequence(text);
+                    check_off_after(text);
+                end
+        end
+    endtask
+
+    task case_late_drop(input real period, input pulse, input [8*32:1] name);
+        begin
+            begin_case;
+            ring_period  = period;
+            drops_before = 0;
+            drops_after  = 0;
+            flop_delay   = FLOP_DELAY_MIN;
+            if (pulse) pulse_late_drop; else sweep_late_drop;
+            flop_delay   = FLOP_DELAY_MAX;
+            if (pulse) pulse_late_drop; else sweep_late_drop;
+            check(drops_before > 0 && drops_after > 0, "the sweep did not straddle the 16th edge");
+            end_case(name);
         end
     endtask
 
@@ -1042,7 +1239,11 @@ module wakeup_ctrl_tb;
     end
 
     initial begin
-        cases = 0;
+        cases         = 0;
+        count_rises   = 0;
+        count_end_at  = -1.0;
+        count_drop_at = -1.0;
+        en_fall_at    = -1.0;
         nominal_delays;
         clear_counts;
         en      = 1'b0;
@@ -1065,6 +1266,12 @@ module wakeup_ctrl_tb;
         case_reset_any_state;
         case_first_edge_abort;
         case_last_edge_abort;
+        case_late_drop(PERIOD_FF_COLD, 1'b0, "late_drop_ff_cold");
+        case_late_drop(PERIOD_SS_HOT,  1'b0, "late_drop_ss_hot");
+        case_late_drop(PERIOD_28MHZ,   1'b0, "late_drop_28mhz");
+        case_late_drop(PERIOD_FF_COLD, 1'b1, "late_pulse_ff_cold");
+        case_late_drop(PERIOD_SS_HOT,  1'b1, "late_pulse_ss_hot");
+        case_late_drop(PERIOD_28MHZ,   1'b1, "late_pulse_28mhz");
         case_slow_gate_ready;
         case_gate_en_window;
         case_short_en_pulse;

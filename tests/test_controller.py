@@ -33,6 +33,12 @@ CASES = [
     "reset_any_state",
     "first_edge_abort",
     "last_edge_abort",
+    "late_drop_ff_cold",
+    "late_drop_ss_hot",
+    "late_drop_28mhz",
+    "late_pulse_ff_cold",
+    "late_pulse_ss_hot",
+    "late_pulse_28mhz",
     "slow_gate_ready",
     "gate_en_window",
     "short_en_pulse",
@@ -45,6 +51,7 @@ PATCHES = [
     "busy_removed",
     "kill_removed",
     "reset_removed",
+    "end_count_on_sync",
 ]
 
 PASS_LINE = re.compile(r"RESULT (\w+) PASS")

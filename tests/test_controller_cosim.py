@@ -53,9 +53,11 @@ def deck():
         "aadc  [reset_a en_a ok_a clk_a] [reset_n en bias_ok clk_ring] adc1",
         f".model adc1 adc_bridge(in_low={0.4 * VDD:g} in_high={0.6 * VDD:g})",
         "",
-        "* gate_open follows gate_en as an ideal latch would, 0.4 ns late",
-        "alat  gate_en  gate_open  latch1",
-        ".model latch1 d_buffer(rise_delay=0.4n fall_delay=0.4n)",
+        "* gate latch, transparent while clk_ring is low, 0.4 ns late",
+        "ainv  clk_ring  clk_low  inv1",
+        ".model inv1 d_inverter(rise_delay=1p fall_delay=1p)",
+        "alat  gate_en  clk_low  null  null  gate_open  null  latch1",
+        ".model latch1 d_dlatch(data_delay=0.4n enable_delay=0.4n)",
         "",
         f"adut  [{' '.join(inputs)}] [{' '.join(outputs)}] null dut",
         f'.model dut d_cosim simulation="{LIBRARY}"',
@@ -86,13 +88,15 @@ def test_enable_raises_clk_ready_and_disable_stops(tmp_path):
                       ("ring_on", "ready_on", "ready_off", "bias_off", "ready_last"))
 
     # The ring's first rising edge comes 20 ns after bias_ok, and clk_ready
-    # rises on the 16th, a few ns late through the bridges' default delays
-    # but well inside one period
+    # rises on the fall of clk_ring after the 16th, a few ns late through the
+    # bridges' default delays but well inside half a period
     first_edge = EN_RISE + BIAS_AT + 20e-9
     assert EN_RISE + BIAS_AT <= found["ring_on"] < first_edge
-    assert found["ready_on"] == pytest.approx(first_edge + 15 * PERIOD, abs=3e-9)
+    assert found["ready_on"] == pytest.approx(first_edge + 15.5 * PERIOD, abs=3e-9)
 
-    # After en falls, clk_ready falls once the gate has closed and the bias
-    # follows; clk_ready does not rise again
-    assert EN_FALL < found["ready_off"] < found["bias_off"] < EN_FALL + 200e-9
+    # After en falls, clk_ready falls once the gate has closed, and the bias
+    # falls with it or later, because the latch closes while clk_ring is low
+    # and the controller then drops ring_en and bias_en in the same step.
+    # clk_ready does not rise again.
+    assert EN_FALL < found["ready_off"] <= found["bias_off"] < EN_FALL + 200e-9
     assert found["ready_last"] < 0.1

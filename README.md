@@ -91,7 +91,23 @@ listed in the following table.
 | bias_en   | output    | to the macro, turns the bias generator on |
 | ring_en   | output    | to the macro, releases the ring |
 | gate_en   | output    | to the macro, requests the gated clock |
-| clk_ready | output    | to the system, high from the 16th rising edge of `clk_ring` until `gate_open` falls after a stop |
+| clk_ready | output    | to the system, high from the fall of `clk_ring` after its 16th rising edge until `gate_open` falls after a stop |
 
 `reset_n` must be asserted only while `en` and `clk_ready` are low, because a reset while the
 clock runs cuts a `clk_out` pulse short.
+
+A fall of `en` during the count ends it in STOP, even when `en` has risen again before the 16th
+rising edge of `clk_ring`, and the next enable then starts from OFF. `clk_ready` rises on the
+fall of `clk_ring` that follows the 16th rising edge, because the flop that decides between RUN
+and STOP at that edge samples an asynchronous flag and needs half a period to settle. A fall of
+`en` just after the 16th edge comes too late to stop the count, so `clk_ready` can still rise
+after it, but only within t_w of the fall. t_w is half a ring period plus the controller's
+clock-to-output time of 3 ns, and it is longest at the lowest ring frequency, as the following
+table shows.
+
+| Case                                | Ring frequency | Period   | t_w     |
+|-------------------------------------|----------------|----------|---------|
+| ss_hot, slowest on the schematic    | 42.35 MHz      | 23.61 ns | 14.8 ns |
+| lower end of the freq_corners row   | 28 MHz         | 35.71 ns | 20.9 ns |
+
+The ss_hot figures come from the sign-off run of the re-sized design on the schematic.

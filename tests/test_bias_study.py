@@ -10,7 +10,7 @@ from titrate import bias_study, netlist, tables
 from titrate.bias_study import Point, Row, StudyError
 
 ROOT       = Path(__file__).resolve().parents[1]
-DESIGN     = ROOT / "designs" / "wakeup_40mhz.toml"
+DESIGN     = ROOT / "titrate" / "starting_sizes.toml"
 STUDY      = ROOT / "designs" / "bias_study.toml"
 LIMITS     = ROOT / "signoff" / "wakeup_clock.limits.toml"
 CASES      = Path(__file__).resolve().parent / "cases"

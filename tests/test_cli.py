@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from titrate import cli
+from titrate import cli, stage_tables, tables
 
 ROOT   = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "wakeup_40mhz.toml"
+DESIGN = ROOT / "designs" / "wakeup_40mhz.sized.toml"
 CASES  = Path(__file__).resolve().parent / "cases"
 
 
@@ -109,3 +109,39 @@ def test_bench_cost_refuses_an_unknown_bench():
     with pytest.raises(SystemExit) as stop:
         cli.main(["bench-cost", str(DESIGN), "--bench", "jitter_nokit"])
     assert stop.value.code != 0
+
+
+# ----------------------------------------------------------------------------
+# Size and size check
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, field", [
+    ("target_garbled_load.toml",      "target.load"),
+    ("target_missing_frequency.toml", "target.frequency"),
+    ("field_supply_over_tables.toml", "target.supply_max: 1.4 V"),
+])
+def test_size_bad_target_is_one_line_and_sweeps_nothing(case, field, capsys, monkeypatch,
+                                                        tmp_path):
+    def sweep(*args, **kwargs):
+        raise AssertionError("a table was swept")
+    monkeypatch.setattr(tables, "build", sweep)
+    monkeypatch.setattr(stage_tables, "build", sweep)
+    status = cli.main(["size", str(CASES / case), "--out", str(tmp_path / "out.toml")])
+    captured = capsys.readouterr()
+    error = captured.err.strip().splitlines()
+    assert status == 1
+    assert len(error) == 1 and error[0].startswith(f"titrate: {CASES / case}: {field}")
+    assert captured.out == ""
+    assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("case, words", [
+    ("sized_supply_over_tables.toml", "target.supply_max: 1.4 V lies outside 1.08 to 1.32 V"),
+    ("sized_no_bias.toml",            "no [sizing.bias] section"),
+    ("sized_absent.toml",             "sized file not found"),
+])
+def test_size_check_names_a_refused_file_by_its_path(case, words, capsys):
+    status = cli.main(["size-check", str(CASES / case), "--workers", "1"])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 1
+    assert len(error) == 1 and error[0].startswith(f"titrate: {CASES / case}: {words}")

@@ -10,7 +10,7 @@ import pytest
 from titrate import cell_layout, layout, netlist
 
 ROOT   = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "wakeup_40mhz.toml"
+DESIGN = ROOT / "titrate" / "starting_sizes.toml"
 TEXT   = {"Metal1": (8, 25), "Metal2": (10, 25)}
 DBU    = 0.001
 

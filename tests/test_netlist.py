@@ -9,7 +9,7 @@ import pytest
 from titrate import netlist
 
 ROOT   = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "wakeup_40mhz.toml"
+DESIGN = ROOT / "titrate" / "starting_sizes.toml"
 CASES  = Path(__file__).resolve().parent / "cases"
 PORTS  = "in out vbn vbp rst vdd vss"
 

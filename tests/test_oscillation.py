@@ -13,7 +13,7 @@ from titrate.oscillation import CRITICAL, MARGIN, Result, check_gain, worst
 from titrate.tables import Corner, Point
 
 ROOT   = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "wakeup_40mhz.toml"
+DESIGN = ROOT / "titrate" / "starting_sizes.toml"
 LIMITS = ROOT / tables.LIMITS
 FOLDER = ROOT / tables.FOLDER
 TT     = Corner("tt", "tt", 27.0)

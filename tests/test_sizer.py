@@ -5,11 +5,13 @@
 import dataclasses
 import json
 import math
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from titrate import netlist, sizer, spice, stage_tables, tables, target
+from titrate import macro_bench, netlist, sizer, spice, stage_tables, tables, target
 from titrate.kit import find_kit
 from titrate.sizer import Row, SizerError
 
@@ -20,15 +22,30 @@ LIMITS  = ROOT / tables.LIMITS
 CASES   = Path(__file__).resolve().parent / "cases"
 DELAY   = 0.15
 
+# A base-unit float such as 1.9e-08 in a message
+BARE    = re.compile(r"\d[eE][+-]?\d")
+
 
 @pytest.fixture(scope="module")
 def built():
-    design = netlist.load_design(DESIGN)
     tables.build(LIMITS, ROOT / tables.FOLDER, tables.workers_default(),
                  progress=lambda line: None)
-    return stage_tables.build(design, LIMITS, ROOT / stage_tables.FOLDER,
+    return stage_tables.build(sizer.starting_sizes(), LIMITS, ROOT / stage_tables.FOLDER,
                               tables.workers_default(), progress=lambda line: None,
                               runs=ROOT / stage_tables.RUNS)
+
+
+class Swept(Exception):
+    pass
+
+
+@pytest.fixture
+def unswept(monkeypatch):
+    """Fails a test that reaches the device or stage tables."""
+    def sweep(*args, **kwargs):
+        raise Swept("a table was swept")
+    monkeypatch.setattr(tables, "build", sweep)
+    monkeypatch.setattr(stage_tables, "build", sweep)
 
 
 # ----------------------------------------------------------------------------
@@ -105,6 +122,84 @@ def test_committed_sized_file_reads():
     assert design["sizing"]["bias"]["r_bias"]["l"] == design["sizing"]["bias"]["r_vt"]["l"]
 
 
+def test_size_check_names_a_refused_file_by_its_path(tmp_path):
+    path = CASES / "sized_supply_over_tables.toml"
+    with pytest.raises(SizerError) as error:
+        sizer.check(path, LIMITS, tmp_path / "check", workers=1)
+    message = str(error.value)
+    assert message.startswith(f"{path}: target.supply_max: 1.4 V lies outside 1.08 to 1.32 V")
+    assert not (tmp_path / "check").exists()
+
+
+# ----------------------------------------------------------------------------
+# Target files and starting sizes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["wakeup_20mhz.toml", "wakeup_40mhz.toml",
+                                  "wakeup_80mhz.toml"])
+def test_design_targets_hold_the_target_table_alone(name):
+    with open(ROOT / "designs" / name, "rb") as handle:
+        assert list(tomllib.load(handle)) == ["target"]
+
+
+def test_starting_sizes_give_the_optimiser_its_start():
+    start = sizer.starting_sizes()
+    assert "target" not in start
+    assert sizer.start_values(start) == {"current_ua": 5.0, "width": 1.0, "plate": 2.2,
+                                         "ratio": 1.0}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("starting_no_driver.toml",    "no [sizing.driver] section"),
+    ("starting_zero_current.toml", "starve_current_ua must be a number of uA above zero"),
+    ("sized_no_bias.toml",         "[target] is not a table of the starting sizes"),
+    ("sized_garbled.toml",         "sized_garbled.toml: "),
+    ("starting_absent.toml",       "starting sizes not found"),
+])
+def test_bad_starting_sizes_fail(case, words):
+    with pytest.raises(SizerError) as error:
+        sizer.starting_sizes(CASES / case)
+    assert words in str(error.value)
+
+
+def test_stage_tables_are_keyed_by_the_starting_sizes(monkeypatch, tmp_path):
+    # The target file holds no sizes, so the stage tables must be built from
+    # the package's own
+    seen = []
+
+    def stage_build(design, *args, **kwargs):
+        seen.append(design)
+        raise Swept("stop after the stage tables")
+    monkeypatch.setattr(tables, "build", lambda *args, **kwargs: [])
+    monkeypatch.setattr(stage_tables, "build", stage_build)
+    with pytest.raises(Swept):
+        sizer.size(DESIGN, tmp_path / "out.toml", LIMITS, progress=lambda line: None)
+    assert seen == [sizer.starting_sizes()]
+    assert stage_tables.key(seen[0], tables.corners(LIMITS))
+
+
+def test_sizes_beside_the_target_are_refused_before_a_sweep(unswept, tmp_path):
+    path = CASES / "size_sizing_beside_target.toml"
+    with pytest.raises(SizerError) as error:
+        sizer.size(path, tmp_path / "out.toml", LIMITS, progress=lambda line: None)
+    assert str(error.value).startswith(f"{path}: [sizing]: a target file holds the [target] "
+                                       f"table alone")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("target_missing_frequency.toml", "target.frequency: missing"),
+    ("target_garbled_load.toml",      "target.load: \"fifty fF\" does not start with a number"),
+    ("target_no_table.toml",          "target: no [target] table"),
+    ("target_absent.toml",            "design file not found"),
+])
+def test_missing_or_garbled_target_fails_before_a_sweep(unswept, tmp_path, case, words):
+    path = CASES / case
+    with pytest.raises(target.TargetError) as error:
+        sizer.size(path, tmp_path / "out.toml", LIMITS, progress=lambda line: None)
+    assert str(error.value).startswith(f"{path}: {words}")
+    assert not (tmp_path / "out.toml").exists()
+
+
 @pytest.fixture(scope="module")
 def baseline(built, tmp_path_factory):
     out = tmp_path_factory.mktemp("baseline") / "rerun.sized.toml"
@@ -127,25 +222,41 @@ def test_unreachable_target_names_the_binding_row(built):
         sizer.size(ROOT / "designs" / "wakeup_80mhz.toml", "/nonexistent/out.toml", LIMITS,
                    tables.workers_default(), progress=lambda line: None)
     message = str(error.value)
-    assert "cannot be met" in message and "nearest typical frequency" in message
-    assert "bound by" in message
+    assert "cannot be met" in message
+    assert re.search(r"\d+\.\d MHz is the nearest typical frequency, bound by \w", message)
+    assert not BARE.search(message)
+
+
+@pytest.mark.ngspice
+def test_unreachable_target_gives_its_bounds_in_units(built, tmp_path):
+    message = refusal("field_frequency_60mhz.toml", tmp_path)
+    assert re.search(r"\d+\.\d MHz is the nearest typical frequency", message)
+    assert re.search(r"sleep \([\d.]+ nA against [\d.]+ nA\)", message)
+    assert re.search(r"headroom \([\d.]+ mV against [\d.]+ mV\)", message)
+    assert not BARE.search(message)
+
+
+@pytest.mark.parametrize("kind, value, limit, text", [
+    ("sleep",      19.0e-9,  19.0e-9,  "sleep (19 nA against 19 nA)"),
+    ("headroom",   0.049,    0.05,     "headroom (49 mV against 50 mV)"),
+    ("ready",      1.2e-6,   1e-6,     "ready (1.2 us against 1 us)"),
+    ("edge",       0.51e-9,  0.5e-9,   "edge (0.51 ns against 0.5 ns)"),
+    ("supply",     81e-6,    80e-6,    "supply (81 uA against 80 uA)"),
+    ("freq_typ low", 35e6,   36.4e6,   "freq_typ low (35 MHz against 36.4 MHz)"),
+    ("drift ss_cold", 5.2,   5.0,      "drift ss_cold (5.2 % against 5 %)"),
+    ("density high", 10.5,   10.0,     "density high (10.5 uA/um against 10 uA/um)"),
+])
+def test_rows_are_shown_in_their_units(kind, value, limit, text):
+    assert sizer.shown(Row(kind, value, limit)) == text
 
 
 # ----------------------------------------------------------------------------
 # Target fields
 # ----------------------------------------------------------------------------
 
-def design_with(case, folder):
-    """The 40 MHz design file with the target table of a case."""
-    text = DESIGN.read_text()
-    path = Path(folder) / case
-    path.write_text((CASES / case).read_text() + "\n" + text[text.index("\n# ---"):])
-    return path
-
-
 def sized(case, folder):
     out = Path(folder) / case.replace(".toml", ".sized.toml")
-    sizer.size(design_with(case, folder), out, LIMITS, tables.workers_default(),
+    sizer.size(CASES / case, out, LIMITS, tables.workers_default(),
                progress=lambda line: None)
     return netlist.load_design(out)
 
@@ -175,15 +286,17 @@ def test_a_field_that_no_row_reads_is_refused(monkeypatch, tmp_path):
 def test_supply_just_outside_the_tables_is_refused(values, field):
     record = target.Target(40e6, 50e-15, values[1], values[0], values[2], 1e-6, 20e-9,
                            "ihp-sg13g2")
-    with pytest.raises(SizerError, match=f"target.{field}: "):
-        sizer.supplies_of(record)
+    with pytest.raises(SizerError, match=f"^design.toml: target.{field}: "):
+        sizer.supplies_of(record, "design.toml")
     inside = dataclasses.replace(record, supply_min=1.08, supply_max=1.32)
-    assert sizer.supplies_of(inside) == (1.08, 1.2, 1.32)
+    assert sizer.supplies_of(inside, "design.toml") == (1.08, 1.2, 1.32)
 
 
-def test_supply_over_the_tables_is_refused_by_name(tmp_path):
+def test_supply_over_the_tables_is_refused_before_a_sweep(unswept, tmp_path):
+    path = CASES / "field_supply_over_tables.toml"
     message = refusal("field_supply_over_tables.toml", tmp_path)
-    assert "target.supply_max: 1.4 V lies outside 1.08 to 1.32 V" in message
+    assert message == f"{path}: target.supply_max: 1.4 V lies outside 1.08 to 1.32 V, " \
+                      f"the supplies of the stage and device tables"
 
 
 class LinearStage:
@@ -251,8 +364,10 @@ def test_load_sizes_the_driver(baseline, tmp_path):
 
 @pytest.mark.ngspice
 def test_load_beyond_the_driver_is_refused(built, tmp_path):
-    assert "target.load: 20000 fF needs an output pmos wider than 10 um" in \
-        refusal("field_load_20pf.toml", tmp_path)
+    message = refusal("field_load_20pf.toml", tmp_path)
+    assert "target.load: 20000 fF needs an output pmos wider than 10 um for an edge of 0.5 ns" \
+        in message
+    assert not BARE.search(message)
 
 
 @pytest.mark.ngspice
@@ -279,13 +394,41 @@ def test_sleep_field_binds_the_sizes(baseline, tmp_path):
 @pytest.mark.ngspice
 def test_sleep_out_of_reach_is_refused(built, tmp_path):
     message = refusal("field_sleep_out_of_reach.toml", tmp_path)
-    assert "cannot be met" in message and "sleep" in message.split("bound by")[1]
+    assert "cannot be met" in message
+    assert re.search(r"sleep \([\d.]+ nA against 4\.75 nA\)", message.split("bound by")[1])
+    assert not BARE.search(message)
 
 
 @pytest.mark.ngspice
 def test_short_startup_is_refused(built, tmp_path):
     message = refusal("field_startup_short.toml", tmp_path)
-    assert "cannot be met" in message and "ready" in message.split("bound by")[1]
+    assert "cannot be met" in message
+    assert re.search(r"ready \([\d.]+ us against 0\.5 us\)", message.split("bound by")[1])
+    assert not BARE.search(message)
+
+
+@pytest.mark.ngspice
+def test_target_alone_is_sized_and_runs_at_tt(built, tmp_path):
+    # One run of the whole macro at tt and the typical supply, against the
+    # sized file's own prediction
+    out = tmp_path / "field_frequency_30mhz.sized.toml"
+    sizer.size(CASES / "field_frequency_30mhz.toml", out, LIMITS, tables.workers_default(),
+               progress=lambda line: None)
+    design = sizer.load_sized(out)
+    assert out.read_text().splitlines()[3] == \
+        f"# Written by `titrate size {CASES / 'field_frequency_30mhz.toml'}`; edit the " \
+        f"target file and run it again instead."
+    assert netlist.wakeup_clock(design)
+
+    record = target.check(design["target"], out)
+    predicted = design["prediction"]
+    timing = macro_bench.timing_for(predicted["freq_corners_low_mhz"] * 1e6)
+    rows = macro_bench.study(design, record.load, (record.supply,), LIMITS, tmp_path / "macro",
+                             1, lambda line: None, names=["tt"], timing=timing)
+    point = rows[0].at(record.supply)
+    assert point.freq_mhz == pytest.approx(predicted["freq_typ_low_mhz"], rel=sizer.AIM / 100)
+    assert point.freq_mhz == pytest.approx(30.0, rel=sizer.TT_WINDOW)
+    assert point.edge_ns <= 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -359,7 +502,7 @@ def test_device_charge_matches_the_tables(built):
 # ----------------------------------------------------------------------------
 
 def stored_table(folder, **changes):
-    design = netlist.load_design(DESIGN)
+    design = sizer.starting_sizes()
     record = {"key": {**stage_tables.key(design, tables.corners(LIMITS)), **changes},
               "stage": {}, "sheet": {}}
     stage_tables.table_path(folder).write_text(json.dumps(record))
@@ -380,15 +523,15 @@ def test_table_of_another_generator_or_grid_is_stale(tmp_path, changes):
 
 
 def test_missing_table_is_stale_and_garbled_table_fails(tmp_path):
-    design = netlist.load_design(DESIGN)
+    design = sizer.starting_sizes()
     assert stage_tables.stale(tmp_path, design, tables.corners(LIMITS))
     stage_tables.table_path(tmp_path).write_text("{ garbled")
     with pytest.raises(stage_tables.StageError, match="cannot be read"):
         stage_tables.stale(tmp_path, design, tables.corners(LIMITS))
 
 
-def test_committed_table_matches_the_generator_and_the_design():
+def test_committed_table_matches_the_generator_and_the_starting_sizes():
     # A clone checks files out with fresh times, so only the key can say
     # whether the committed table is current
-    design = netlist.load_design(DESIGN)
+    design = sizer.starting_sizes()
     assert not stage_tables.stale(ROOT / stage_tables.FOLDER, design, tables.corners(LIMITS))

@@ -15,7 +15,7 @@ from titrate.sleep_budget import (FACTOR, MARGIN, Draw, Net, Result, SleepError,
                                   parse_cells, sleep_limit, supply_volts, under_limit)
 
 ROOT     = Path(__file__).resolve().parents[1]
-DESIGN   = ROOT / "designs" / "wakeup_40mhz.toml"
+DESIGN   = ROOT / "titrate" / "starting_sizes.toml"
 LIMITS   = ROOT / tables.LIMITS
 CASES    = Path(__file__).resolve().parent / "cases"
 WHOLE    = 2.8e-9

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from titrate import spice, tables
+from titrate import sizer, spice, tables
 from titrate.kit import find_kit
 from titrate.tables import Corner, TableError
 
@@ -104,13 +104,13 @@ def test_raw_with_wrong_count_fails(tmp_path):
 # Tables against ngspice
 # ----------------------------------------------------------------------------
 
-# W, VGS, VDS and VSB lie between grid points, L = 0.45 and 11.8 um too
+# W, VGS, VDS and VSB lie between grid points, and L on each swept length
 POINTS = [
     (5.085, 1.0,  0.555, 0.455, 0.1),
     (0.53,  1.0,  0.555, 0.455, 0.1),
-    (0.45,  0.45, 0.555, 0.455, 0.1),
+    (0.45,  0.4,  0.555, 0.455, 0.1),
     (1.78,  0.13, 0.705, 0.235, 0.0),
-    (2.0,   11.8, 0.555, 0.455, 0.1),
+    (2.0,   2.0,  0.555, 0.455, 0.1),
 ]
 
 
@@ -156,17 +156,20 @@ def test_table_matches_operating_point(built, device, point, tmp_path):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("where", [
     dict(width=0.1,   length=1.0,   vgs=0.6,  vds=0.6),
-    dict(width=0.149, length=1.0,   vgs=0.6,  vds=0.6),
+    dict(width=0.299, length=1.0,   vgs=0.6,  vds=0.6),
     dict(width=10.01, length=1.0,   vgs=0.6,  vds=0.6),
     dict(width=12.0,  length=1.0,   vgs=0.6,  vds=0.6),
-    dict(width=1.0,   length=13.0,  vgs=0.6,  vds=0.6),
-    dict(width=1.0,   length=12.01, vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=12.0,  vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=2.01,  vgs=0.6,  vds=0.6),
     dict(width=1.0,   length=0.12,  vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=0.45,  vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=1.4,   vgs=0.6,  vds=0.6),
     dict(width=1.0,   length=1.0,   vgs=1.4,  vds=0.6),
     dict(width=1.0,   length=1.0,   vgs=0.6,  vds=0.0005),
     dict(width=1.0,   length=1.0,   vgs=0.6,  vds=0.6, vsb=0.7),
     dict(width=1.0,   length=1.0,   vgs=-0.1, vds=0.6),
     dict(width=float("nan"), length=1.0, vgs=0.6, vds=0.6),
+    dict(width=1.0,   length=float("nan"), vgs=0.6, vds=0.6),
 ])
 def test_point_outside_table_raises(built, where):
     table = tables.load(TT, "nmos", built)
@@ -177,11 +180,25 @@ def test_point_outside_table_raises(built, where):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("width, length", [(0.15, 0.13), (10.0, 12.0), (0.15, 12.0), (10.0, 0.13)])
+@pytest.mark.parametrize("width, length", [(0.3, 0.13), (10.0, 2.0), (0.3, 2.0), (10.0, 0.13)])
 def test_grid_corners_lie_inside(built, width, length):
     table = tables.load(TT, "nmos", built)
     assert table.current(width, length, 0.6, 0.6) > 0
     assert table.lookup(width, length, 0.6, 0.6).gm_id > 0
+
+
+def test_every_device_that_the_sizer_reads_is_swept():
+    start = sizer.starting_sizes()["sizing"]
+    stage, logic = start["ring_stage"], start["logic"]
+    lengths = {stage[name]["l"] for name in ("inv_nmos", "inv_pmos", "reset_nmos")}
+    lengths |= {logic[name]["l"] for name in ("nmos", "pmos")}
+
+    # Driver, starving and reference devices at 0.13 and 1 um, loop device at 2 um
+    lengths |= {sizer.DRIVER_L, 1.0, 2.0}
+    assert lengths <= set(tables.LENGTHS)
+    assert tables.WIDTHS[0] <= min(sizer.BOUNDS["width"][0], sizer.DRIVER_MIN,
+                                   stage["reset_nmos"]["w"])
+    assert tables.WIDTHS[-1] >= sizer.DRIVER_MAX
 
 
 # ----------------------------------------------------------------------------
@@ -242,8 +259,8 @@ def test_table_of_another_corner_is_refused(built, tmp_path):
 def small_table(path, **changes):
     shape = (2, 2, 2, 3, 3)
     arrays = {name: np.full(shape, 1e-6, dtype=np.float32) for name in tables.STORED}
-    keys = {"device": "nmos", "process": "tt", "temp": 27.0, "width": np.array([0.15, 10.0]),
-            "length": np.array([0.13, 12.0]), "vsb": np.array([0.0, 0.6]),
+    keys = {"device": "nmos", "process": "tt", "temp": 27.0, "width": np.array([0.3, 10.0]),
+            "length": np.array([0.13, 1.0]), "vsb": np.array([0.0, 0.6]),
             "vds": np.array([0.001, 0.6, 1.32]), "vgs": np.array([0.0, 0.6, 1.32])}
     for name, value in changes.items():
         (arrays if name in arrays else keys)[name] = value
@@ -254,6 +271,32 @@ def small_table(path, **changes):
 def test_small_table_reads(tmp_path):
     table = tables.Table(small_table(tmp_path / "tt_nmos.npz"))
     assert table.current(2.0, 1.0, 0.3, 0.3) == pytest.approx(2e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("short, long", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_each_length_reads_its_own_figures(tmp_path, short, long):
+    ids = np.empty((2, 2, 2, 3, 3), dtype=np.float32)
+    ids[:, 0], ids[:, 1] = short, long
+    table = tables.Table(small_table(tmp_path / "tt_nmos.npz", ids=ids))
+    assert table.current(2.0, 0.13, 0.3, 0.3) == pytest.approx(2 * short, rel=1e-5)
+    assert table.current(2.0, 1.0, 0.3, 0.3) == pytest.approx(2 * long, rel=1e-5)
+    assert table.lookup(2.0, 1.0, 0.3, 0.3).id_w == pytest.approx(long, rel=1e-5)
+
+
+@pytest.mark.parametrize("length, inside", [
+    (1.0 + 5e-10, True),
+    (1.0 + 2e-9,  False),
+    (0.13 - 2e-9, False),
+    (0.5,         False),
+])
+def test_length_between_or_beside_the_swept_lengths_fails(tmp_path, length, inside):
+    table = tables.Table(small_table(tmp_path / "tt_nmos.npz"))
+    if inside:
+        assert table.current(2.0, length, 0.3, 0.3) == pytest.approx(2e-6, rel=1e-5)
+    else:
+        with pytest.raises(TableError, match="lies outside the table, which holds the "
+                                             "lengths 0.13, 1 um alone"):
+            table.current(2.0, length, 0.3, 0.3)
 
 
 def test_table_without_width_axis_is_stale_and_refused(tmp_path):

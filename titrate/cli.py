@@ -146,7 +146,7 @@ def parser():
         ("layout",  layout.build,  "draw the cell layouts of a design"),
     ):
         command = commands.add_parser(name, help=about)
-        command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
+        command.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")
         command.add_argument("out", help="output folder")
         command.set_defaults(action=write_views, build=build)
 
@@ -156,13 +156,13 @@ def parser():
     ):
         command = commands.add_parser(name, help=about)
         if name == "check":
-            command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
+            command.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")
         shared_options(command)
         command.add_argument("--folder", default=str(tables.FOLDER),
                              help="folder of the tables")
         command.set_defaults(action=action)
     command = commands.add_parser("bias-study", help="run one bias candidate of the study")
-    command.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
+    command.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")
     command.add_argument("study", help="study file, such as designs/bias_study.toml")
     command.add_argument("candidate", help="candidate name in the study file")
     shared_options(command)
@@ -193,7 +193,8 @@ def parser():
     command.set_defaults(action=bench_cost)
 
     command = commands.add_parser("size", help="size a design for least supply current")
-    command.add_argument("design", help="target file, such as designs/wakeup_40mhz.toml")
+    command.add_argument("design", help="target file holding the [target] table alone, "
+                                        "such as designs/wakeup_40mhz.toml")
     command.add_argument("--out", default="",
                          help="sized file, DESIGN with .sized.toml when left out")
     shared_options(command)

@@ -71,19 +71,78 @@ VARIABLES = ("current_ua", "width", "plate", "ratio")
 BOUNDS    = {"current_ua": (4.0, 40.0), "width": (0.3, 8.0), "plate": (1.2, 6.0),
              "ratio": (1.0, 1.0)}
 
-# The bias core is scaled as a whole from the design file's sizes, which
-# the bias study ran at every corner and supply at REFERENCE_UA, so that
+# The bias core is scaled as a whole from the starting sizes, which the bias
+# study ran at every corner and supply at the starting current, so that
 # every current density and ratio inside it holds. A device that would fall
 # under the minimum width is made longer instead.
-REFERENCE_UA = 5.0
 MIN_WIDTH    = 0.15
 SCALED       = ("loop_nmos", "follower", "loop_pmos", "sum_pmos", "diode", "mirror_nmos",
                 "mirror_pmos", "ok_source", "ok_sink")
-START     = {"current_ua": 5.0, "width": 1.0, "plate": 2.2, "ratio": 1.0}
+STARTING     = Path(__file__).with_name("starting_sizes.toml")
+SECTIONS     = ("ring_stage", "logic", "driver", "bias")
 
 
 class SizerError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Starting sizes
+# ----------------------------------------------------------------------------
+
+def starting_sizes(path=STARTING):
+    """The package's design without a target, from which every target is sized."""
+    design = read_toml(path, SizerError, "starting sizes")
+    for name in design:
+        if name != "sizing":
+            raise SizerError(f"{path}: [{name}] is not a table of the starting sizes")
+    check_sections(design, path)
+    stage = design["sizing"]["ring_stage"]
+    current, wiring = stage.get("starve_current_ua"), stage.get("wiring_ff")
+    if not number(current) or current <= 0:
+        raise SizerError(f"{path}: sizing.ring_stage.starve_current_ua must be a number of uA "
+                         f"above zero")
+    if not number(wiring) or wiring < 0:
+        raise SizerError(f"{path}: sizing.ring_stage.wiring_ff must be a number of fF at or "
+                         f"above zero")
+    return design
+
+
+def number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) \
+        and math.isfinite(value)
+
+
+def start_values(design):
+    """The optimiser's variables at the starting sizes."""
+    stage, bias = design["sizing"]["ring_stage"], design["sizing"]["bias"]
+    return {"current_ua": stage["starve_current_ua"], "width": stage["inv_nmos"]["w"],
+            "plate": stage["timing_cap"]["w"],
+            "ratio": squares(bias["r_bias"]) / squares(bias["r_vt"])}
+
+
+def check_sections(design, path):
+    sizing = design.get("sizing")
+    for section in SECTIONS:
+        if not isinstance(sizing, dict) or not isinstance(sizing.get(section), dict):
+            raise SizerError(f"{path}: no [sizing.{section}] section")
+    try:
+        netlist.stage_sizes(design, str(path))
+        netlist.logic_sizes(design, str(path))
+        netlist.section_sizes(design, "driver", netlist.DRIVER_DEVICES, str(path))
+        netlist.bias_sizes(design, str(path))
+    except netlist.NetlistError as error:
+        raise SizerError(str(error)) from None
+
+
+def target_only(path):
+    """The [target] table of a target file that holds nothing else."""
+    found = read_toml(path, SizerError, "target file")
+    for name in found:
+        if name != "target":
+            raise SizerError(f"{path}: [{name}]: a target file holds the [target] table "
+                             f"alone, the sizer starts from its own sizes")
+    return found["target"]
 
 
 # ----------------------------------------------------------------------------
@@ -153,7 +212,7 @@ def bias_for(current_ua, ratio, nmos_tt, sheet_tt, supply):
 # Supplies
 # ----------------------------------------------------------------------------
 
-def supplies_of(record, path="target"):
+def supplies_of(record, path):
     """Lowest, typical and highest supply, refused outside the stage tables."""
     low, high = stage_tables.SUPPLIES[0], stage_tables.SUPPLIES[-1]
     for name in ("supply_min", "supply", "supply_max"):
@@ -314,11 +373,11 @@ class Prediction:
 
 class Model:
     def __init__(self, design, stage, limits=tables.LIMITS, folder=tables.FOLDER,
-                 wiring=None, record=None, driver=None):
+                 wiring=None, record=None, driver=None, path="design"):
         self.design = design
         self.stage = stage
-        self.record = target.check(design.get("target"), "design") if record is None else record
-        self.supplies = supplies_of(self.record)
+        self.record = target.check(design.get("target"), path) if record is None else record
+        self.supplies = supplies_of(self.record, path)
         self.nominal = self.supplies[1]
         self.corners = tables.corners(limits)
         self.nmos = {c.name: tables.load(c, "nmos", folder) for c in self.corners}
@@ -525,11 +584,12 @@ def optimise(model, record, progress=print, iterations=60):
                      f"closest row {low.name}")
 
     # Start from the bias study's design scaled to the goal, at its density
+    first = start_values(model.design)
     scale = goal / 40e6
-    current = min(max(START["current_ua"] * scale, BOUNDS["current_ua"][0]),
+    current = min(max(first["current_ua"] * scale, BOUNDS["current_ua"][0]),
                   BOUNDS["current_ua"][1])
-    values = dict(START, current_ua=current,
-                  width=current / START["current_ua"] * START["width"])
+    values = dict(first, current_ua=current,
+                  width=current / first["current_ua"] * first["width"])
     start = unscaled({name: min(max(value, BOUNDS[name][0]), BOUNDS[name][1])
                       for name, value in values.items()})
     result = minimize(objective, start, method="SLSQP", bounds=[(0, 1)] * len(start),
@@ -622,7 +682,7 @@ def sized_design(design, prediction, stage, model):
 
     width = 0.5
     sized = ring["sizing"]["bias"]
-    scale = current / REFERENCE_UA
+    scale = current / design["sizing"]["ring_stage"]["starve_current_ua"]
     for name, count in (("r_bias", bias.squares_bias), ("r_vt", bias.squares_vt)):
         sized[name] = {"w": width, "l": round(count * (width + 0.006), 1)}
     for name in SCALED:
@@ -643,6 +703,19 @@ UNITS = {"freq": ("mhz", 1e6), "drift": ("pct", 1.0), "supply": ("ua", 1e-6),
          "sleep": ("na", 1e-9), "ready": ("us", 1e-6), "edge": ("ns", 1e-9),
          "headroom": ("v", 1.0),
          "density": ("ua_per_um", 1.0)}
+
+
+# Units of the messages, those of the target where a field sets the row
+SHOWN = {"freq": ("MHz", 1e6), "drift": ("%", 1.0), "supply": ("uA", 1e-6),
+         "sleep": ("nA", 1e-9), "ready": ("us", 1e-6), "edge": ("ns", 1e-9),
+         "headroom": ("mV", 1e-3), "density": ("uA/um", 1.0)}
+
+
+def shown(row):
+    """A row's value against its limit, in the row's own unit."""
+    suffix, scale = SHOWN[row.name.split()[0].split("_")[0]]
+    return (f"{row.name} ({row.value / scale:.4g} {suffix} against "
+            f"{row.limit / scale:.4g} {suffix})")
 
 
 def unit(row):
@@ -684,15 +757,7 @@ def write(design, path, command, prediction, found, checked=()):
 
 def load_sized(path):
     design = read_toml(path, SizerError, "sized file")
-    for section in ("ring_stage", "logic", "driver", "bias"):
-        if section not in design.get("sizing", {}):
-            raise SizerError(f"{path}: no [sizing.{section}] section")
-    try:
-        netlist.stage_sizes(design, str(path))
-        netlist.logic_sizes(design, str(path))
-        netlist.bias_sizes(design, str(path))
-    except netlist.NetlistError as error:
-        raise SizerError(str(error)) from None
+    check_sections(design, path)
     target.check(design.get("target"), path)
     return design
 
@@ -718,24 +783,27 @@ def sleep_check(sized, record, limits=tables.LIMITS, folder=Path("build") / "siz
 
 
 def size(design_path, out=None, limits=tables.LIMITS, workers=4, progress=print):
+    # Every refusal of the target comes before the tables are swept
     record = target.load(design_path)
     missing = unread()
     if missing:
         raise SizerError(f"{design_path}: target.{missing[0]}: no row of the sizer reads it")
-    design = netlist.load_design(design_path)
+    table = target_only(design_path)
     supplies_of(record, design_path)
+    start = starting_sizes()
+    design = {"target": table, **copy.deepcopy(start)}
+
     tables.build(limits, tables.FOLDER, workers, progress=progress)
-    stage = stage_tables.build(design, limits, stage_tables.FOLDER, workers, progress)
+    stage = stage_tables.build(start, limits, stage_tables.FOLDER, workers, progress)
     try:
-        model = Model(design, stage, limits, record=record)
-    except SizerError as error:
+        model = Model(design, stage, limits, record=record, path=design_path)
+    except (SizerError, tables.TableError) as error:
         raise SizerError(f"{design_path}: {error}") from None
 
     prediction, found, failing = optimise(model, record, progress)
     if failing:
         reached, bound = failing[0], failing[1:]
-        names = ", ".join(f"{row.name} ({row.value:.4g} against {row.limit:.4g})"
-                          for row in bound) or "the size bounds"
+        names = ", ".join(shown(row) for row in bound) or "the size bounds"
         raise SizerError(f"{design_path}: the target cannot be met, {reached.value / 1e6:.1f} "
                          f"MHz is the nearest typical frequency, bound by {names}")
 
@@ -808,8 +876,9 @@ def check(sized_path, limits=tables.LIMITS, folder=Path("build") / "size_check",
           progress=print):
     from titrate import macro_bench
     sized = load_sized(sized_path)
+    supplies_of(target.check(sized["target"], sized_path), sized_path)
     stage = stage_tables.load(stage_tables.FOLDER, sized, limits)
-    model = Model(sized, stage, limits, driver=sized["sizing"]["driver"])
+    model = Model(sized, stage, limits, driver=sized["sizing"]["driver"], path=sized_path)
     prediction = predict_sized(model, sized)
 
     timing = macro_bench.timing_for(min(prediction.frequency.values()))

@@ -537,7 +537,7 @@ def parser():
     top = argparse.ArgumentParser(prog="python -m titrate.sleep_budget",
                                   description="sleep current summed over isolated devices "
                                               "against the whole schematic")
-    top.add_argument("design", help="design file, such as designs/wakeup_40mhz.toml")
+    top.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")
     top.add_argument("--corner", default="tt", help="corner name of the limits file")
     top.add_argument("--supply", type=supply_volts, default=SUPPLY, help="supply in V")
     top.add_argument("--temp", type=float, default=TEMP, help="temperature in C")

@@ -19,14 +19,20 @@ from titrate import spice
 from titrate.files import read_toml
 from titrate.kit import MOS_SECTIONS, find_kit
 
-# Widths and lengths crowd where narrow- and short-channel effects bend the
-# per-width figures, VGS is finest through weak and moderate inversion and VDS
-# through the triode knee.
+# Widths span the devices that the sizer reads, from the 0.3 um reset and
+# driver devices to the 10 um output pmos, and crowd below 0.5 um where the
+# narrow-width effect bends the per-width figures. VGS is finest through weak
+# and moderate inversion and VDS through the triode knee.
+#
+# The lengths are the four that the sizer reads and are never interpolated,
+# because log-L interpolation between lengths 1.5 times apart missed ID by
+# up to 14 % at tt and ss_cold. Logic, driver, reset and inverter pmos are
+# 0.13 um long, the inverter nmos 0.4 um, the starving and reference devices
+# 1 um and the loop device 2 um.
 DEVICES   = ("nmos", "pmos")
 MODELS    = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-WIDTHS    = (0.15, 0.2, 0.27, 0.36, 0.5, 0.7, 1.0, 1.5, 2.3, 3.6, 6.0, 10.0)
-LENGTHS   = (0.13, 0.15, 0.18, 0.22, 0.27, 0.33, 0.4, 0.5, 0.65, 0.8, 1.0, 1.4, 2.0,
-             3.0, 4.5, 7.0, 12.0)
+WIDTHS    = (0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.3, 3.6, 6.0, 10.0)
+LENGTHS   = (0.13, 0.4, 1.0, 2.0)
 VSB       = (0.0, 0.2, 0.4, 0.6)
 VDS       = ((0.001, 0.017, 0.004), (0.02, 0.05, 0.01), (0.06, 0.26, 0.02), (0.28, 1.32, 0.04))
 VGS       = ((0.0, 0.16, 0.08), (0.2, 0.8, 0.02), (0.84, 1.32, 0.06))
@@ -402,10 +408,10 @@ class Table:
                 raise TableError(f"{self.path}: {name} has shape {stored[name].shape}, "
                                  f"expected {shape}")
 
-        # Logarithms of W, L, VDS, ID and gds/ID keep the triode region, where
-        # ID follows VDS and gds/ID follows 1/VDS, exact between grid points.
-        # The figures stay in single precision to keep the fourteen tables the
-        # sizer holds at once within a few hundred megabytes.
+        # Logarithms of W, VDS, ID and gds/ID keep the triode region, where ID
+        # follows VDS and gds/ID follows 1/VDS, exact between grid points. The
+        # length axis holds the index of each swept length, so that a lookup
+        # falls on one length exactly. The figures stay in single precision.
         for name in ("ids", "gds"):
             if not np.all(stored[name] > 0):
                 raise TableError(f"{self.path}: {name} is not positive at every point, "
@@ -419,8 +425,8 @@ class Table:
         if not np.all(np.isfinite(figures)):
             raise TableError(f"{self.path}: table holds values that are not finite, "
                              f"remove it and run titrate tables")
-        self.grid = Grid((np.log(self.width), np.log(self.length), self.vsb,
-                          np.log(self.vds), self.vgs), figures)
+        self.grid = Grid((np.log(self.width), np.arange(len(self.length), dtype=float),
+                          self.vsb, np.log(self.vds), self.vgs), figures)
 
     def axis(self, stored, name):
         values = np.asarray(stored[f"key_{name}"], dtype=float)
@@ -436,9 +442,17 @@ class Table:
                              f"{axis[0]:g} to {axis[-1]:g}")
         return min(max(value, axis[0]), axis[-1])
 
+    def length_index(self, length):
+        for index, value in enumerate(self.length):
+            if abs(length - value) <= 1e-9:
+                return float(index)
+        swept = ", ".join(f"{value:g}" for value in self.length)
+        raise TableError(f"{self.path}: L = {length:g} lies outside the table, which holds "
+                         f"the lengths {swept} um alone")
+
     def where(self, width, length, vgs, vds, vsb):
         return (math.log(self.check("W", width, self.width)),
-                math.log(self.check("L", length, self.length)),
+                self.length_index(length),
                 self.check("VSB", vsb, self.vsb),
                 math.log(self.check("VDS", vds, self.vds)),
                 self.check("VGS", vgs, self.vgs))

@@ -19,8 +19,10 @@ and bias_ok rises exactly once, after the start-up has released, at every corner
 in 40 mismatch samples (section 6). The sleep current of the bias generator, the ring and the
 clock gate is 0.50 to 16.7 nA at 27 C, 1.2 and 1.32 V (section 7).
 
-The sizes are held in the design file, `designs/wakeup_40mhz.toml`, under [sizing.ring_stage] and
-[sizing.bias]. The template is `bias_core`. Every candidate and attempt below is kept in
+The sizes were held in the design file, `designs/wakeup_40mhz.toml`, under [sizing.ring_stage] and
+[sizing.bias] when the runs below were made. That file now holds the [target] table alone, and the
+same sizes are the sizer's starting sizes, `titrate/starting_sizes.toml`, which the commands below
+take in its place. The template is `bias_core`. Every candidate and attempt below is kept in
 `designs/bias_study.toml`.
 
 ## 2 Bench

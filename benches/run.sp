@@ -43,6 +43,8 @@ print freq_mhz
 print ready_us
 print supply_ua
 
+eprvcd en clk_ready_d > controller.vcd
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -315,13 +315,19 @@ architecture and the run that covers each.
      - The device tables were swept at one width and scaled, which gave a 5.085 um by 1 um pmos
        12 % more current than ngspice gives it, and their lengths stopped at 4 um.
      - medium
-     - Tables with a width axis from 0.15 to 10 um and lengths from 0.13 to 12 um, and a lookup
-       outside the grid is an error (the architecture, section 3.3).
+     - Tables with a width axis (the architecture, section 3.3), and a lookup outside the grid is
+       an error. To keep the sweep of all seven corners within 5 core-minutes (row E3), the grid
+       holds the devices that the sizer reads, widths of 0.3 to 10 um and the four lengths 0.13,
+       0.4, 1 and 2 um. A length is never interpolated, and any other length is refused, because
+       interpolation between lengths 1.5 times apart missed ID by up to 14 %. The start-up and
+       bias_ok sink devices, the longest of the design, are not read by the sizer and are not in
+       the tables.
      - ``test_table_matches_operating_point`` in ``tests/test_tables.py`` compares ID, gm/ID and
-       gds/ID at five width and length pairs between grid points with an ngspice operating point
-       (within 2 %, 0.7 % at worst in the run of this change), and
-       ``test_point_outside_table_raises`` fails widths of 0.1, 0.149, 10.01 and 12 um and lengths
-       of 0.12, 12.01 and 13 um.
+       gds/ID at five width and length pairs with widths between grid points with an ngspice
+       operating point (within 2 %, 0.4 % at worst in the run of the thinned grid), and
+       ``test_point_outside_table_raises`` fails widths of 0.1, 0.299, 10.01 and 12 um and
+       lengths of 0.12, 0.45, 1.4, 2.01 and 12 um. ``test_every_device_that_the_sizer_reads_is_swept``
+       holds the grid to the sizer's devices.
 
 ---------------------
 3 Smaller corrections
@@ -366,16 +372,17 @@ The smaller corrections of the design review are listed in the following table, 
 
 The cases of the second and third reviews of the architecture concern the controller
 (``rtl/wakeup_ctrl.v``). They are listed in the following table with the testbench case of
-``tb/wakeup_ctrl_tb.v`` that covers each. Six planted faults in ``tests/faults/`` must each make
+``tb/wakeup_ctrl_tb.v`` that covers each. Seven planted faults in ``tests/faults/`` must each make
 the testbench fail, and they do (``test_fault_is_caught``).
 
-The RTL goes beyond the architecture's section 1.2 in two rules. The kill flag also ends every
-stop, because once ring_en has dropped with busy still set the flag is set and drops bias_en, so
-the stop and the early abort share one held clear. The flag is released only when en is high and
-the macro is off (bias_ok and clk_ring low, every flop cleared), because a re-enable during or
-just after a stop otherwise gives a zero-width low pulse on bias_en and ring_en and the ring
-restarts on the old bias_ok. The first clk_ring edge after OFF never stops the count, because
-Verilator starts the synchroniser at 0 and gives it no falling edge of busy to set it by.
+The kill flag also ends every stop, because once ring_en has dropped with busy still set the
+flag is set and drops bias_en, so the stop and the early abort share one held clear. The flag is
+released only when en is high and the macro is off (bias_ok and clk_ring low, every flop
+cleared), because a re-enable during or just after a stop otherwise gives a zero-width low pulse
+on bias_en and ring_en and the ring restarts on the old bias_ok. These are rules six and seven of
+the architecture, section 1.2. Beyond them, the first clk_ring edge after OFF never stops the
+count, because Verilator starts the synchroniser at 0 and gives it no falling edge of busy to set
+it by.
 
 .. list-table::
    :header-rows: 1
@@ -407,15 +414,16 @@ Verilator starts the synchroniser at 0 and gives it no falling edge of busy to s
        and in STOP otherwise.
      - Covered by ``last_edge_abort``, which drops en in 10 ps steps over 500 ps either side of the
        14th and the 16th edge, checks that clk_ready is never high with the ring stopped and that
-       the block ends in OFF, and sees both outcomes in each sweep.
+       the block ends in OFF. The sweep across the 16th edge sees both outcomes, and every drop
+       across the 14th edge ends the count in STOP (rule eight, row D1).
    * - S3
      - The clk_ring rise that drops gate_en and clk_ready also makes the last clk_out pulse, because
        the latch is still open. That rise lags by the NAND, inverter and driver (about 0.4 ns at a
        slow corner), while clk_ready can fall in 0.2 ns, so the quiet row fails. A 1 ns controller
        delay in d_cosim hides it.
      - high
-     - gate_en falls as planned, but clk_ready stays high until gate_open falls (clk_ready = gate_en
-       OR gate_open).
+     - gate_en falls as planned, but clk_ready stays high until gate_open falls (clk_ready = ready
+       OR gate_open, where ready is gate_en sampled on the fall of clk_ring, row E2).
      - Covered by ``slow_gate_ready``, with a 0.4 ns gate model against a 0.2 ns flop, in which
        clk_ready falls only after gate_open.
    * - C1
@@ -448,3 +456,106 @@ Verilator starts the synchroniser at 0 and gives it no falling edge of busy to s
      - reset_n is asserted only with en and clk_ready low.
      - Stated in the port table of the README. No bench covers it, and the integration must hold
        to the port table.
+
+------------------------------------------
+5 The macro on its schematic, fifth review
+------------------------------------------
+
+The fifth review ran the landed macro on its schematic with a drop of en near the end of the
+count, at the crossings of the passives against the transistors, and with three faults drawn
+from the review list. Its findings that this design answers so far are listed in the following
+table. D2, D5, E4 and E5 concern the sizer's centring and the read-back of extracted wiring,
+which come with the block's layout, and are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - D1
+     - At tt on the schematic, en falling 8, 18 or 28 ns before the 16th clk_ring edge raised
+       clk_ready 7.9 to 27.9 ns after en fell, for 30.5 to 50.7 ns, because the synchroniser
+       takes two edges. The modes bench dropped en at a fixed 350 ns and never sampled that
+       window.
+     - high
+     - Rule eight of the architecture, section 1.2. A fall of en after busy is set sets the flop
+       en_dropped, which only the kill flag clears, and the 16th edge ends the count in STOP
+       when it is set, even if en has risen again.
+     - The testbench cases ``late_drop_ff_cold``, ``late_drop_ss_hot`` and ``late_drop_28mhz``
+       sweep the fall of en from three periods before the 16th edge to 0.3 periods after it in
+       tenths of a period, at ring periods of 17.93, 23.61 and 35.71 ns and controller delays of
+       0.1 and 3 ns, and the patch ``end_count_on_sync``, which brings back the old end of the
+       count, fails them. The modes bench drops en half a period before the
+       16th edge, timed from the ring, at every corner and both controller delays, and
+       ``test_every_modes_run_drops_en_just_before_the_16th_edge`` checks each of its 14 sign-off
+       runs. With the controller before rule eight that drop read ready_glitches of 2 at tt and
+       ss_hot ("Benches of the wake-up clock", section 2).
+   * - D3
+     - A target file with the [target] table alone swept the device tables for 4 minutes and
+       stopped with a KeyError traceback, refusals gave their bounds in base units, and
+       size-check named a refused file "target".
+     - medium
+     - The sizer starts from the package's starting sizes (``titrate/starting_sizes.toml``),
+       refuses a missing, garbled or out-of-range field by name before any sweep, gives every
+       value in the target's units and names a refused file by its path (the architecture,
+       section 3.1). The three design targets hold the [target] table alone.
+     - ``tests/test_sizer.py``: ``test_target_alone_is_sized_and_runs_at_tt`` sizes the
+       [target]-only case ``field_frequency_30mhz.toml`` and runs the sized macro at tt,
+       ``test_missing_or_garbled_target_fails_before_a_sweep``,
+       ``test_supply_over_the_tables_is_refused_before_a_sweep``,
+       ``test_unreachable_target_gives_its_bounds_in_units`` (the 60 MHz refusal in MHz and nA),
+       ``test_rows_are_shown_in_their_units`` and
+       ``test_size_check_names_a_refused_file_by_its_path``.
+   * - D4
+     - Of three faults drawn from the review list, R_vt halved was caught (freq_corners fails at
+       six corners). The pmos mirror diode with drain and source swapped is the same circuit,
+       because the device is symmetric. The tap buffer's first NAND with ring_en tied high leaves
+       clk_ring unchanged and moves only the sleep current, from 13.74 to 14.59 nA at ff and
+       1.32 V.
+     - low
+     - None in the plan. A survivor of a draw is listed, never hidden.
+     - The rows ``titrate:miss:draw_mirror_diode_swapped`` and
+       ``titrate:miss:draw_tap_enable_tied_high`` in ``signoff/pending``, each with what was
+       planted and why no row sees it.
+   * - E1
+     - A sticky flag that only held gate_en low would leave the block in RUN with no clock out
+       and no kill if en fell and rose again before the 16th edge. A level read of en at the
+       16th edge would instead give a ready withdrawn 37 ns later.
+     - high
+     - The flag ends the count in STOP, and only the kill flag clears it, so rules six and seven
+       restart the new enable from OFF.
+     - The testbench cases ``late_pulse_ff_cold``, ``late_pulse_ss_hot`` and ``late_pulse_28mhz``
+       drop en for 0.1 to 0.9 of a period at the same positions and raise it again, and check one
+       rise of clk_ready after the last rise of en for every drop before the 16th edge, no fall
+       of clk_ready before en falls, and the end in OFF. ``count_en_rise`` checks the restart
+       from OFF after a drop in the middle of the count.
+   * - E2
+     - en falling 1 ns after the 16th edge is sampled high by every flop, so a clk_ready that
+       never rises while en is low cannot be built, and a clk_ready taken straight from a flop
+       that samples an asynchronous flag passes metastability to the system.
+     - medium
+     - clk_ready = ready OR gate_open, where the flop ready samples gate_en on the fall of
+       clk_ring, half a period after the 16th edge. A rise after a fall of en is allowed only when
+       en fell after the 16th edge, within t_w (half a ring period plus 3 ns), given in the
+       README's controller section as 14.8 ns at ss_hot on the schematic.
+     - The testbench cases ``late_drop_*`` and ``late_pulse_*`` check that no rise comes more
+       than t_w after a fall of en, and ``off_en_rise`` that clk_ready rises after the fall of
+       clk_ring. The modes figure ready_glitches allows such a rise only within t_w, held by
+       ``test_ready_just_inside_and_past_the_window_after_a_late_fall`` and
+       ``test_ready_after_a_fall_of_en_either_side_of_the_16th_edge`` in
+       ``tests/test_benches.py``.
+   * - E3
+     - The first amendment allowed 100 minutes of CI on 2 cores, and the plan's own figures gave
+       about 147 core-minutes once the block is extracted.
+     - high
+     - The budget is 60 minutes on 2 cores. The frequency rows share the 1.2 V runs of run, the
+       stopped row shares the modes runs, the faults ungated_output and unlatched_enable are
+       judged on the run bench's rows quiet_run and min_pulse_run, the device tables hold only
+       what the sizer reads, and the tests read the sign-off run's tt run instead of simulating it
+       again.
+     - The time of ``.ci/run`` on a clean clone held to 2 cores, with the core-minutes of the
+       tables, the tests and the sign-off run, in "Benches of the wake-up clock", section 5.

@@ -2,6 +2,7 @@
 # test_benches.py    the macro's sign-off benches and their post script
 # ============================================================================
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -36,17 +37,22 @@ def corner(name):
 # Synthetic clocks
 # ----------------------------------------------------------------------------
 
-def clock(rises=None, falls=None, count=12, period=20e-9, start=50e-9, supply=SUPPLY,
-          step=10e-12):
-    """A trapezoid clock whose edges take the given ramp times, 0.3 and 0.5 ns by default."""
+def clock(rises=None, falls=None, highs=None, count=12, period=20e-9, start=50e-9,
+          supply=SUPPLY, step=10e-12):
+    """A trapezoid clock whose edges take the given ramp times, 0.3 and 0.5 ns by default.
+
+    highs gives each high pulse's width at half the supply, half the period by default.
+    """
     rises = rises or [0.3e-9] * count
     falls = falls or [0.5e-9] * count
+    highs = highs or [period / 2] * count
     time = np.arange(0, start + (count + 1) * period, step)
     value = np.zeros_like(time)
     for index in range(count):
         edge = start + index * period
+        fall = edge + rises[index] / 2 + highs[index] - falls[index] / 2
         up = np.clip((time - edge) / rises[index], 0, 1)
-        down = np.clip((time - edge - period / 2) / falls[index], 0, 1)
+        down = np.clip((time - fall) / falls[index], 0, 1)
         value = np.maximum(value, np.where(time >= edge, up - down, 0))
     return time, supply * np.clip(value, 0, 1)
 
@@ -86,17 +92,68 @@ def test_too_few_periods_fail():
         post.edge_ns(time, value, SUPPLY)
 
 
-def write_waves(path, time, value, supply=SUPPLY):
-    lines = [" time  v(clk_out)  v(vdd)"]
-    lines += [f"{at:.9e} {level:.6e} {supply:.6e}" for at, level in zip(time, value)]
+@pytest.mark.parametrize("index, high", [(2, 7.5e-9), (10, 7.5e-9), (5, 12.5e-9)])
+def test_short_run_pulse_is_found_wherever_it_lies(index, high):
+    # The eleventh pulse lies after the eight measured periods, and a long
+    # high pulse leaves a short low one
+    highs = [10e-9] * 12
+    highs[index] = high
+    time, value = clock(highs=highs)
+    assert post.run_min_pulse_pct(time, value, SUPPLY) == pytest.approx(37.5, abs=0.1)
+
+
+@pytest.mark.parametrize("high", [7.98e-9, 8.02e-9])
+def test_run_pulse_just_either_side_of_forty_percent(high):
+    highs = [10e-9] * 12
+    highs[4] = high
+    time, value = clock(highs=highs)
+    found = post.run_min_pulse_pct(time, value, SUPPLY)
+    assert found == pytest.approx(100 * high / 20e-9, abs=0.02)
+    assert bool(found < 40) is (high < 8e-9)
+
+
+def write_waves(path, time, value, supply=SUPPLY, ready_at=40e-9):
+    """A run bench's waveform file, with clk_ready rising at ready_at, or none without it."""
+    if ready_at is None:
+        lines = [" time  v(clk_out)  v(vdd)"]
+        lines += [f"{at:.9e} {level:.6e} {supply:.6e}" for at, level in zip(time, value)]
+    else:
+        lines = [" time  v(clk_out)  v(vdd)  v(clk_ready)"]
+        lines += [f"{at:.9e} {level:.6e} {supply:.6e} {supply if at >= ready_at else 0:.6e}"
+                  for at, level in zip(time, value)]
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_command_prints_the_edge(tmp_path, capsys):
+def run_printed(out):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in out.splitlines())}
+
+
+def test_command_prints_three_figures(tmp_path, capsys):
     write_waves(tmp_path / post.RUN_WAVES, *clock())
     assert post.main(["run", str(tmp_path)]) == 0
-    name, value = capsys.readouterr().out.split(" = ")
-    assert name == "edge_ns" and float(value) == pytest.approx(0.4, rel=0.02)
+    out = capsys.readouterr().out
+    assert [line.split(" = ")[0] for line in out.splitlines()] == \
+        ["edge_ns", "early_edges", "min_pulse_pct"]
+    found = run_printed(out)
+    assert found["edge_ns"] == pytest.approx(0.4, rel=0.02)
+    assert found["early_edges"] == 0
+    assert found["min_pulse_pct"] == pytest.approx(50, abs=0.1)
+
+
+@pytest.mark.parametrize("ready_at, count", [(50.1e-9, 0), (50.2e-9, 1), (75e-9, 2)])
+def test_edge_before_ready_counts_in_the_run(ready_at, count, tmp_path, capsys):
+    # The first rising edge of clk_out crosses half the supply at 50.15 ns
+    write_waves(tmp_path / post.RUN_WAVES, *clock(), ready_at=ready_at)
+    assert post.main(["run", str(tmp_path)]) == 0
+    assert run_printed(capsys.readouterr().out)["early_edges"] == count
+
+
+def test_run_file_without_clk_ready_fails_and_prints_no_figure(tmp_path, capsys):
+    write_waves(tmp_path / post.RUN_WAVES, *clock(), ready_at=None)
+    assert post.main(["run", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no column v(clk_ready)" in captured.err
 
 
 @pytest.mark.parametrize("case", ["waves_missing_column.txt", "waves_garbled.txt",
@@ -127,6 +184,33 @@ def test_bench_instantiates_the_macro_by_name(name):
     assert text.startswith(f"* wakeup_clock {name} bench\n")
     assert "wakeup_clock\n" in text and "{vdd" in text
     assert ".lib" not in text and ".subckt" not in text
+
+
+@pytest.mark.parametrize("name, columns", [("run", post.RUN_COLUMNS),
+                                           ("modes", post.MODES_COLUMNS)])
+def test_bench_writes_every_column_that_its_post_script_reads(name, columns):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata ")]
+    assert len(written) == 1
+    assert set(columns) - {"time"} <= set(written[0])
+
+
+def cosim_ports(kind):
+    path = ROOT / "build" / "rtl" / "wakeup_ctrl_obj_dir" / f"{kind}.h"
+    if not path.is_file():
+        pytest.fail(f"{path}: not written, make controller builds it")
+    return re.findall(r"VL_DATA\(\d+,(\w+),0,0\)", path.read_text())
+
+
+@pytest.mark.parametrize("name", ["run", "modes"])
+def test_bench_wires_the_controller_in_the_order_of_its_library(name):
+    # d_cosim takes the ports in Verilator's order, and every bench net of a
+    # controller port is the port's own name or that name with _d
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("adut "))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", line)
+    for nets, kind in ((inputs, "inputs"), (outputs, "outputs")):
+        assert [re.sub(r"_d$", "", net) for net in nets.split()] == cosim_ports(kind)
 
 
 def test_deck_puts_the_header_after_the_title():
@@ -160,17 +244,20 @@ def test_fault_patch_says_it_is_a_test_bug_and_applies(tmp_path):
 # Run bench against second measures
 # ----------------------------------------------------------------------------
 
-VCD_LINE = "eprvcd en clk_ready_d > controller.vcd"
+RUN_TT = SPEC / "run" / "tt_vdd_1.2"
 
 
+# The sign-off run already simulates the run bench at tt and 1.2 V, so these
+# comparisons read its folder instead of running the bench again
 @pytest.fixture(scope="module")
-def run_tt(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("run") / "tt"
-    replace = [("wrdata run_waves.txt", f"{VCD_LINE}\nwrdata run_waves.txt")]
-    found = benches.run("run", design(), corner("tt"), SUPPLY, folder, replace=replace,
-                        figures=("freq_mhz", "ready_us", "supply_ua"))
-    waves = waveform.read(folder / post.RUN_WAVES, ("time", "v(clk_out)", "i(vdd)"))
-    return found, waves
+def run_tt():
+    figures = {name: printed(RUN_TT / "run.log", name)
+               for name in ("freq_mhz", "ready_us", "supply_ua")}
+    try:
+        waves = waveform.read(RUN_TT / post.RUN_WAVES, ("time", "v(clk_out)", "i(vdd)"))
+    except waveform.WaveformError as error:
+        pytest.fail(str(error))
+    return benches.Run(RUN_TT, figures, 0.0), waves
 
 
 def vcd_rises(path, name):
@@ -192,7 +279,7 @@ def vcd_rises(path, name):
     return found
 
 
-@pytest.mark.ngspice
+@pytest.mark.signoff_output
 def test_frequency_matches_a_period_count(run_tt):
     found, waves = run_tt
     time, value = waves["time"], waves["v(clk_out)"]
@@ -203,7 +290,7 @@ def test_frequency_matches_a_period_count(run_tt):
     assert abs(counted - expected) <= 1
 
 
-@pytest.mark.ngspice
+@pytest.mark.signoff_output
 def test_supply_matches_a_hand_integral(run_tt):
     found, waves = run_tt
     time, value = waves["time"], waves["v(clk_out)"]
@@ -218,7 +305,7 @@ def test_supply_matches_a_hand_integral(run_tt):
     assert ring * 1e6 < found.figures["supply_ua"] < ring * 1e6 + 20
 
 
-@pytest.mark.ngspice
+@pytest.mark.signoff_output
 def test_ready_matches_the_controller_trace(run_tt):
     found, _ = run_tt
     vcd = found.folder / "controller.vcd"
@@ -227,7 +314,26 @@ def test_ready_matches_the_controller_trace(run_tt):
     assert (ready[0] - enable[0]) * 1e6 == pytest.approx(found.figures["ready_us"], abs=1e-3)
 
 
-@pytest.mark.ngspice
+@pytest.mark.signoff_output
+def test_run_pulse_and_early_edges_match_a_plain_reading(run_tt):
+    found, _ = run_tt
+    figures = post.run_figures(found.folder)
+    waves = waveform.read(found.folder / post.RUN_WAVES, post.RUN_COLUMNS, repeats=True)
+
+    # Samples on either side of half the supply, each edge read at its later sample
+    time, high = waves["time"], waves["v(clk_out)"] > SUPPLY / 2
+    changes = np.nonzero(high[1:] != high[:-1])[0] + 1
+    widths = np.diff(time[changes])
+    rises = time[changes][high[changes]]
+    period = (rises[8] - rises[0]) / 8
+    assert len(widths) > 40
+    assert 100 * widths.min() / period == pytest.approx(figures["min_pulse_pct"], abs=1.0)
+
+    ready = waves["v(clk_ready)"][changes][high[changes]] > SUPPLY / 2
+    assert figures["early_edges"] == np.sum(~ready) == 0
+
+
+@pytest.mark.signoff_output
 def test_edge_at_bench_step_matches_a_20_ps_run(run_tt, tmp_path):
     found, _ = run_tt
     coarse = post.run_figures(found.folder)["edge_ns"]
@@ -304,6 +410,8 @@ def levels(time, spans, supply=SUPPLY):
 
 
 def modes_waves(enables=ENABLES, ready=READY, ring=RING, short=None, stop=3400, step=0.1):
+    """Made-up modes waveforms. clk_ring rises 5 ns after each rise of ring_en and every
+    period after, so the 16th edge lies 305 ns after it."""
     time = np.arange(0, stop * NS, step * NS)
     pulses = []
     for start, end in ready:
@@ -311,16 +419,24 @@ def modes_waves(enables=ENABLES, ready=READY, ring=RING, short=None, stop=3400, 
     if short:
         index, width = short
         pulses[index] = (pulses[index][0], pulses[index][0] + width)
+    ring_pulses = []
+    for start, end in ring:
+        ring_pulses += [(at, at + PERIOD / 2) for at in np.arange(start + 5, end - 10, PERIOD)]
     return {"time": time, "v(en_a)": levels(time, enables), "v(clk_ready)": levels(time, ready),
             "v(ring_en)": levels(time, ring), "v(clk_out)": levels(time, pulses),
-            "v(vdd)": np.full_like(time, SUPPLY)}
+            "v(clk_ring)": levels(time, ring_pulses), "v(vdd)": np.full_like(time, SUPPLY)}
+
+
+def glitches(waves):
+    return post.ready_glitches(waves["time"], waves["v(en_a)"], waves["v(clk_ready)"],
+                               waves["v(ring_en)"], waves["v(clk_ring)"], SUPPLY)
 
 
 def test_clean_modes_have_no_departure():
     waves = modes_waves()
     time, enable, ready = waves["time"], waves["v(en_a)"], waves["v(clk_ready)"]
     assert post.ready_us(time, enable, ready, SUPPLY) == pytest.approx(0.39, abs=1e-3)
-    assert post.ready_glitches(time, enable, ready, SUPPLY) == 0
+    assert glitches(waves) == 0
     assert post.min_pulse_pct(time, waves["v(clk_out)"], SUPPLY) == pytest.approx(50, abs=1)
     assert post.stop_v(time, waves["v(clk_out)"], waves["v(ring_en)"], SUPPLY) == 0
     assert waveform.edges_while_low(time, waves["v(clk_out)"], ready, SUPPLY) == 0
@@ -353,9 +469,44 @@ def test_re_enable_that_never_starts_fails():
     (((200, 300),) + READY, 1),                           # falls in an aborted enable before its stop
 ])
 def test_each_ready_departure_counts(ready, count):
-    waves = modes_waves(ready=ready)
-    found = post.ready_glitches(waves["time"], waves["v(en_a)"], waves["v(clk_ready)"], SUPPLY)
-    assert found == count
+    assert glitches(modes_waves(ready=ready)) == count
+
+
+def late_ready(fall, rise):
+    """The first full cycle's en falls at fall and clk_ready rises at rise, in ns.
+
+    Its ring_en rises at 645 ns, so the 16th edge of clk_ring lies at 950 ns,
+    and the mean ring period of 20 ns gives a window of 13 ns.
+    """
+    enables = ENABLES[:2] + ((600, fall),) + ENABLES[3:]
+    ready = ((rise, 1000),) + READY[1:]
+    ring = RING[:1] + ((645, 1020),) + RING[2:]
+    return modes_waves(enables, ready, ring)
+
+
+@pytest.mark.parametrize("fall, count", [(950.3, 0), (949.7, 2)])
+def test_ready_after_a_fall_of_en_either_side_of_the_16th_edge(fall, count):
+    # Before the edge both the rise and the fall that follows it depart
+    assert glitches(late_ready(fall, fall + 5)) == count
+
+
+@pytest.mark.parametrize("wait, count", [(12.7, 0), (13.3, 2)])
+def test_ready_just_inside_and_past_the_window_after_a_late_fall(wait, count):
+    assert glitches(late_ready(951, 951 + wait)) == count
+
+
+def test_late_ready_is_still_one_rise_an_enable():
+    waves = late_ready(951, 956)
+    ready = ((940, 950), (956, 1000)) + READY[1:]
+    waves["v(clk_ready)"] = levels(waves["time"], ready)
+    assert glitches(waves) == 2
+
+
+def test_ready_glitches_without_a_ring_clock_fail():
+    waves = modes_waves()
+    waves["v(clk_ring)"] = np.zeros_like(waves["time"])
+    with pytest.raises(post.PostError, match="clk_ring rises 0 times"):
+        glitches(waves)
 
 
 @pytest.mark.parametrize("index", [3, 40])
@@ -409,6 +560,19 @@ def write_modes(path, waves):
     path.write_text("\n".join(lines) + "\n")
 
 
+@pytest.mark.parametrize("column", ["v(clk_ring)", "v(ring_en)"])
+def test_modes_file_without_a_ring_column_fails_and_prints_no_figure(column, tmp_path, capsys):
+    waves = modes_waves()
+    names = [name for name in post.MODES_COLUMNS if name != column]
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{waves[name][row]:.9e}" for name in names)
+              for row in range(0, len(waves["time"]), 5)]
+    (tmp_path / post.MODES_WAVES).write_text("\n".join(lines) + "\n")
+    assert post.main(["modes", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and f"no column {column}" in captured.err
+
+
 def test_modes_command_prints_five_figures(tmp_path, capsys):
     write_modes(tmp_path / post.MODES_WAVES, modes_waves())
     assert post.main(["modes", str(tmp_path)]) == 0
@@ -455,26 +619,59 @@ def test_minimum_pulse_matches_a_plain_reading():
     assert 100 * inside.min() / period == pytest.approx(figure, abs=1.0)
 
 
+def drops_before_the_16th_edge(waves):
+    """Falls of en after the 15th rising edge of clk_ring of their enable whose 16th
+    edge comes while en is still low, counting from the last rise of ring_en."""
+    half = SUPPLY / 2
+    time = waves["time"]
+    starts = waveform.crossings(time, waves["v(en_a)"], half, True)
+    ring = waveform.crossings(time, waves["v(ring_en)"], half, True)
+    clock = waveform.crossings(time, waves["v(clk_ring)"], half, True)
+    found = []
+    for fall in waveform.crossings(time, waves["v(en_a)"], half, False):
+        start = starts[starts < fall]
+        since = ring[(ring < fall) & (ring > start[-1])] if len(start) else []
+        if not len(since):
+            continue
+        edges = clock[clock > since[-1]]
+        if len(edges) > 15 and edges[14] < fall < edges[15] \
+                and waveform.level_at(time, waves["v(en_a)"], edges[15]) < half:
+            found.append(fall)
+    return found
+
+
+@pytest.mark.signoff_output
+def test_every_modes_run_drops_en_just_before_the_16th_edge():
+    runs = sorted((SPEC / "modes").glob("*_ctrl_delay_*"))
+    if len(runs) != 14:
+        pytest.fail(f"{SPEC / 'modes'}: {len(runs)} modes runs, 14 expected (7 corners at "
+                    f"two delays); make signoff writes them")
+    for folder in runs:
+        waves = waveform.read(folder / post.MODES_WAVES, post.MODES_COLUMNS, repeats=True)
+        assert len(drops_before_the_16th_edge(waves)) == 1, folder.name
+
+
 # ----------------------------------------------------------------------------
 # Faults of the modes rows, read from the sign-off run's fault runs
 # ----------------------------------------------------------------------------
 
 FAULT_RUNS   = ROOT / "build" / "signoff" / "wakeup_clock" / "faults"
 NO_RUNT_MISS = ("titrate:miss:ungated_output_no_runt: with clk_out fed from clk_ring the ring "
-                "stops cleanly at every corner and delay, so min_pulse stays over 48 % and the "
-                "fault is caught by quiet alone")
+                "stops cleanly at every corner, so min_pulse_run stays over 48 % and the fault "
+                "is caught by quiet_run alone")
 
 
 def fault_figures(fault, name):
+    # The fault is judged on the run bench, which sign-off runs at each corner at 1.2 V
     found = {}
-    for log in sorted((FAULT_RUNS / fault / "run" / "spec" / "modes").glob("*/post.log")):
+    for log in sorted((FAULT_RUNS / fault / "run" / "spec" / "run").glob("*/post.log")):
         for line in log.read_text().splitlines():
             key, _, value = line.partition(" = ")
             if key == name:
                 found[log.parent.name] = float(value)
-    if len(found) != 14:
-        pytest.fail(f"{FAULT_RUNS / fault}: {len(found)} modes runs give {name}, 14 expected "
-                    f"(7 corners at two delays); make signoff writes them")
+    if len(found) != 7:
+        pytest.fail(f"{FAULT_RUNS / fault}: {len(found)} run-bench runs give {name}, 7 expected "
+                    f"(one a corner); make signoff writes them")
     return found
 
 

@@ -205,28 +205,28 @@ at the supply after two stops at ff_cold and ff_hot with the 0.1 ns delay.
 ## 5 Cost
 
 The one-core seconds of one run of each bench at each corner's supply are listed in the following
-table. The run, drift and sleep rows were made by `titrate bench-cost
-designs/wakeup_40mhz.sized.toml` on the earlier design of 4.24 uA a stage and were not measured
-again for the re-sized design. The modes row is the bench of section 2, with its drop of en timed
-from the ring, on the re-sized design. It was made by three runs at once of `titrate bench-cost
+table, all on the re-sized design. The run, drift and sleep rows were made by `titrate bench-cost
+designs/wakeup_40mhz.sized.toml --bench run --bench drift --bench sleep`, one run at a time on one
+core while a CI run held two others. The modes row is the bench of section 2, with its drop of en
+timed from the ring. It was made by three runs at once of `titrate bench-cost
 designs/wakeup_40mhz.sized.toml --bench modes`, each with a limits file that held two or three of
 the seven corners, while other work held up to three more cores.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| run | 14.3 | 14.2 | 13.9 | 15.8 | 14.5 | 14.2 | 14.6 |
-| drift | 16.2 | 16.8 | 15.9 | 15.7 | 15.6 | 16.9 | 16.3 |
+| run | 24.6 | 24.1 | 23.2 | 25.4 | 23.3 | 25.1 | 24.2 |
+| drift | 27.7 | 27.8 | 27.1 | 28.4 | 27.9 | 27.9 | 27.5 |
 | modes | 51.7 | 52.0 | 46.7 | 54.0 | 50.6 | 52.2 | 51.3 |
-| sleep | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |
+| sleep | 0.4 | 0.4 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 |
 
-The architecture's budget is 20 s of one core for one run of `run` (section 4.2). On the earlier
-design a run took 14.3 s at tt and 15.8 s at the slowest corner, ff_cold, and `drift`, which runs
-three transients of 500 ns, took 15.6 to 16.9 s. On the re-sized design the same command with
-`--bench run` at tt alone took 24.7 s, over the budget. Two more runs of the bench at tt through
-`titrate.benches`, one with the controller before commit "Controller rule eight" and one with that
-commit's, took 24.3 and 24.4 s, so the controller does not account for the rise. The other corners
-of `run` were not measured again. The edge at the bench's 100 ps step read 0.1146 ns at tt and
-1.2 V against 0.1121 ns at a 20 ps step (2.3 %), and that run cost 57 s.
+The architecture's budget is 20 s of one core for one run of `run` (section 4.2), and the bench
+takes 23.2 to 25.4 s on the re-sized design, over it. On the earlier design of 4.24 uA a stage the
+same command gave 13.9 to 15.8 s for `run` and 15.6 to 16.9 s for `drift`. The rise is not this
+work's: the run bench of the commit before it ("Name the runs behind the device tables' accuracy
+and cost", with its own controller) took 24.4 s at tt on the same day, and two runs at tt with the
+controller before and after rule eight took 24.3 and 24.4 s. The miss is listed in
+signoff/pending as titrate:miss:run_bench_cost. The edge at the bench's 100 ps step read
+0.1146 ns at tt and 1.2 V against 0.1121 ns at a 20 ps step (2.3 %), and that run cost 57 s.
 
 The architecture's budget of `modes` is 60 s of one core on the schematic and 90 s on the extracted
 netlist (sections 4.2 and 5). A first version of the bench held two full cycles and a separate
@@ -240,35 +240,42 @@ at tt, 47.7 s at ss_hot and 52.9 s at ff_cold, against 51.7, 46.7 and 54.0 s now
 figure, 54.0 s at ff_cold, leaves 6 s of the budget, so the first extracted netlist will still need
 the bench split in two decks or the budget of 90 s checked again.
 
-A full `signoff run signoff/wakeup_clock.toml` of the first version on the 8 cores of this machine,
-with nothing else running, took 18 min 30 s of wall time and 110 core-minutes, against the 30
-minutes of the architecture's CI budget (section 5). Its spec group took 535 s and its faults
-group 574 s. The shortened bench was run in sign-off only on 6 cores beside a CI run on the other
-two, where it took 19 min 29 s of wall time and 99 core-minutes; the run on 8 idle cores was not
-repeated.
+The sign-off run now shares its runs among the rows. The frequency rows run at 1.2 V, where
+ready, edge and supply run too, the stopped row shares the modes runs at both controller delays,
+and the faults ungated_output and unlatched_enable are judged on the run bench's rows quiet_run
+and min_pulse_run. The runs that one sign-off run makes are listed in the following table.
 
-A first CI run of this work on a clean clone (empty HOME, `taskset -c 0,1`), beside the 6-core
-sign-off run above, was stopped after 52 minutes with 102 core-minutes spent, its tests half done
-and its sign-off run still in the spec group. The largest share of its tests was the 126 runs of
-the stage tables, which a clean clone built again (54 core-minutes on 8 workers). The fitted table
-is now committed ("Sizer of the wake-up clock", section 2), the bias loop's runs in the tests end
-at 250 ns in steps of 100 ps ("Bias study of the wake-up clock", section 6), and the test of the
-study's chosen bias runs at tt and ss_cold.
+| Bench | Runs | Of which |
+|---|---|---|
+| run | 82 | 21 at the seven corners and 1.08, 1.2 and 1.32 V, 40 mismatch samples at tt, and 7 at 1.2 V for each of the three faults |
+| modes | 14 | the seven corners at controller delays of 0.1 and 3 ns |
+| drift | 7 | one a corner, each three transients |
+| sleep | 14 | the seven corners at 27 C, 1.2 and 1.32 V |
 
-The CI run of that version (commit "Commit the fitted stage tables") on a clean clone, with an
-empty HOME, under `taskset -c 0,1` and with the machine otherwise idle, passed in 52 min 35 s of
-wall time and 101 core-minutes, against the 60 minutes of the budget. Its tests ended after
-29 minutes, beside the sign-off run, whose spec group took 2192 s and faults group 916 s. The
-margin of about 7 minutes will not hold once the benches run on extracted netlists, so the next
-costs to cut are the tests' own bench runs that the sign-off run already makes.
+Before this change the same run made 75 runs of `run`, seven of them for the frequency rows at
+1.2 V beside the 21 of the other rows, and 45 of `modes`, three for stopped and 28 for the two
+gate faults. `signoff run signoff/wakeup_clock.toml -j 5` of this change (commit "Judge the gate
+faults on the run bench's own rows", on 5 cores with other work beside it) took 11 min 29 s of
+wall time and 50 core-minutes, with its spec group at 512 s and its faults group at 176 s.
 
-The device tables with their width axis cost 111 s of one core a corner against 51 s
-("Sizer of the wake-up clock", section 2), and the test of the drift against the run bench now
-reads the sign-off run's own benches. The CI run of the re-sized design (commit "Every target
-field reaches the sizer, device tables with a width axis, and size-check on the whole macro"),
-under the same conditions, passed in 54 min 14 s of wall time and 104 core-minutes, with its
-tests ending after 21 minutes and the sign-off run's spec group at 2352 s and faults group at
-854 s. That leaves about 6 minutes of the 60.
+The time of `.ci/run` on a clean clone, with an empty HOME and under `taskset -c 0,1`, is listed
+in the following table for each commit that was timed. Other work ran on the remaining six cores
+during the last run, pinned away from the two of the CI run.
+
+| Commit | Wall time | Core-minutes | Tests end | spec group | faults group |
+|---|---|---|---|---|---|
+| "Commit the fitted stage tables" | 52 min 35 s | 101 | 29 min | 2192 s | 916 s |
+| "Every target field reaches the sizer, device tables with a width axis, and size-check on the whole macro" | 54 min 14 s | 104 | 21 min | 2352 s | 854 s |
+| "Judge the gate faults on the run bench's own rows, drop en inside the 16th edge's window in the modes bench, and read the sign-off run's tt run in the tests" | 42 min 26 s | 78 | 21 min | 2030 s | 385 s |
+
+Of the 78 core-minutes of the last run, the sign-off run took about 50 (the figure of the 5-core
+run above), the tests about 16 (a run of `pytest -m "not signoff_output"` without the bench and waveform
+tests took 15 core-minutes on this machine), the device tables about 3 (their seven sweeps took
+355 s of wall time as four jobs on two cores, against 1.8 core-minutes alone,
+"Sizer of the wake-up clock", section 2), and the build, the gain check and the tests after the
+sign-off run the rest. That leaves about 17 minutes of the 60. The extracted block will add about
+43 core-minutes of benches (the architecture, section 5), about 22 minutes on two cores, so the
+margin will then be near 0 again.
 
 ## 6 Runs not made
 

@@ -328,6 +328,43 @@ architecture and the run that covers each.
        ``test_point_outside_table_raises`` fails widths of 0.1, 0.299, 10.01 and 12 um and
        lengths of 0.12, 0.45, 1.4, 2.01 and 12 um. ``test_every_device_that_the_sizer_reads_is_swept``
        holds the grid to the sizer's devices.
+   * - M1
+     - 100 mismatch samples at tt gave a spread of 4.46 % against the 3 % stretch row, and 89 % of
+       the variance lay in the reference diode, the nmos mirror input and the pmos diode (0.53 um
+       by 1 um).
+     - medium
+     - The sizer carries a mismatch model (``titrate.mismatch``) whose coefficients are read from
+       the kit's mismatch libraries, with each device's gm/ID from the device tables and the
+       frequency's sensitivities to the pull-down and pull-up currents measured by ngspice on
+       the design being sized, and a spread row of 2.2 %. The reference diode, the mirror input
+       and the starving devices share one unit size a device type, two units a stage (the
+       architecture, sections 1.3 and 3.4).
+     - ``titrate mismatch-check designs/wakeup_40mhz.sized.toml``: 100 samples of the re-sized
+       design give 2.21 % (90 % interval 1.98 to 2.50 %) against 2.18 % predicted, and the design
+       before the units gave 5.09 % against 5.12 %, with each of 14 groups drawn alone within its
+       interval but the inverter pmos ("Sizer of the wake-up clock", section 5).
+       ``tests/test_mismatch.py`` (``test_nmos_group_sigma_by_hand``,
+       ``test_sensitivity_and_weights_against_ngspice``, the kit-reading and bad-input cases) and
+       ``tests/test_sizer.py`` (``test_spread_row_just_inside_and_outside``,
+       ``test_spread_on_measured_sensitivities_just_inside_and_outside``,
+       ``test_committed_sensitivities_match_a_fresh_measurement``). The spread row in sign-off
+       reads 2.23 % over the schematic's 40 samples of the run bench ("Benches of the wake-up
+       clock", section 3).
+   * - R3
+     - Larger mirror units moved the frequency 17 to 22 % at tt, and re-centred they widened the tt
+       drift from about 2.5 % to 5.5 %. 3 fF of route on each stage's internal node gave 6.7 %,
+       and a read-back of the outputs alone never sees it.
+     - medium
+     - The spread is sized jointly with the drift and frequency rows, the plate re-centres the
+       frequency, and the stage model counts the internal node: the stage tables are swept for
+       each plan of units with a second run at each point that adds 3 fF to every internal node,
+       and 0.424 fF of a 5 um Metal1 route is added (the architecture, sections 1.5 and 3.4).
+     - ``test_internal_node_capacitance_moves_frequency_and_drift_as_the_review_saw`` in
+       ``tests/test_sizer.py`` (3 fF on each internal node raises the model's frequency by
+       11.6 % and widens its tt drift by 1.8 points, against the review's 8.6 % and 1.2 points),
+       and ``titrate size-check`` of the re-sized design, whose simulated drift is 4.0 % at most
+       over the seven corners. The read-back of the internal nodes from an extracted ring is not
+       built, because the block has no layout yet.
 
 ---------------------
 3 Smaller corrections

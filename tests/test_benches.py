@@ -227,17 +227,31 @@ def test_missing_bench_fails():
         benches.deck("modes_nokit", design(), corner("tt"), SUPPLY, find_kit())
 
 
+# The patch is applied to a copy of the sized design as sign-off applies it,
+# and the copy must still build its netlists.
 def test_fault_patch_says_it_is_a_test_bug_and_applies(tmp_path):
     patch = FAULTS / "halve_starving_nmos.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    changed = [line for line in patch.read_text().splitlines()
-               if line.startswith(("+starve", "-starve"))]
-    width = design()["sizing"]["ring_stage"]["starve_nmos"]["w"]
-    assert changed == [f"-starve_nmos       = {{ w = {width:g}, l = 1 }}",
-                       f"+starve_nmos       = {{ w = {width / 2:g}, l = 1 }}"]
+
+    copy = tmp_path / DESIGN.relative_to(ROOT)
+    copy.parent.mkdir(parents=True)
+    copy.write_text(DESIGN.read_text())
+    result = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    clean, patched = design(), netlist.load_design(copy)
+
+    units = clean["sizing"]["ring_stage"]["starve_nmos"]["units"]
+    halved = patched["sizing"]["ring_stage"]["starve_nmos"]
+    assert halved["units"] * 2 == units, f"{units} units patched to {halved['units']}"
+    halved["units"] = units
+    assert patched == clean, "the patch changes more than the starving nmos units"
+    patched["sizing"]["ring_stage"]["starve_nmos"]["units"] = units // 2
+    stage = netlist.ring_stage(patched)
+    assert sum(line.startswith("xmns") for line in stage.splitlines()) == units // 2
 
 
 # ----------------------------------------------------------------------------

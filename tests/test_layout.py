@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+import re
 from pathlib import Path
 
 import pytest
@@ -181,6 +182,89 @@ def test_top_plate_metal_meets_tm1_rules(sizes):
         assert region.count() == 1, f"{name}: top plate metal is not one piece"
         assert region.width_check(limit).is_empty(), f"{name}: TopMetal1 under TM1.a"
         assert region.space_check(limit).is_empty(), f"{name}: TopMetal1 notch under TM1.b"
+
+
+# ----------------------------------------------------------------------------
+# Starving units
+# ----------------------------------------------------------------------------
+
+def units_design(stage, bias=2):
+    design = copy.deepcopy(netlist.load_design(DESIGN))
+    for section, count in (("ring_stage", stage), ("bias", bias)):
+        for device in netlist.UNIT_DEVICES[section]:
+            design["sizing"][section][device]["units"] = count
+    return design
+
+
+def drawn_stage(design, name):
+    db = layout.load_pcells()
+    loaded = db.Layout()
+    loaded.dbu = DBU
+    return db, loaded, layout.ring_stage(db, loaded, design, netlist.STAGE_CELLS[name], name)
+
+
+def drawn_sizes(cell):
+    """(kind, w, l) of every transistor PCell instance of the cell."""
+    found = []
+    for instance in cell.each_inst():
+        kind = instance.cell.name.split("$")[0]
+        if kind in MODELS.values():
+            params = instance.pcell_parameters_by_name()
+            found.append((kind, params["w"], params["l"]))
+    return found
+
+
+@pytest.mark.parametrize("units", [1, 2, 3])
+@pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
+def test_starving_units_drawn_as_separate_devices(units, name):
+    design = units_design(units)
+    _, _, cell = drawn_stage(design, name)
+    found = drawn_sizes(cell)
+    stage = design["sizing"]["ring_stage"]
+    for key, kind in (("starve_nmos", "nmos"), ("starve_pmos", "pmos")):
+        unit = (kind, f"{stage[key]['w']:g}u", f"{stage[key]['l']:g}u")
+        assert found.count(unit) == units, f"{name}: {key} drawn {found.count(unit)} times"
+    text = netlist.cells(design)[name]
+    counted = {kind: sum(1 for entry in found if entry[0] == kind) for kind in ("nmos", "pmos")}
+    assert counted == netlist_devices(text)
+
+
+@pytest.mark.parametrize("units", [1, 2, 3])
+@pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
+def test_stage_metal_meets_width_and_space(units, name):
+    db, loaded, cell = drawn_stage(units_design(units), name)
+    for metal, (width, space) in METAL_RULES.items():
+        region = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[metal]))).merged()
+        assert region.width_check(round(width / DBU)).is_empty(), f"{name}: {metal} width"
+        assert region.space_check(round(space / DBU)).is_empty(), f"{name}: {metal} space"
+
+
+# Three units push the inverter right of the plate's own via place
+@pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
+def test_top_plate_lands_on_the_out_track_with_units(name):
+    db, loaded, cell = drawn_stage(units_design(3), name)
+    metal = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS["Metal2"]))).merged()
+    stack = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS["Via2"])))
+    labels = {shape.text_string: shape.text.trans.disp
+              for shape in cell.shapes(loaded.layer(*TEXT["Metal2"])).each() if shape.is_text()}
+    pieces = {}
+    for port in ("in", "out"):
+        point = db.Point(labels[port].x, labels[port].y)
+        found = [piece for piece in metal.each() if piece.inside(point)]
+        assert len(found) == 1, f"{name}: port {port} on {len(found)} Metal2 pieces"
+        pieces[port] = db.Region(found[0])
+    assert not (pieces["out"] & stack).is_empty(), f"{name}: no plate stack on out"
+    assert (pieces["in"] & stack).is_empty(), f"{name}: the plate stack touches in"
+
+
+def test_layout_build_refuses_unshared_units(tmp_path):
+    path = tmp_path / "unshared.toml"
+    text, count = re.subn(r"^(diode\s*=\s*\{\s*w\s*=\s*)[0-9.]+", r"\g<1>9.99",
+                          DESIGN.read_text(), flags=re.MULTILINE)
+    assert count == 1
+    path.write_text(text)
+    with pytest.raises(netlist.NetlistError, match="one nmos unit"):
+        layout.build(path, tmp_path / "gds")
 
 
 # ----------------------------------------------------------------------------

@@ -18,7 +18,7 @@ CASES  = Path(__file__).resolve().parent / "cases"
 
 # Bias core and ring alone on clk_ring at tt and 1.2 V, from the size check
 # of the 40 MHz design of 4.24 uA a stage that came before the whole-macro
-# bench. The re-sized design's macro runs at 39.70 MHz and draws 21.2 uA there
+# bench. The re-sized design's macro runs at 38.82 MHz and draws 22.7 uA there
 # (Sizer of the wake-up clock, section 4).
 RING_MHZ = 39.97
 RING_UA  = 18.5
@@ -87,7 +87,8 @@ def test_macro_is_instanced_once_with_its_probes():
     assert text.count(".subckt wakeup_clock ") == 1
     assert [line.split()[0] for line in text.splitlines()
             if line.startswith("x") and line.endswith(" wakeup_clock")] == ["xdut"]
-    assert "@n.xdut.xring.xs5.xmps.nsg13_lv_pmos[vdss]" in text
+    assert "@n.xdut.xring.xs5.xmps0.nsg13_lv_pmos[vdss]" in text
+    assert "find @n.xdut.xring.xs2.xmns0.nsg13_lv_nmos[vdss] at=t_fall2" in text
     assert "find v(xdut.xring.xs3.nn)" in text
 
 
@@ -97,6 +98,38 @@ def test_wiring_lumped_on_each_stage_output():
         assert f"cw{stage}  n{stage}  vss  3.2f\n" in cell
     assert "cw1  n1  vss  5f\n" in ring_cell(deck(wiring_ff=5.0))
     assert "cw1" not in deck(wiring_ff=0.0)
+
+
+def stage_cell(text, name):
+    start = text.index(f".subckt {name} ")
+    return text[start:text.index(f".ends {name}\n", start)]
+
+
+def test_route_lumped_on_each_internal_node():
+    design = sized()
+    design["sizing"]["ring_stage"]["route_ff"] = 0.42
+    text = deck(design)
+    for name in macro_bench.STAGE_CELLS:
+        cell = stage_cell(text, name)
+        assert "crn  nn  vss  0.42f\n" in cell
+        assert "crp  np  vss  0.42f\n" in cell
+    design["sizing"]["ring_stage"]["route_ff"] = 0.0
+    assert "crn" not in deck(design)
+
+
+@pytest.mark.parametrize("route", [-0.01, "0.4 fF", float("inf"), None])
+def test_bad_route_fails(route):
+    design = sized()
+    design["sizing"]["ring_stage"]["route_ff"] = route
+    with pytest.raises(BenchError, match="route_ff"):
+        deck(design)
+
+
+def test_design_without_route_fails():
+    design = sized()
+    del design["sizing"]["ring_stage"]["route_ff"]
+    with pytest.raises(BenchError, match="no sizing.ring_stage.route_ff"):
+        deck(design)
 
 
 def test_design_without_wiring_fails():

@@ -2,6 +2,7 @@
 # test_oscillation.py    five-stage gain check of the ring stage
 # ============================================================================
 
+import copy
 import math
 from pathlib import Path
 
@@ -151,9 +152,9 @@ def ac_gain(design, supply, folder):
         ".temp 27",
         netlist.ring_stage(design),
         f"vdd  vdd  0  {supply}",
-        f"ibn  vdd  vbn  {current}u",
+        f"ibn  vdd  vbn  {current / starve_n['units']}u",
         f"xdn  vbn  vbn  0  0  sg13_lv_nmos  w={starve_n['w']}u  l={starve_n['l']}u  ng=1",
-        f"ibp  vbp  0  {current}u",
+        f"ibp  vbp  0  {current / starve_p['units']}u",
         f"xdp  vbp  vbp  vdd  vdd  sg13_lv_pmos  w={starve_p['w']}u  l={starve_p['l']}u  ng=1",
         "xdut in  out  vbn  vbp  0  vdd  0  ring_stage",
         "lfb  out  in  1e9",
@@ -172,10 +173,21 @@ def ac_gain(design, supply, folder):
     return spice.run(deck, folder, ("v_switch", "gain"), kit)
 
 
+def in_units(design, units):
+    # The same starving current through units devices of 1/units the width
+    design = copy.deepcopy(design)
+    sections = design["sizing"]
+    for section, name in [("ring_stage", "starve_nmos"), ("ring_stage", "starve_pmos"),
+                          ("bias", "diode"), ("bias", "mirror_nmos"), ("bias", "mirror_pmos")]:
+        device = sections[section][name]
+        device["w"], device["units"] = device["w"] / units, units
+    return design
+
+
 @pytest.mark.ngspice
-@pytest.mark.parametrize("supply", [1.08, 1.32])
-def test_gain_matches_ac_analysis(built, supply, tmp_path):
-    design = netlist.load_design(DESIGN)
+@pytest.mark.parametrize("supply, units", [(1.08, 1), (1.32, 1), (1.2, 2)])
+def test_gain_matches_ac_analysis(built, supply, units, tmp_path):
+    design = in_units(netlist.load_design(DESIGN), units)
     found = oscillation.stage_gain(design, TT, supply, built)
     direct = ac_gain(design, supply, tmp_path / "ac")
     assert found.vswitch == pytest.approx(direct["v_switch"], abs=0.02)

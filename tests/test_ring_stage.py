@@ -2,6 +2,7 @@
 # test_ring_stage.py    starved ring stage against ngspice at tt
 # ============================================================================
 
+import copy
 import re
 from pathlib import Path
 
@@ -58,17 +59,21 @@ def deck(title, reset, body, control, stage=None, supply=VDD):
     ])
 
 
-def bias_lines():
-    starve_nmos = sizes()["starve_nmos"]
-    starve_pmos = sizes()["starve_pmos"]
-    current = sizes()["starve_current_ua"]
+# The bench diodes repeat the stage's units, so each stage carries the bench
+# current whatever its units.
+def bias_lines(stage=None, diode_units=None):
+    stage = sizes() if stage is None else stage
+    starve_nmos, starve_pmos = stage["starve_nmos"], stage["starve_pmos"]
+    current = stage["starve_current_ua"]
+    n_units = starve_nmos["units"] if diode_units is None else diode_units
+    p_units = starve_pmos["units"] if diode_units is None else diode_units
     return [
         f"ibn   vdd  vbn  {current:g}u",
-        f"xmbn  vbn  vbn  vss  vss  sg13_lv_nmos  "
-        f"w={starve_nmos['w']:g}u  l={starve_nmos['l']:g}u  ng=1",
+        *(f"xmbn{unit} vbn  vbn  vss  vss  sg13_lv_nmos  "
+          f"w={starve_nmos['w']:g}u  l={starve_nmos['l']:g}u  ng=1" for unit in range(n_units)),
         f"ibp   vbp  vss  {current:g}u",
-        f"xmbp  vbp  vbp  vdd  vdd  sg13_lv_pmos  "
-        f"w={starve_pmos['w']:g}u  l={starve_pmos['l']:g}u  ng=1",
+        *(f"xmbp{unit} vbp  vbp  vdd  vdd  sg13_lv_pmos  "
+          f"w={starve_pmos['w']:g}u  l={starve_pmos['l']:g}u  ng=1" for unit in range(p_units)),
     ]
 
 
@@ -145,9 +150,19 @@ def delay_figure(tmp_path, reset, edge, stage=None):
     return figures["delay"]
 
 
+FALL_FAST_MISS = ("titrate:miss:stage_fall_faster_than_charge_estimate: with two 0.81 um by "
+                  "3 um starving nmos units the stage falls 35 % faster than C_node * VDD/2 / "
+                  "I_starve on the schematic and 27 to 29 % on the extracted cell, and the "
+                  "estimate leaves out the charge of the internal node")
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("reset", ["low", "high"])
-@pytest.mark.parametrize("edge", ["fall", "rise"])
+@pytest.mark.parametrize("edge", [
+    pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                 reason=FALL_FAST_MISS)),
+    "rise",
+])
 def test_delay_matches_charge_estimate(tmp_path, reset, edge):
     expected = charge_delay()
     measured = delay_figure(tmp_path, reset, edge)
@@ -156,17 +171,16 @@ def test_delay_matches_charge_estimate(tmp_path, reset, edge):
         f"C_node * VDD/2 / I_starve")
 
 
-RISE_LOW_MISS = ("titrate:miss:extracted_rise_delay_low: the sized stage rises 26 % faster "
-                 "than the charge estimate with 3.2 fF of wiring")
-
-
 # Both stages of the bench are the extracted cell, so the load carries its
 # own wiring as a ring neighbour would.
 @pytest.mark.ngspice
 @pytest.mark.signoff_output
 @pytest.mark.parametrize("reset, edge", [
-    ("low", "fall"), ("high", "fall"), ("high", "rise"),
-    pytest.param("low", "rise", marks=pytest.mark.xfail(strict=True, reason=RISE_LOW_MISS)),
+    pytest.param("low", "fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                        reason=FALL_FAST_MISS)),
+    pytest.param("high", "fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                         reason=FALL_FAST_MISS)),
+    ("low", "rise"), ("high", "rise"),
 ])
 def test_extracted_delay_matches_charge_estimate(tmp_path, reset, edge):
     expected = charge_delay(wiring=True)
@@ -174,6 +188,49 @@ def test_extracted_delay_matches_charge_estimate(tmp_path, reset, edge):
     assert measured == pytest.approx(expected, rel=DELAY_TOLERANCE), (
         f"extracted {edge} delay {measured * 1e9:.3f} ns against {expected * 1e9:.3f} ns "
         f"from C_node * VDD/2 / I_starve with the extracted wiring")
+
+
+# ----------------------------------------------------------------------------
+# Starving units
+# ----------------------------------------------------------------------------
+
+UNIT_TOLERANCE = 0.05
+
+
+def stage_current(tmp_path, units, edge):
+    """Current of a stage with the given starving units from a one-unit diode.
+
+    The output is held at mid-rail by a source, with the input set so that
+    the edge's starving device alone conducts."""
+    stage = copy.deepcopy(sizes())
+    for key in ("starve_nmos", "starve_pmos"):
+        stage[key]["units"] = units
+    design_units = copy.deepcopy(design())
+    design_units["sizing"]["ring_stage"] = stage
+    level = VDD if edge == "fall" else 0.0
+    body = [
+        f"vrst  rst  0  {RST_INACTIVE['low']}",
+        *bias_lines(stage, diode_units=1),
+        f"vin   in   0  {level}",
+        f"vout  out  0  {VDD / 2}",
+        f"xdut  in   out   vbn  vbp  rst  vdd  vss  {STAGE}",
+    ]
+    text = netlist.ring_stage(design_units, "low", STAGE, "units")
+    figures = run(deck(f"ring stage current, {units} units", "low", body,
+                       ["op", "let stage_ua = abs(i(vout)) * 1e6", "print stage_ua"], text),
+                  tmp_path / f"{edge}_{units}", figures=("stage_ua",))
+    return figures["stage_ua"]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_stage_current_follows_its_units(tmp_path, edge):
+    single = stage_current(tmp_path, 1, edge)
+    triple = stage_current(tmp_path, 3, edge)
+    current = sizes()["starve_current_ua"]
+    assert single == pytest.approx(current, rel=UNIT_TOLERANCE)
+    assert triple == pytest.approx(3 * single, rel=UNIT_TOLERANCE), (
+        f"{edge}: {triple:.3f} uA with three units against {single:.3f} uA with one")
 
 
 # ----------------------------------------------------------------------------

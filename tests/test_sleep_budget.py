@@ -385,6 +385,43 @@ def test_every_device_is_placed(texts):
     assert (nets["gate_open"].level, nets["clk_out"].level) == ("vss", "vss")
 
 
+def units_design(stage, bias):
+    design = netlist.load_design(DESIGN)
+    for section, count in (("ring_stage", stage), ("bias", bias)):
+        for device in netlist.UNIT_DEVICES[section]:
+            design["sizing"][section][device]["units"] = count
+    return design
+
+
+# Five stages with two starving devices each, and three bias mirror devices
+@pytest.mark.parametrize("stage, bias", [(2, 3), (3, 2)])
+def test_every_unit_is_a_device_with_the_same_levels(texts, stage, bias):
+    single, _ = devices_of(texts)
+    devices, _ = devices_of(netlist.cells(units_design(stage, bias)))
+    assert len(devices) == len(single) + 5 * 2 * (stage - 1) + 3 * (bias - 1)
+    found = {device.name: device for device in devices}
+    groups = [[f"xring.xs{number}.{prefix}{unit}" for unit in range(stage)]
+              for number in range(1, 6) for prefix in ("xmns", "xmps")]
+    groups += [[f"xbias.{prefix}{unit}" for unit in range(bias)]
+               for prefix in ("xdn", "xmm", "xdp")]
+    for names in groups:
+        assert {(found[name].nets, found[name].levels, found[name].params)
+                for name in names} == {(found[names[0]].nets, found[names[0]].levels,
+                                        found[names[0]].params)}
+    assert found["xring.xs3.xmns1"].levels == ("vss", "vss", "vss", "vss")
+    assert found["xbias.xdp2" if bias == 3 else "xbias.xdp1"].levels == \
+        ("vdd", "vdd", "vdd", "vdd")
+
+
+@pytest.mark.ngspice
+def test_budget_agrees_with_units_at_tt(tmp_path):
+    corner = sleep_budget.sleep_corner("tt", LIMITS)
+    result = sleep_budget.sleep_budget(units_design(2, 2), corner, 1.32, folder=tmp_path)
+    assert len(result.draws) > len(devices_of(netlist.cells(netlist.load_design(DESIGN)))[0])
+    assert result.agrees, f"budget {result.total:.4g} A, whole {result.whole:.4g} A"
+    assert misplaced(result.nets, result.voltages, 1.32) == []
+
+
 def test_tap_buffer_sits_inside_the_ring(texts):
     cells = parse_cells(texts)
     assert [part.model for part in cells["ring"].instances].count("tap_buffer") == 1
@@ -396,7 +433,7 @@ def test_ports_take_the_level_of_their_net(texts):
     found = {device.name: device for device in devices}
     assert found["xring.xs2.xmr"].nets == ("xring.n2", "xring.ring_en_b", "vss", "vss")
     assert found["xring.xs2.xmr"].levels == ("vss", "vdd", "vss", "vss")
-    assert found["xring.xs1.xmps"].levels == ("vdd", "vdd", "vdd", "vdd")
+    assert found["xring.xs1.xmps0"].levels == ("vdd", "vdd", "vdd", "vdd")
     assert found["xgate.xmn3"].nets == ("xgate.open_b", "xgate.clk_b", "xgate.a2", "vss")
     assert found["xgate.xmn3"].levels == ("vdd", "vdd", "vdd", "vss")
     assert found["xgate.xmn2"].levels == ("vdd", "vss", "vss", "vss")

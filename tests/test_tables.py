@@ -111,6 +111,8 @@ POINTS = [
     (0.45,  0.4,  0.555, 0.455, 0.1),
     (1.78,  0.13, 0.705, 0.235, 0.0),
     (2.0,   2.0,  0.555, 0.455, 0.1),
+    (0.625, 3.0,  0.555, 0.455, 0.1),
+    (7.5,   3.0,  0.555, 0.455, 0.1),
 ]
 
 
@@ -160,6 +162,7 @@ def test_table_matches_operating_point(built, device, point, tmp_path):
     dict(width=10.01, length=1.0,   vgs=0.6,  vds=0.6),
     dict(width=12.0,  length=1.0,   vgs=0.6,  vds=0.6),
     dict(width=1.0,   length=12.0,  vgs=0.6,  vds=0.6),
+    dict(width=1.0,   length=3.01,  vgs=0.6,  vds=0.6),
     dict(width=1.0,   length=2.01,  vgs=0.6,  vds=0.6),
     dict(width=1.0,   length=0.12,  vgs=0.6,  vds=0.6),
     dict(width=1.0,   length=0.45,  vgs=0.6,  vds=0.6),
@@ -180,7 +183,7 @@ def test_point_outside_table_raises(built, where):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("width, length", [(0.3, 0.13), (10.0, 2.0), (0.3, 2.0), (10.0, 0.13)])
+@pytest.mark.parametrize("width, length", [(0.3, 0.13), (10.0, 3.0), (0.3, 3.0), (10.0, 0.13)])
 def test_grid_corners_lie_inside(built, width, length):
     table = tables.load(TT, "nmos", built)
     assert table.current(width, length, 0.6, 0.6) > 0
@@ -193,8 +196,9 @@ def test_every_device_that_the_sizer_reads_is_swept():
     lengths = {stage[name]["l"] for name in ("inv_nmos", "inv_pmos", "reset_nmos")}
     lengths |= {logic[name]["l"] for name in ("nmos", "pmos")}
 
-    # Driver, starving and reference devices at 0.13 and 1 um, loop device at 2 um
-    lengths |= {sizer.DRIVER_L, 1.0, 2.0}
+    # Driver at 0.13 um, loop device at 2 um, and every unit length of the
+    # sizer's plans of the mirror banks
+    lengths |= {sizer.DRIVER_L, 2.0, *(length for plan in sizer.PLANS for length in plan[:2])}
     assert lengths <= set(tables.LENGTHS)
     assert tables.WIDTHS[0] <= min(sizer.BOUNDS["width"][0], sizer.DRIVER_MIN,
                                    stage["reset_nmos"]["w"])

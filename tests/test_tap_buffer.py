@@ -21,13 +21,14 @@ def deck(current_ua):
     starve_n, starve_p = stage["starve_nmos"], stage["starve_pmos"]
     cells = netlist.cells(design)
     if current_ua:
+        # one bench diode for every starving unit of a stage
         bias = [
             f"ibn   vdd  vbn  {current_ua:g}u",
-            f"xmbn  vbn  vbn  vss  vss  sg13_lv_nmos  w={starve_n['w']:g}u  "
-            f"l={starve_n['l']:g}u  ng=1",
+            *(f"xmbn{unit} vbn  vbn  vss  vss  sg13_lv_nmos  w={starve_n['w']:g}u  "
+              f"l={starve_n['l']:g}u  ng=1" for unit in range(starve_n["units"])),
             f"ibp   vbp  vss  {current_ua:g}u",
-            f"xmbp  vbp  vbp  vdd  vdd  sg13_lv_pmos  w={starve_p['w']:g}u  "
-            f"l={starve_p['l']:g}u  ng=1",
+            *(f"xmbp{unit} vbp  vbp  vdd  vdd  sg13_lv_pmos  w={starve_p['w']:g}u  "
+              f"l={starve_p['l']:g}u  ng=1" for unit in range(starve_p["units"])),
         ]
     else:
         # No starving current: the bias rails sit at their off rails

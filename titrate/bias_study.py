@@ -99,8 +99,8 @@ def bias_name(candidate):
 def probes(ring="xring"):
     lines = []
     for stage in range(1, 6):
-        lines.append(f"@n.{ring}.xs{stage}.xmns.nsg13_lv_nmos[vdss]")
-        lines.append(f"@n.{ring}.xs{stage}.xmps.nsg13_lv_pmos[vdss]")
+        lines.append(f"@n.{ring}.xs{stage}.xmns0.nsg13_lv_nmos[vdss]")
+        lines.append(f"@n.{ring}.xs{stage}.xmps0.nsg13_lv_pmos[vdss]")
     return lines
 
 
@@ -113,13 +113,13 @@ def headroom_measures(supply, ring="xring", crossing=6):
         lines += [
             f"meas tran t_fall{stage} when v({node})={half:g} fall={crossing}",
             f"meas tran vds_n{stage} find v({path}.nn) at=t_fall{stage}",
-            f"meas tran sat_n{stage} find @n.{path}.xmns.nsg13_lv_nmos[vdss] "
+            f"meas tran sat_n{stage} find @n.{path}.xmns0.nsg13_lv_nmos[vdss] "
             f"at=t_fall{stage}",
             f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
             f"print head_n{stage}",
             f"meas tran t_rise{stage} when v({node})={half:g} rise={crossing}",
             f"meas tran v_np{stage} find v({path}.np) at=t_rise{stage}",
-            f"meas tran sat_p{stage} find @n.{path}.xmps.nsg13_lv_pmos[vdss] "
+            f"meas tran sat_p{stage} find @n.{path}.xmps0.nsg13_lv_pmos[vdss] "
             f"at=t_rise{stage}",
             f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
             f"print head_p{stage}",

@@ -6,14 +6,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from titrate import (benches, bias_loop, bias_study, layout, netlist, oscillation, sizer,
-                     sleep_budget, stage_tables, tables, target)
+from titrate import (benches, bias_loop, bias_study, layout, mismatch, netlist, oscillation,
+                     sizer, sleep_budget, stage_tables, tables, target)
 from titrate.kit import KitError
 
 ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
           tables.TableError, oscillation.OscillationError, bias_study.StudyError,
           sizer.SizerError, stage_tables.StageError, bias_loop.LoopError,
-          benches.BenchError)
+          benches.BenchError, mismatch.MismatchError)
 
 
 # ----------------------------------------------------------------------------
@@ -120,6 +120,27 @@ def check_size(arguments):
     return 0 if abs(worst) <= sizer.AIM else 1
 
 
+def check_mismatch(arguments):
+    found = mismatch.check_file(arguments.sized, arguments.limits, arguments.folder,
+                                arguments.workers, arguments.samples, arguments.group_samples,
+                                arguments.bench)
+    command = f"titrate mismatch-check {arguments.sized}"
+    if arguments.samples != mismatch.SAMPLES:
+        command += f" --samples {arguments.samples}"
+    if arguments.group_samples:
+        command += f" --group-samples {arguments.group_samples}"
+    if arguments.bench != mismatch.BENCHES[0]:
+        command += f" --bench {arguments.bench}"
+    print()
+    print(mismatch.report(found, command))
+    if not found.inside():
+        print(f"titrate: predicted spread {found.measured.sigma_pct:.2f} % lies outside the "
+              f"samples' interval, {found.sampled.low:.2f} to {found.sampled.high:.2f} %",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def size(arguments):
     sizer.size(arguments.design, arguments.out, arguments.limits, arguments.workers)
     return 0
@@ -204,6 +225,20 @@ def parser():
     command.add_argument("sized", help="sized file, such as designs/wakeup_40mhz.sized.toml")
     shared_options(command)
     command.set_defaults(action=check_size)
+
+    command = commands.add_parser("mismatch-check",
+                                  help="predicted frequency spread against mismatch samples")
+    command.add_argument("sized", help="sized file, such as designs/wakeup_40mhz.sized.toml")
+    shared_options(command)
+    command.add_argument("--samples", type=sleep_budget.whole_number, default=mismatch.SAMPLES,
+                         help="mismatch samples at tt, seeds 1 to N")
+    command.add_argument("--group-samples", type=int, default=0,
+                         help="samples of each group drawn alone, none when 0")
+    command.add_argument("--bench", choices=mismatch.BENCHES, default=mismatch.BENCHES[0],
+                         help="macro with its gate closed, or the run bench with the "
+                              "controller")
+    command.add_argument("--folder", default=str(mismatch.FOLDER), help="folder of the runs")
+    command.set_defaults(action=check_mismatch)
 
     # The sleep budget keeps its own options, so its arguments pass through
     commands.add_parser("sleep-budget", add_help=False,

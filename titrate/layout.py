@@ -157,6 +157,22 @@ def drain(x, entry):
     return x + active_length(entry) - CONTACT
 
 
+def unit_columns(x, entry):
+    """Left edges of a device's unit devices, side by side from x."""
+    pitch = active_length(entry) + GAP
+    return [on_grid(x + unit * pitch) for unit in range(entry["units"])]
+
+
+def join_units(draw, columns, entry, via_x, y):
+    """Metal2 from the drain of every unit but the last to the strap's via."""
+    if len(columns) < 2:
+        return
+    for x in columns[:-1]:
+        draw.via1(drain(x, entry), y)
+    draw.via1(via_x, y)
+    draw.box("Metal2", drain(columns[0], entry), y - TRACK / 2, via_x, y + TRACK / 2)
+
+
 def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     sizes = netlist.stage_sizes(design)
     netlist.check_reset(reset)
@@ -179,15 +195,27 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     vdd_y = p_top + 0.60
     height = vdd_y + RAIL
 
-    # Columns: starving pair, inverter pair, reset device, np hold
+    # Columns: starving units, inverter pair, reset device, np hold
     starve_x = MARGIN + 0.1
-    inv_x = starve_x + max(active_length(starve_n), active_length(starve_p)) + GAP
-    reset_x = inv_x + max(active_length(inv_n), active_length(inv_p)) + GAP
+    n_units = unit_columns(starve_x, starve_n)
+    p_units = unit_columns(starve_x, starve_p)
+    inv_x = max(n_units[-1] + active_length(starve_n),
+                p_units[-1] + active_length(starve_p)) + GAP
+    # Both inverter devices are centred on one gate line, so the shorter one
+    # sits in a wider column.
+    column = max(active_length(inv_n), active_length(inv_p))
+    inv_xn = on_grid(inv_x + (column - active_length(inv_n)) / 2)
+    inv_xp = on_grid(inv_x + (column - active_length(inv_p)) / 2)
+    reset_x = inv_x + column + GAP
     hold_x = reset_x + active_length(reset_device) + GAP
     last_x = hold_x if reset == "low" else reset_x
+
+    # The top plate's stack lands on the out track, which starts at the
+    # inverter's drain, so that it stays clear of the in track when starving
+    # units push the inverter right of the plate.
     plate_right = PLATE_X + cap["w"] + 2 * PLATE_IN
     plate_top = cap["l"] + 2 * PLATE_IN
-    via_x = plate_right + 0.30 + (TOPVIA + 0.40) / 2
+    via_x = max(plate_right + 0.30 + (TOPVIA + 0.40) / 2, drain(inv_xn, inv_n) - PAD / 2)
     width = max(last_x + active_length(reset_device), via_x + TOP_WIDE / 2) + MARGIN
     if plate_top > height:
         raise LayoutError(f"{name}: timing capacitor of {cap['l']:g} um does not fit "
@@ -197,14 +225,11 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     draw = Canvas(db, layout, cell)
 
     # devices
-    draw.device("nmos", size(starve_n), starve_x, NMOS_Y)
-    # Both inverter devices are centred on one gate line, so the shorter one
-    # sits in a wider column.
-    column = max(active_length(inv_n), active_length(inv_p))
-    inv_xn = on_grid(inv_x + (column - active_length(inv_n)) / 2)
-    inv_xp = on_grid(inv_x + (column - active_length(inv_p)) / 2)
+    for x in n_units:
+        draw.device("nmos", size(starve_n), x, NMOS_Y)
     draw.device("nmos", size(inv_n), inv_xn, NMOS_Y)
-    draw.device("pmos", size(starve_p), starve_x, pmos_y)
+    for x in p_units:
+        draw.device("pmos", size(starve_p), x, pmos_y)
     draw.device("pmos", size(inv_p), inv_xp, pmos_y)
     reset_y = NMOS_Y if reset == "low" else pmos_y
     draw.device("nmos" if reset == "low" else "pmos", size(reset_device), reset_x, reset_y)
@@ -221,26 +246,41 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
     draw.box("NWell", 0, pmos_y - 0.4, width, height + 0.24)
 
     # starving sources to the rails
-    sx = source(starve_x)
-    draw.box("Metal1", sx - 0.08, RAIL - 0.1, sx + 0.08, NMOS_Y + 0.1)
-    draw.box("Metal1", sx - 0.08, pmos_y + starve_p["w"] - 0.1, sx + 0.08, vdd_y + 0.1)
+    for x in n_units:
+        sx = source(x)
+        draw.box("Metal1", sx - 0.08, RAIL - 0.1, sx + 0.08, NMOS_Y + 0.1)
+    for x in p_units:
+        sx = source(x)
+        draw.box("Metal1", sx - 0.08, pmos_y + starve_p["w"] - 0.1, sx + 0.08, vdd_y + 0.1)
 
-    # nn and np between starving and inverter devices
-    draw.box("Metal1", drain(starve_x, starve_n) - 0.08, NMOS_Y + 0.05,
+    # nn and np between the last starving unit and the inverter devices
+    draw.box("Metal1", drain(n_units[-1], starve_n) - 0.08, NMOS_Y + 0.05,
              source(inv_xn) + 0.08, NMOS_Y + min(starve_n["w"], inv_n["w"]) - 0.05)
-    draw.box("Metal1", drain(starve_x, starve_p) - 0.08, pmos_y + 0.05,
+    draw.box("Metal1", drain(p_units[-1], starve_p) - 0.08, pmos_y + 0.05,
              source(inv_xp) + 0.08, pmos_y + min(starve_p["w"], inv_p["w"]) - 0.05)
 
-    # starving gates
-    nx = gate_centre(starve_x, starve_n)
-    draw.box("GatPoly", nx - starve_n["l"] / 2, NMOS_Y + starve_n["w"],
-             nx + starve_n["l"] / 2, vbn_y + 0.15)
-    draw.poly_contact(nx, vbn_y)
-    draw.via1(nx, vbn_y)
-    px = gate_centre(starve_x, starve_p)
-    draw.box("GatPoly", px - starve_p["l"] / 2, vbp_y - 0.15, px + starve_p["l"] / 2, pmos_y)
-    draw.poly_contact(px, vbp_y)
-    draw.via1(px, vbp_y)
+    # The other units reach nn and np on Metal2, through a via in the middle
+    # of the strap, so that no two Metal1 via pads stand closer than M1.b.
+    nn_x = on_grid((drain(n_units[-1], starve_n) + source(inv_xn)) / 2)
+    nn_y = on_grid(NMOS_Y + min(starve_n["w"], inv_n["w"]) / 2)
+    np_x = on_grid((drain(p_units[-1], starve_p) + source(inv_xp)) / 2)
+    np_y = on_grid(pmos_y + min(starve_p["w"], inv_p["w"]) / 2)
+    join_units(draw, n_units, starve_n, nn_x, nn_y)
+    join_units(draw, p_units, starve_p, np_x, np_y)
+
+    # starving gates, one poly contact a unit
+    for x in n_units:
+        nx = gate_centre(x, starve_n)
+        draw.box("GatPoly", nx - starve_n["l"] / 2, NMOS_Y + starve_n["w"],
+                 nx + starve_n["l"] / 2, vbn_y + 0.15)
+        draw.poly_contact(nx, vbn_y)
+        draw.via1(nx, vbn_y)
+    for x in p_units:
+        px = gate_centre(x, starve_p)
+        draw.box("GatPoly", px - starve_p["l"] / 2, vbp_y - 0.15, px + starve_p["l"] / 2,
+                 pmos_y)
+        draw.poly_contact(px, vbp_y)
+        draw.via1(px, vbp_y)
 
     # input gate, shared by both inverter devices, contacted beside the gate
     # so that the output strap clears it
@@ -294,8 +334,6 @@ def ring_stage(db, layout, design, reset="low", name="ring_stage"):
         draw.box("Metal1", hold_source - 0.08, RAIL - 0.1, hold_source + 0.08, NMOS_Y + 0.1)
 
         riser = drain(hold_x, reset_device)
-        np_x = on_grid((drain(starve_x, starve_p) + source(inv_xp)) / 2)
-        np_y = on_grid(pmos_y + min(starve_p["w"], inv_p["w"]) / 2)
         draw.box("Metal1", riser - 0.08, NMOS_Y + 0.1, riser + 0.08, np_y)
         draw.via1(riser, np_y)
         draw.via1(np_x, np_y)
@@ -354,6 +392,7 @@ def build(design_path, out_dir):
 
     db = load_pcells()
     design = netlist.load_design(design_path)
+    netlist.unit_sizes(design, Path(design_path).name)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     drawings = [(name, ring_stage, {"reset": reset, "name": name})

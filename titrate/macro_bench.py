@@ -72,12 +72,17 @@ def wiring(value, what):
     return float(value)
 
 
-def wiring_of(design):
+def wiring_of(design, name="wiring_ff"):
     try:
-        value = design["sizing"]["ring_stage"]["wiring_ff"]
+        value = design["sizing"]["ring_stage"][name]
     except (KeyError, TypeError):
-        raise BenchError(f"{SOURCE}: no sizing.ring_stage.wiring_ff") from None
-    return wiring(value, f"{SOURCE}: sizing.ring_stage.wiring_ff")
+        raise BenchError(f"{SOURCE}: no sizing.ring_stage.{name}") from None
+    return wiring(value, f"{SOURCE}: sizing.ring_stage.{name}")
+
+
+def route_of(design):
+    """The route estimate of each stage's internal nodes, in fF."""
+    return wiring_of(design, "route_ff")
 
 
 def check_timing(timing):
@@ -93,14 +98,32 @@ def check_timing(timing):
 # Bench
 # ----------------------------------------------------------------------------
 
-def macro_text(design, wiring_ff):
+STAGE_CELLS = ("ring_stage", "ring_stage_high", "ring_nand_stage")
+
+
+def with_route(cells, route_ff):
+    """Stage cells with the route estimate on nn and np."""
+    if route_ff:
+        lines = "".join(f"{name}  {node}  vss  {route_ff:g}f\n"
+                        for name, node in (("crn", "nn"), ("crp", "np")))
+        for name in STAGE_CELLS:
+            end = f".ends {name}"
+            if end not in cells[name]:
+                raise BenchError(f"the {name} cell has no line {end!r}")
+            cells[name] = cells[name].replace(end, lines + end)
+    return cells
+
+
+def macro_text(design, wiring_ff, route_ff=0.0):
     try:
         cells = netlist.cells(design, SOURCE)
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
 
-    # Wiring estimate on each stage output, which the schematic lacks
+    # Wiring estimates on each stage output and internal node, which the
+    # schematic lacks
     bias_study.with_wiring(cells, wiring_ff)
+    with_route(cells, wiring(route_ff, "route"))
     template = netlist.environment().get_template("wakeup_clock.sp.j2")
     return template.render(name="wakeup_clock", cells=list(cells.values()), source=SOURCE)
 
@@ -117,6 +140,36 @@ def head_names():
 def figure_names(timing=TIMING):
     return ["bias_ok_ns", "lag_ns", "freq_mhz", "supply_ua", *edge_names(timing),
             *head_names()]
+
+
+# Unit 0 of each stage's starving devices stands for its units, which share
+# their gate, source and drain
+def probes(ring=RING):
+    return [f"@n.{ring}.xs{stage}.xm{side}s0.nsg13_lv_{kind}[vdss]"
+            for stage in STAGES for side, kind in (("n", "nmos"), ("p", "pmos"))]
+
+
+def headroom_measures(supply, ring=RING, crossing=CROSSING):
+    """Starving devices at the instant their stage output crosses mid-rail."""
+    half = supply / 2
+    lines = []
+    for stage in STAGES:
+        node, path = f"{ring}.n{stage}", f"{ring}.xs{stage}"
+        lines += [
+            f"meas tran t_fall{stage} when v({node})={half:g} fall={crossing}",
+            f"meas tran vds_n{stage} find v({path}.nn) at=t_fall{stage}",
+            f"meas tran sat_n{stage} find @n.{path}.xmns0.nsg13_lv_nmos[vdss] "
+            f"at=t_fall{stage}",
+            f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
+            f"print head_n{stage}",
+            f"meas tran t_rise{stage} when v({node})={half:g} rise={crossing}",
+            f"meas tran v_np{stage} find v({path}.np) at=t_rise{stage}",
+            f"meas tran sat_p{stage} find @n.{path}.xmps0.nsg13_lv_pmos[vdss] "
+            f"at=t_rise{stage}",
+            f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
+            f"print head_p{stage}",
+        ]
+    return lines
 
 
 def measures(supply, timing):
@@ -147,7 +200,7 @@ def measures(supply, timing):
             lines.append(f"meas tran {name} trig v(clk_out) val={high:g} fall={number} "
                          f"targ v(clk_out) val={low:g} fall={number}")
 
-    return lines + bias_study.headroom_measures(supply, RING, CROSSING)
+    return lines + headroom_measures(supply)
 
 
 def step_source(name, net, supply, at):
@@ -159,13 +212,14 @@ def deck(design, corner, supply, load, kit, timing=TIMING, wiring_ff=None):
     load = positive(load, "load on clk_out")
     check_timing(timing)
     wiring_ff = wiring_of(design) if wiring_ff is None else wiring(wiring_ff, "wiring")
+    route_ff = route_of(design)
 
     return "\n".join([
         f"* wake-up clock macro at {corner.name} and {supply:g} V, {load:g} F on clk_out",
         *kit.corner_lines(corner.process, corner.res, corner.cap),
         f".temp {corner.temp:g}",
         "",
-        macro_text(design, wiring_ff),
+        macro_text(design, wiring_ff, route_ff),
         f"vdd      vdd      0  {supply:g}",
         "vss      vss      0  0",
         step_source("vbias", "bias_en", supply, BIAS_START),
@@ -180,7 +234,7 @@ def deck(design, corner, supply, load, kit, timing=TIMING, wiring_ff=None):
         f"cload    clk_out  vss  {load:g}",
         "",
         ".control",
-        f"save all {' '.join(bias_study.probes(RING))}",
+        f"save all {' '.join(probes())}",
         f"tran {STEP:g} {timing.stop:g} 0 {STEP:g}",
         *measures(supply, timing),
         ".endc",

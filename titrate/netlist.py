@@ -26,6 +26,18 @@ BIAS_DEVICES  = ("r_bias", "r_vt", "switch", "loop_nmos", "follower", "loop_pmos
                  "mirror_pmos", "ok_source", "ok_sink", "loop_cap", "logic_nmos",
                  "logic_pmos")
 
+# Mirror devices drawn as parallel unit devices, by section
+UNIT_DEVICES = {
+    "ring_stage": ("starve_nmos", "starve_pmos"),
+    "bias":       ("diode", "mirror_nmos", "mirror_pmos"),
+}
+
+# Devices that share one unit size, the first being the reference
+SHARED_UNITS = {
+    "nmos": (("bias", "diode"), ("bias", "mirror_nmos"), ("ring_stage", "starve_nmos")),
+    "pmos": (("bias", "mirror_pmos"), ("ring_stage", "starve_pmos")),
+}
+
 
 class NetlistError(Exception):
     pass
@@ -53,6 +65,20 @@ def section_sizes(design, section, devices, path):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise NetlistError(
                     f"{path}: sizing.{section}.{device}.{key} must be a positive number of um")
+
+    # unit counts, read once every size is known to be there
+    for device in devices:
+        field = f"{path}: sizing.{section}.{device}.units"
+        entry = sizes[device]
+        if device not in UNIT_DEVICES.get(section, ()):
+            if "units" in entry:
+                raise NetlistError(f"{field} is set, but only the mirror devices are units")
+            continue
+        if "units" not in entry:
+            raise NetlistError(f"{field} is missing, the number of unit devices")
+        count = entry["units"]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise NetlistError(f"{field} must be a whole number of 1 or more, not {count!r}")
     return sizes
 
 
@@ -62,6 +88,25 @@ def stage_sizes(design, path="design"):
 
 def logic_sizes(design, path="design"):
     return section_sizes(design, "logic", LOGIC_DEVICES, path)
+
+
+def unit_sizes(design, path="design"):
+    """Unit (w, l) of the nmos and the pmos mirror devices, which must be shared."""
+    sections = {"ring_stage": stage_sizes(design, path), "bias": bias_sizes(design, path)}
+    units = {}
+    for kind, members in SHARED_UNITS.items():
+        first = members[0]
+        for section, device in members:
+            entry = sections[section][device]
+            size = (entry["w"], entry["l"])
+            if kind not in units:
+                units[kind] = size
+            elif size != units[kind]:
+                raise NetlistError(
+                    f"{path}: sizing.{section}.{device} ({size[0]:g} um by {size[1]:g} um) "
+                    f"and sizing.{first[0]}.{first[1]} ({units[kind][0]:g} um by "
+                    f"{units[kind][1]:g} um) must share one {kind} unit")
+    return units
 
 
 # ----------------------------------------------------------------------------
@@ -134,6 +179,7 @@ def wakeup_clock(design, name="wakeup_clock", source="the design file"):
 
 def cells(design, source="the design file"):
     """Every cell of the ring, in the order a deck includes them."""
+    unit_sizes(design, source)
     return {
         "ring_stage":      ring_stage(design, "low", "ring_stage", source),
         "ring_stage_high": ring_stage(design, "high", "ring_stage_high", source),

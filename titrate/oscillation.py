@@ -94,25 +94,27 @@ def switching_point(sizes, nmos, pmos, vbn, vbp, supply):
     # Pull-down branch, source node solved for a given input equal to output
     def source_n(v):
         def balance(vns):
-            return (nmos.current(starve_n["w"], starve_n["l"], vbn, vns)
+            return (starve_n["units"] * nmos.current(starve_n["w"], starve_n["l"], vbn, vns)
                     - nmos.current(inv_n["w"], inv_n["l"], v - vns, v - vns, vns))
         return root(balance, edge_n, min(v - edge_n, vsb_top), "pull-down source voltage")
 
     def source_p(v):
         def balance(vsd_top):
             vps = supply - vsd_top
-            return (pmos.current(starve_p["w"], starve_p["l"], supply - vbp, vsd_top)
+            return (starve_p["units"] * pmos.current(starve_p["w"], starve_p["l"],
+                                                     supply - vbp, vsd_top)
                     - pmos.current(inv_p["w"], inv_p["l"], vps - v, vps - v, vsd_top))
         return supply - root(balance, edge_p, min(supply - v - edge_p, vsb_top),
                              "pull-up source voltage")
 
     def current_n(v):
         vns = source_n(v)
-        return nmos.current(starve_n["w"], starve_n["l"], vbn, vns)
+        return starve_n["units"] * nmos.current(starve_n["w"], starve_n["l"], vbn, vns)
 
     def current_p(v):
         vps = source_p(v)
-        return pmos.current(starve_p["w"], starve_p["l"], supply - vbp, supply - vps)
+        return starve_p["units"] * pmos.current(starve_p["w"], starve_p["l"], supply - vbp,
+                                                supply - vps)
 
     # Scan for the bracket, because the branches have no solution near the rails
     candidates = np.linspace(0.15, supply - 0.15, 41)
@@ -133,9 +135,10 @@ def small_signal_gain(sizes, nmos, pmos, vbn, vbp, supply, v, vns, vps):
     starve_n, starve_p = sizes["starve_nmos"], sizes["starve_pmos"]
     inv_n, inv_p, reset = sizes["inv_nmos"], sizes["inv_pmos"], sizes["reset_nmos"]
 
+    # A starving device is units parallel unit devices
     def figures(table, device, vgs, vds, vsb=0.0):
         point = table.lookup(device["w"], device["l"], vgs, vds, vsb)
-        current = device["w"] * point.id_w
+        current = device.get("units", 1) * device["w"] * point.id_w
         return (current * point.gm_id, current * point.gds_id, current * point.gmb_id)
 
     _, gds_sn, _ = figures(nmos, starve_n, vbn, vns)
@@ -164,9 +167,10 @@ def stage_gain(design, corner, supply, folder=tables.FOLDER, nmos=None, pmos=Non
     nmos = tables.load(corner, "nmos", folder) if nmos is None else nmos
     pmos = tables.load(corner, "pmos", folder) if pmos is None else pmos
 
-    vbn = bias(nmos, sizes["starve_nmos"]["w"], sizes["starve_nmos"]["l"], current, supply)
-    vbp = supply - bias(pmos, sizes["starve_pmos"]["w"], sizes["starve_pmos"]["l"],
-                        current, supply)
+    starve_n, starve_p = sizes["starve_nmos"], sizes["starve_pmos"]
+    vbn = bias(nmos, starve_n["w"], starve_n["l"], current / starve_n["units"], supply)
+    vbp = supply - bias(pmos, starve_p["w"], starve_p["l"], current / starve_p["units"],
+                        supply)
     v, vns, vps, through = switching_point(sizes, nmos, pmos, vbn, vbp, supply)
     gain = small_signal_gain(sizes, nmos, pmos, vbn, vbp, supply, v, vns, vps)
     return Result(corner.name, supply, vbn, vbp, v, vns, vps, through, gain)

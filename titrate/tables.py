@@ -21,18 +21,20 @@ from titrate.kit import MOS_SECTIONS, find_kit
 
 # Widths span the devices that the sizer reads, from the 0.3 um reset and
 # driver devices to the 10 um output pmos, and crowd below 0.5 um where the
-# narrow-width effect bends the per-width figures. VGS is finest through weak
-# and moderate inversion and VDS through the triode knee.
+# narrow-width effect bends the per-width figures. The kit's pmos keeps its
+# current per width only to about 16 um a finger (at L = 1 um it falls by
+# half from 16 to 24 um), so no device wider than 10 um is read. VGS is
+# finest through weak and moderate inversion and VDS through the triode knee.
 #
-# The lengths are the four that the sizer reads and are never interpolated,
+# The lengths are those that the sizer reads and are never interpolated,
 # because log-L interpolation between lengths 1.5 times apart missed ID by
 # up to 14 % at tt and ss_cold. Logic, driver, reset and inverter pmos are
-# 0.13 um long, the inverter nmos 0.4 um, the starving and reference devices
-# 1 um and the loop device 2 um.
+# 0.13 um long, the inverter nmos 0.4 um, the loop device 2 um, and the unit
+# devices of the mirror banks 1, 2 or 3 um.
 DEVICES   = ("nmos", "pmos")
 MODELS    = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 WIDTHS    = (0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.3, 3.6, 6.0, 10.0)
-LENGTHS   = (0.13, 0.4, 1.0, 2.0)
+LENGTHS   = (0.13, 0.4, 1.0, 2.0, 3.0)
 VSB       = (0.0, 0.2, 0.4, 0.6)
 VDS       = ((0.001, 0.017, 0.004), (0.02, 0.05, 0.01), (0.06, 0.26, 0.02), (0.28, 1.32, 0.04))
 VGS       = ((0.0, 0.16, 0.08), (0.2, 0.8, 0.02), (0.84, 1.32, 0.06))

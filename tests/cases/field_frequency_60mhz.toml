@@ -1,5 +1,5 @@
 # ============================================================================
-# field_frequency_60mhz.toml    60 MHz target, beyond the sizer's reach
+# field_frequency_60mhz.toml    60 MHz target
 # ============================================================================
 
 [target]

@@ -1,5 +1,5 @@
 # ============================================================================
-# field_sleep_tight.toml    40 MHz target with 14.5 nA of sleep current
+# field_sleep_tight.toml    40 MHz target with 13.75 nA of sleep current
 # ============================================================================
 
 [target]
@@ -10,4 +10,4 @@ supply     = "1.2 V"
 supply_min = "1.08 V"
 supply_max = "1.32 V"
 startup    = "1 us"
-sleep      = "14.5 nA"
+sleep      = "13.75 nA"

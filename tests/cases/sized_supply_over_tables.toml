@@ -17,8 +17,9 @@ starve_current_ua = 4
 vtrip_fraction    = 0.5
 device_ff         = 10.41
 wiring_ff         = 3.2
-starve_nmos       = { w = 0.5, l = 1 }
-starve_pmos       = { w = 1.5, l = 1 }
+route_ff          = 0.424
+starve_nmos       = { w = 0.5, l = 1, units = 1 }
+starve_pmos       = { w = 1.5, l = 1, units = 1 }
 inv_nmos          = { w = 0.82, l = 0.4 }
 inv_pmos          = { w = 1.64, l = 0.13 }
 reset_nmos        = { w = 0.3, l = 0.13 }
@@ -48,13 +49,21 @@ sum_pmos          = { w = 4.8, l = 1 }
 loop_cap          = { w = 5, l = 5 }
 startup           = { w = 0.15, l = 4 }
 release_delay     = { w = 0.15, l = 8 }
-diode             = { w = 0.5, l = 1 }
-mirror_nmos       = { w = 0.5, l = 1 }
-mirror_pmos       = { w = 1.5, l = 1 }
+diode             = { w = 0.5, l = 1, units = 1 }
+mirror_nmos       = { w = 0.5, l = 1, units = 1 }
+mirror_pmos       = { w = 1.5, l = 1, units = 1 }
 ok_source         = { w = 4.8, l = 1 }
 ok_sink           = { w = 0.28, l = 28 }
 logic_nmos        = { w = 0.5, l = 0.13 }
 logic_pmos        = { w = 1, l = 0.13 }
+
+# The sensitivities of the sized 40 MHz design, for the table to read
+[sensitivity]
+pull_down                = 0.6074
+pull_up                  = 0.4961
+inverter_nmos            = -0.6758
+inverter_pmos            = -0.4067
+rounds                   = 2
 
 # Predicted rows, the sizer's own model, in the rows' units
 [prediction]

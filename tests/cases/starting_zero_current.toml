@@ -8,8 +8,8 @@ vtrip_fraction    = 0.5
 device_ff         = 11.0
 wiring_ff         = 3.2
 
-starve_nmos = { w = 0.625, l = 1.0  }
-starve_pmos = { w = 1.875, l = 1.0  }
+starve_nmos = { w = 0.625, l = 1.0, units = 1 }
+starve_pmos = { w = 1.875, l = 1.0, units = 1 }
 inv_nmos    = { w = 1.0,   l = 0.4  }
 inv_pmos    = { w = 2.0,   l = 0.13 }
 reset_nmos  = { w = 0.3,   l = 0.13 }
@@ -39,9 +39,9 @@ sum_pmos      = { w = 6.0,   l = 1.0 }
 loop_cap      = { w = 5.0,   l = 5.0 }
 startup       = { w = 0.15,  l = 4.0 }
 release_delay = { w = 0.15,  l = 8.0 }
-diode         = { w = 0.625, l = 1.0 }
-mirror_nmos   = { w = 0.625, l = 1.0 }
-mirror_pmos   = { w = 1.875, l = 1.0 }
+diode         = { w = 0.625, l = 1.0, units = 1 }
+mirror_nmos   = { w = 0.625, l = 1.0, units = 1 }
+mirror_pmos   = { w = 1.875, l = 1.0, units = 1 }
 ok_source     = { w = 6.0,   l = 1.0 }
 ok_sink       = { w = 0.35,  l = 28.0 }
 logic_nmos    = { w = 0.5,   l = 0.13 }

@@ -24,7 +24,8 @@ build/gds` with DESIGN the sized file, `designs/wakeup_40mhz.sized.toml`. The co
 | `titrate tables`             | sweeps the device tables at every corner of the limits into `build/tables/`, one progress line per corner |
 | `titrate check DESIGN`       | checks the target of a design file and prints the ring stage's gain at its switching point at every corner and at the minimum, nominal and maximum supply |
 | `titrate bias-study DESIGN STUDY NAME` | runs the ring with one bias candidate of a study file at every corner and supply and prints its table |
-| `titrate size TARGET` | sizes the ring and bias for least supply current and writes TARGET.sized.toml |
+| `titrate size TARGET` | sizes the ring and bias of a target file that holds the `[target]` table alone for least supply current, measures the frequency's sensitivities with ngspice on the result and sizes again until the predicted spread holds, and writes TARGET.sized.toml |
+| `titrate mismatch-check SIZED` | compares the predicted frequency spread of a sized design with fixed-seed mismatch samples of its schematic at tt (`--samples`, 100 by default) |
 | `titrate size-check SIZED` | runs the whole macro with the target's load at every corner and supply and compares it with the sizer's prediction |
 | `titrate bias-check DESIGN` | runs the bias core's loop gain, start-up and bias_ok comparator at every corner and supply and in 40 mismatch samples at tt, prints their tables, and fails when a figure misses its limit |
 | `titrate bench-cost DESIGN` | times one run of each sign-off bench at every corner and prints one-core seconds |

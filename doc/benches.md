@@ -88,37 +88,38 @@ Each kind of figure was compared once with a second measure, in `tests/test_benc
 
 ## 3 Results on the schematic
 
-The figures below were made by the sign-off run of the re-sized design with the controller of rule
-eight and the modes bench of section 2 (`signoff run signoff/wakeup_clock.toml -j 5`, on the
-commit "Size a target file that holds the [target] table alone") and read from its
+The figures below were made by the sign-off run of the design re-sized with unit starving and
+reference devices ("Sizer of the wake-up clock", section 4), with the controller of rule eight and
+the modes bench of section 2 (`signoff run signoff/wakeup_clock.toml -j 6`, on the tree of commit
+"Size the spread on measured sensitivities") and read from its
 `build/signoff/wakeup_clock/spec/values.csv`. The schematic lacks the 3.2 fF of wiring on each
-stage output that the sizing counts, so its frequency reads about 25 % high (49.6 MHz at tt
-against 39.70 MHz with the wiring in the sizer's check). The frequency, drift, sleep current and
-the shortest pulse of the run bench at every corner are listed in the following table.
+stage output and the 0.424 fF of route on each internal node that the sizing counts, so its
+frequency reads about 20 % high (46.64 MHz at tt against 38.82 MHz with the wiring and the route
+lumped in the sizer's check). The frequency, drift, sleep current and the shortest pulse of the run bench at
+every corner are listed in the following table.
 
 | Corner  | freq_mhz | drift_pct | supply_na at 27 C, 1.2 V | supply_na at 27 C, 1.32 V | run min_pulse_pct |
 |---------|----------|-----------|--------------------------|---------------------------|-------------------|
-| tt      | 49.64    | 2.55      | 2.10                     | 2.90                      | 48.95             |
-| ss_cold | 48.96    | 2.50      | 0.41                     | 0.62                      | 49.02             |
-| ss_hot  | 42.35    | 2.12      | 0.41                     | 0.62                      | 49.02             |
-| ff_cold | 55.79    | 2.77      | 10.72                    | 13.74                     | 48.84             |
-| ff_hot  | 44.83    | 2.08      | 10.72                    | 13.74                     | 49.05             |
-| sf      | 49.97    | 2.67      | 2.21                     | 2.88                      | 48.11             |
-| fs      | 49.25    | 2.32      | 3.39                     | 4.68                      | 49.85             |
+| tt      | 46.64    | 3.47      | 2.25                     | 2.97                      | 47.51             |
+| ss_cold | 44.22    | 3.41      | 0.45                     | 0.64                      | 47.60             |
+| ss_hot  | 39.04    | 2.86      | 0.45                     | 0.64                      | 47.47             |
+| ff_cold | 53.71    | 3.87      | 11.15                    | 13.86                     | 47.48             |
+| ff_hot  | 43.36    | 3.42      | 11.15                    | 13.86                     | 47.77             |
+| sf      | 47.15    | 3.62      | 2.27                     | 2.89                      | 46.71             |
+| fs      | 46.12    | 3.20      | 3.67                     | 4.81                      | 48.37             |
 
 The run bench's early_edges is 0 at every corner. The rows that run at 1.08, 1.2 and 1.32 V are
-listed in the following table. ready_us is about 10 ns later than before rule eight, because
-clk_ready now rises on the fall of clk_ring after the 16th edge.
+listed in the following table.
 
 | Corner  | ready_us          | edge_ns             | supply_ua           |
 |---------|-------------------|---------------------|---------------------|
-| tt      | 0.369 0.368 0.371 | 0.368 0.309 0.266   | 19.70 22.44 25.40   |
-| ss_cold | 0.398 0.379 0.373 | 0.452 0.347 0.294   | 17.65 20.26 22.77   |
-| ss_hot  | 0.442 0.437 0.437 | 0.490 0.401 0.345   | 16.92 19.24 21.84   |
-| ff_cold | 0.320 0.322 0.327 | 0.296 0.240 0.204   | 22.81 26.06 29.62   |
-| ff_hot  | 0.391 0.394 0.397 | 0.342 0.290 0.258   | 21.93 25.37 29.02   |
-| sf      | 0.364 0.364 0.368 | 0.407 0.325 0.276   | 19.97 22.71 25.77   |
-| fs      | 0.376 0.373 0.375 | 0.408 0.336 0.292   | 19.37 22.15 25.08   |
+| tt      | 0.391 0.392 0.399 | 0.367 0.307 0.264   | 20.83 23.65 26.67   |
+| ss_cold | 0.440 0.416 0.412 | 0.452 0.343 0.294   | 18.53 21.19 23.84   |
+| ss_hot  | 0.476 0.472 0.477 | 0.489 0.402 0.345   | 17.92 20.34 22.84   |
+| ff_cold | 0.330 0.337 0.345 | 0.295 0.239 0.205   | 24.22 27.52 31.10   |
+| ff_hot  | 0.405 0.412 0.420 | 0.342 0.292 0.258   | 23.39 26.81 30.51   |
+| sf      | 0.385 0.387 0.395 | 0.408 0.325 0.275   | 21.18 24.04 27.02   |
+| fs      | 0.398 0.398 0.404 | 0.407 0.330 0.289   | 20.47 23.30 26.27   |
 
 The modes rows at every corner and both controller delays are listed in the following table.
 stop_v is the highest of three levels, one after each fall of ring_en, and stopped_na is measured
@@ -126,53 +127,53 @@ at the corners at 27 C, where the row is specified.
 
 | Corner  | Delay  | ready_us | ready_glitches | min_pulse_pct | stop_v   | early_edges | stopped_na |
 |---------|--------|----------|----------------|---------------|----------|-------------|------------|
-| tt      | 0.1 ns | 0.399    | 0              | 48.94         |  0.08 uV | 0           | 2.35       |
-| tt      | 3 ns   | 0.407    | 0              | 48.97         |  0.08 uV | 0           | 2.36       |
-| ss_cold | 0.1 ns | 0.410    | 0              | 49.03         |  0.00 uV | 0           |            |
-| ss_cold | 3 ns   | 0.418    | 0              | 49.03         |  0.00 uV | 0           |            |
-| ss_hot  | 0.1 ns | 0.481    | 0              | 49.02         |  0.82 uV | 0           |            |
-| ss_hot  | 3 ns   | 0.488    | 0              | 48.99         |  0.82 uV | 0           |            |
-| ff_cold | 0.1 ns | 0.346    | 0              | 48.84         |  0.04 uV | 0           |            |
-| ff_cold | 3 ns   | 0.353    | 0              | 48.84         |  0.04 uV | 0           |            |
-| ff_hot  | 0.1 ns | 0.434    | 0              | 49.05         | 23.71 uV | 0           |            |
-| ff_hot  | 3 ns   | 0.441    | 0              | 49.05         | 23.52 uV | 0           |            |
-| sf      | 0.1 ns | 0.395    | 0              | 48.08         |  0.23 uV | 0           | 2.49       |
-| sf      | 3 ns   | 0.403    | 0              | 48.09         |  0.22 uV | 0           | 2.48       |
-| fs      | 0.1 ns | 0.405    | 0              | 49.84         |  0.04 uV | 0           | 3.61       |
-| fs      | 3 ns   | 0.412    | 0              | 49.85         |  0.04 uV | 0           | 3.61       |
+| tt      | 0.1 ns | 0.427    | 0              | 47.48         |  0.09 uV | 0           | 2.50       |
+| tt      | 3 ns   | 0.435    | 0              | 47.50         |  0.08 uV | 0           | 2.50       |
+| ss_cold | 0.1 ns | 0.456    | 0              | 47.59         |  0.00 uV | 0           |            |
+| ss_cold | 3 ns   | 0.463    | 0              | 47.60         |  0.00 uV | 0           |            |
+| ss_hot  | 0.1 ns | 0.523    | 0              | 47.42         |  0.82 uV | 0           |            |
+| ss_hot  | 3 ns   | 0.531    | 0              | 47.43         |  0.82 uV | 0           |            |
+| ff_cold | 0.1 ns | 0.362    | 0              | 47.48         |  0.11 uV | 0           |            |
+| ff_cold | 3 ns   | 0.369    | 0              | 47.50         |  0.05 uV | 0           |            |
+| ff_hot  | 0.1 ns | 0.454    | 0              | 47.76         | 23.52 uV | 0           |            |
+| ff_hot  | 3 ns   | 0.461    | 0              | 47.76         | 23.53 uV | 0           |            |
+| sf      | 0.1 ns | 0.422    | 0              | 46.72         |  0.22 uV | 0           | 2.53       |
+| sf      | 3 ns   | 0.429    | 0              | 46.72         |  0.24 uV | 0           | 2.52       |
+| fs      | 0.1 ns | 0.434    | 0              | 48.32         |  0.04 uV | 0           | 3.89       |
+| fs      | 3 ns   | 0.441    | 0              | 48.33         |  0.04 uV | 0           | 3.89       |
 
-min_pulse_pct lies between 48.08 % (sf) and 49.85 % (fs), so neither delay cuts a pulse short.
+min_pulse_pct lies between 46.72 % (sf) and 48.33 % (fs), so neither delay cuts a pulse short.
 The drop of en timed from the ring ends its count in STOP at every corner and delay, with no
-departure of clk_ready. The re-enable during the first cycle's stop raises clk_ready 0.346 to
-0.488 us later.
+departure of clk_ready. The re-enable during the first cycle's stop raises clk_ready 0.362 to
+0.531 us later.
 
-With 40 mismatch samples at tt the frequency lies between 44.90 and 55.97 MHz, 7 samples over
-the 52 MHz of the window, and ready_us between 0.332 and 0.402 us. The spread is 5.5 % (sigma over
-mean), against the 3 % stretch row. freq_typ, freq_corners and freq_mismatch fail on the schematic
-for the missing wiring alone and stay in signoff/pending with that reason, and every other row of
-these benches is met on the schematic.
+With 40 mismatch samples at tt the frequency lies between 44.61 and 48.53 MHz and ready_us between
+0.379 and 0.408 us. The spread is 2.23 % (sigma over mean), inside the 3 % stretch row. freq_typ
+and freq_corners fail on the schematic for the missing wiring alone and stay in signoff/pending
+with that reason, and every other row of these benches is met on the schematic.
 
 ## 4 Faults
 
-halve_starving_nmos (`tests/faults/halve_starving_nmos.patch`) halves the width of the starving
-nmos of every stage in `designs/wakeup_40mhz.sized.toml`, which leaves the reference diode and the
-nmos mirror input alone, and its sign-off entry rebuilds the netlists with `make netlists`. The
+halve_starving_nmos (`tests/faults/halve_starving_nmos.patch`, written by
+`tests/faults/halve_starving_nmos.py`) halves the number of each stage's starving nmos units in
+`designs/wakeup_40mhz.sized.toml`, from two to one, which leaves the reference diode and the nmos
+mirror input alone, and its sign-off entry rebuilds the netlists with `make netlists`. The
 frequencies of the clean and the patched schematic are listed in the following table, from the
 fault's run in `build/signoff/wakeup_clock/faults/` of the sign-off run of section 3.
 
 | Corner  | Clean     | Patched   |
 |---------|-----------|-----------|
-| tt      | 49.64 MHz | 33.59 MHz |
-| ss_cold | 48.96 MHz | 28.67 MHz |
-| ss_hot  | 42.35 MHz | 27.73 MHz |
-| ff_cold | 55.79 MHz | 40.15 MHz |
-| ff_hot  | 44.83 MHz | 33.84 MHz |
-| sf      | 49.97 MHz | 33.47 MHz |
-| fs      | 49.25 MHz | 33.74 MHz |
+| tt      | 46.64 MHz | 29.38 MHz |
+| ss_cold | 44.22 MHz | 27.28 MHz |
+| ss_hot  | 39.04 MHz | 24.63 MHz |
+| ff_cold | 53.71 MHz | 34.25 MHz |
+| ff_hot  | 43.36 MHz | 29.17 MHz |
+| sf      | 47.15 MHz | 30.33 MHz |
+| fs      | 46.12 MHz | 28.44 MHz |
 
-The fault turns ss_hot from passing to failing. The clean schematic already fails freq_corners at
-ff_cold, so sign-off cannot count the catch, and the entry stays in signoff/pending until the
-extracted netlist meets the row.
+The fault turns ss_cold and ss_hot from passing to failing. The clean schematic already fails
+freq_corners at ff_cold, so sign-off cannot count the catch, and the entry stays in
+signoff/pending until the extracted netlist meets the row.
 
 ungated_output (`tests/faults/ungated_output.patch`) feeds the output driver of the clock gate from
 clk_ring, and unlatched_enable (`tests/faults/unlatched_enable.patch`) feeds gate_en straight to the
@@ -184,49 +185,50 @@ runs of the same sign-off run.
 
 | Corner  | ungated_output early_edges | ungated_output min_pulse_pct | unlatched_enable early_edges | unlatched_enable min_pulse_pct |
 |---------|----------------------------|------------------------------|------------------------------|--------------------------------|
-| tt      | 16                         | 48.69                        | 1                            | 6.98                           |
-| ss_cold | 16                         | 48.79                        | 1                            | 6.88                           |
-| ss_hot  | 16                         | 48.65                        | 1                            | 5.93                           |
-| ff_cold | 16                         | 48.55                        | 1                            | 7.90                           |
-| ff_hot  | 16                         | 48.46                        | 1                            | 6.29                           |
-| sf      | 16                         | 47.77                        | 1                            | 7.15                           |
-| fs      | 16                         | 49.61                        | 1                            | 6.82                           |
+| tt      | 16                         | 46.97                        | 1                            | 6.40                           |
+| ss_cold | 16                         | 47.28                        | 1                            | 6.26                           |
+| ss_hot  | 16                         | 46.82                        | 1                            | 5.24                           |
+| ff_cold | 16                         | 46.98                        | 1                            | 7.57                           |
+| ff_hot  | 16                         | 46.87                        | 1                            | 6.06                           |
+| sf      | 16                         | 46.16                        | 1                            | 6.67                           |
+| fs      | 16                         | 47.85                        | 1                            | 6.39                           |
 
 Sign-off reports ungated_output as caught by quiet_run (16 early edges at every corner, one for
-each clk_ring edge of the count) and unlatched_enable as caught by min_pulse_run (5.93 % at
-ss_hot), a high pulse of 1.4 ns at the stop at tt. unlatched_enable also gives one early edge,
-at the start: gate_en reaches the NAND in the high phase of the 16th edge, and clk_out rises there
-(388.6 ns at tt), before clk_ready rises on the next fall of clk_ring (398.2 ns). The ungated output gives no runt: its min_pulse_pct stays at 47.77 % or more, so that
-weakness is listed as the miss titrate:miss:ungated_output_no_runt. An earlier sign-off run, with
-both faults judged on the modes rows, caught them by quiet (42 to 46 early edges) and min_pulse
-(5.05 % at ss_hot and the 0.1 ns delay, 17.31 % or more at 3 ns), and saw the ungated output stay
-at the supply after two stops at ff_cold and ff_hot with the 0.1 ns delay.
+each clk_ring edge of the count) and unlatched_enable as caught by min_pulse_run (5.24 % at
+ss_hot), a short high pulse at the stop. unlatched_enable also gives one early edge, at the
+start: gate_en reaches the NAND in the high phase of the 16th edge, and clk_out rises there,
+before clk_ready rises on the next fall of clk_ring (388.6 and 398.2 ns at tt in the sign-off run
+of the design before the units). The ungated output gives no runt: its min_pulse_pct stays at
+46.16 % or more, so that weakness is listed as the miss titrate:miss:ungated_output_no_runt. An
+earlier sign-off run, with both faults judged on the modes rows, caught them by quiet (42 to 46
+early edges) and min_pulse (5.05 % at ss_hot and the 0.1 ns delay, 17.31 % or more at 3 ns), and
+saw the ungated output stay at the supply after two stops at ff_cold and ff_hot with the 0.1 ns
+delay.
 
 ## 5 Cost
 
 The one-core seconds of one run of each bench at each corner's supply are listed in the following
-table, all on the re-sized design. The run, drift and sleep rows were made by `titrate bench-cost
-designs/wakeup_40mhz.sized.toml --bench run --bench drift --bench sleep`, one run at a time on one
-core while a CI run held two others. The modes row is the bench of section 2, with its drop of en
-timed from the ring. It was made by three runs at once of `titrate bench-cost
-designs/wakeup_40mhz.sized.toml --bench modes`, each with a limits file that held two or three of
-the seven corners, while other work held up to three more cores.
+table, on the design re-sized with unit devices. The run, drift and sleep rows were made by
+`titrate bench-cost designs/wakeup_40mhz.sized.toml --bench run --bench drift --bench sleep` and
+the modes row by the same command with `--bench modes`, the two at once, each on a core of its
+own, while a pytest run held others.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| run | 24.6 | 24.1 | 23.2 | 25.4 | 23.3 | 25.1 | 24.2 |
-| drift | 27.7 | 27.8 | 27.1 | 28.4 | 27.9 | 27.9 | 27.5 |
-| modes | 51.7 | 52.0 | 46.7 | 54.0 | 50.6 | 52.2 | 51.3 |
-| sleep | 0.4 | 0.4 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 |
+| run | 27.3 | 27.0 | 26.1 | 28.5 | 26.4 | 27.3 | 26.8 |
+| drift | 31.3 | 31.6 | 30.2 | 31.7 | 30.8 | 31.1 | 31.0 |
+| modes | 58.3 | 57.3 | 55.1 | 60.7 | 55.5 | 57.4 | 56.8 |
+| sleep | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
 
 The architecture's budget is 20 s of one core for one run of `run` (section 4.2), and the bench
-takes 23.2 to 25.4 s on the re-sized design, over it. On the earlier design of 4.24 uA a stage the
-same command gave 13.9 to 15.8 s for `run` and 15.6 to 16.9 s for `drift`. The rise is not this
-work's: the run bench of the commit before it ("Name the runs behind the device tables' accuracy
-and cost", with its own controller) took 24.4 s at tt on the same day, and two runs at tt with the
-controller before and after rule eight took 24.3 and 24.4 s. The miss is listed in
-signoff/pending as titrate:miss:run_bench_cost. The edge at the bench's 100 ps step read
-0.1146 ns at tt and 1.2 V against 0.1121 ns at a 20 ps step (2.3 %), and that run cost 57 s.
+takes 26.1 to 28.5 s, over it. On the design before the unit devices the same command gave 23.2
+to 25.4 s for `run`, 27.1 to 28.4 s for `drift` and 46.7 to 54.0 s for `modes`, and on the
+earlier design of 4.24 uA a stage 13.9 to 15.8 s for `run` and 15.6 to 16.9 s for `drift`. The
+rise from 14 to 24 s came before this work: the run bench of the commit "Name the runs behind
+the device tables' accuracy and cost", with its own controller, took 24.4 s at tt on the same
+day. The misses are listed in signoff/pending as titrate:miss:bench_cost. The edge at the
+bench's 100 ps step read 0.1146 ns at tt and 1.2 V against 0.1121 ns at a 20 ps step (2.3 %), and
+that run cost 57 s.
 
 The architecture's budget of `modes` is 60 s of one core on the schematic and 90 s on the extracted
 netlist (sections 4.2 and 5). A first version of the bench held two full cycles and a separate
@@ -235,10 +237,11 @@ shortened by letting the re-enable close the second full cycle, to 2.56 us. The 
 from the ring then took the place of the enable dropped at a fixed 350 ns, and the en raised after
 it became the first full cycle, so the bench grew by 90 ns, to 2.65 us, most of it a margin for the
 ends of the full cycles, which wait for an edge of the ring. Runs of the former 2.56 us bench
-through `titrate.benches` on the re-sized design, three at once earlier the same day, took 50.1 s
-at tt, 47.7 s at ss_hot and 52.9 s at ff_cold, against 51.7, 46.7 and 54.0 s now. The largest
-figure, 54.0 s at ff_cold, leaves 6 s of the budget, so the first extracted netlist will still need
-the bench split in two decks or the budget of 90 s checked again.
+through `titrate.benches` on the design before the unit devices, three at once earlier the same
+day, took 50.1 s at tt, 47.7 s at ss_hot and 52.9 s at ff_cold, against 51.7, 46.7 and 54.0 s for
+the bench of section 2. On the design with unit devices it takes 55.1 to 60.7 s, 0.7 s over the
+budget at ff_cold, so the first extracted netlist will need the bench split in two decks or the
+budget of 90 s checked again.
 
 The sign-off run now shares its runs among the rows. The frequency rows run at 1.2 V, where
 ready, edge and supply run too, the stopped row shares the modes runs at both controller delays,

@@ -96,6 +96,8 @@ def bias_name(candidate):
     return Path(candidate.template).name.split(".")[0]
 
 
+# Unit 0 of each stage's starving devices stands for its units, which share
+# their gate, source and drain
 def probes(ring="xring"):
     lines = []
     for stage in range(1, 6):

@@ -142,36 +142,6 @@ def figure_names(timing=TIMING):
             *head_names()]
 
 
-# Unit 0 of each stage's starving devices stands for its units, which share
-# their gate, source and drain
-def probes(ring=RING):
-    return [f"@n.{ring}.xs{stage}.xm{side}s0.nsg13_lv_{kind}[vdss]"
-            for stage in STAGES for side, kind in (("n", "nmos"), ("p", "pmos"))]
-
-
-def headroom_measures(supply, ring=RING, crossing=CROSSING):
-    """Starving devices at the instant their stage output crosses mid-rail."""
-    half = supply / 2
-    lines = []
-    for stage in STAGES:
-        node, path = f"{ring}.n{stage}", f"{ring}.xs{stage}"
-        lines += [
-            f"meas tran t_fall{stage} when v({node})={half:g} fall={crossing}",
-            f"meas tran vds_n{stage} find v({path}.nn) at=t_fall{stage}",
-            f"meas tran sat_n{stage} find @n.{path}.xmns0.nsg13_lv_nmos[vdss] "
-            f"at=t_fall{stage}",
-            f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
-            f"print head_n{stage}",
-            f"meas tran t_rise{stage} when v({node})={half:g} rise={crossing}",
-            f"meas tran v_np{stage} find v({path}.np) at=t_rise{stage}",
-            f"meas tran sat_p{stage} find @n.{path}.xmps0.nsg13_lv_pmos[vdss] "
-            f"at=t_rise{stage}",
-            f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
-            f"print head_p{stage}",
-        ]
-    return lines
-
-
 def measures(supply, timing):
     half, low, high = supply / 2, 0.1 * supply, 0.9 * supply
     lines = [
@@ -200,7 +170,7 @@ def measures(supply, timing):
             lines.append(f"meas tran {name} trig v(clk_out) val={high:g} fall={number} "
                          f"targ v(clk_out) val={low:g} fall={number}")
 
-    return lines + headroom_measures(supply)
+    return lines + bias_study.headroom_measures(supply, RING, CROSSING)
 
 
 def step_source(name, net, supply, at):
@@ -234,7 +204,7 @@ def deck(design, corner, supply, load, kit, timing=TIMING, wiring_ff=None):
         f"cload    clk_out  vss  {load:g}",
         "",
         ".control",
-        f"save all {' '.join(probes())}",
+        f"save all {' '.join(bias_study.probes(RING))}",
         f"tran {STEP:g} {timing.stop:g} 0 {STEP:g}",
         *measures(supply, timing),
         ".endc",

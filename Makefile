@@ -40,7 +40,7 @@ $(NETLISTS) &: $(DESIGN) $(TEMPLATES) titrate/netlist.py titrate/cli.py $(VENV)/
 
 layouts: $(LAYOUTS)
 
-$(LAYOUTS) &: $(DESIGN) titrate/layout.py titrate/cell_layout.py titrate/netlist.py titrate/cli.py $(VENV)/.installed
+$(LAYOUTS) &: $(DESIGN) $(wildcard titrate/layout/*.py titrate/layout/cells/*.py) titrate/netlist.py titrate/cli.py $(VENV)/.installed
 	$(VENV)/bin/titrate layout $(DESIGN) build/gds
 
 # ----------------------------------------------------------------------------

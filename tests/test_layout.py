@@ -2,13 +2,16 @@
 # test_layout.py    cell layouts from the kit's PCells
 # ============================================================================
 
+import ast
 import copy
 import re
 from pathlib import Path
 
 import pytest
 
-from titrate import cell_layout, layout, netlist
+from titrate import netlist
+from titrate.layout import block, primitives
+from titrate.layout.cells import clock_gate, ring_stage, tap_buffer
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "titrate" / "starting_sizes.toml"
@@ -16,6 +19,7 @@ TEXT   = {"Metal1": (8, 25), "Metal2": (10, 25)}
 DBU    = 0.001
 
 LOGIC_CELLS = ("tap_buffer", "clock_gate")
+LOGIC_DRAWINGS = {"tap_buffer": tap_buffer.tap_buffer, "clock_gate": clock_gate.clock_gate}
 CELLS       = sorted([*netlist.STAGE_CELLS, *LOGIC_CELLS])
 
 
@@ -56,8 +60,8 @@ WIDE = {
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    paths = layout.build(DESIGN, folder)
-    db = layout.load_pcells()
+    paths = block.build(DESIGN, folder)
+    db = primitives.load_pcells()
     read = {}
     for path in paths:
         loaded = db.Layout()
@@ -110,7 +114,7 @@ def test_ports_labelled_on_metal_in_top_cell(built, name):
     cell = top(loaded)
     for port, metal in PORTS[name].items():
         text_layer = loaded.layer(*TEXT[metal])
-        drawn = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[metal])))
+        drawn = db.Region(cell.begin_shapes_rec(loaded.layer(*primitives.LAYERS[metal])))
         texts = [shape for shape in cell.shapes(text_layer).each() if shape.is_text()
                  and shape.text_string == port]
         assert len(texts) == 1, f"{name}: port {port} not labelled once on {metal}"
@@ -147,7 +151,7 @@ def test_capacitor_plates_reach_stacks(built, name):
     loaded = read[name]
     cell = top(loaded)
     for via in ("Via4", "TopVia1"):
-        region = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[via])))
+        region = db.Region(cell.begin_shapes_rec(loaded.layer(*primitives.LAYERS[via])))
         assert not region.is_empty(), f"{name}: no {via}"
 
 
@@ -162,22 +166,22 @@ def test_hold_nmos_only_in_low_reset(built, name):
 # ----------------------------------------------------------------------------
 
 def drawn_top_metal(sizes):
-    db = layout.load_pcells()
+    db = primitives.load_pcells()
     design = copy.deepcopy(netlist.load_design(DESIGN))
     design["sizing"]["ring_stage"].update(sizes)
     found = {}
     for name, reset in netlist.STAGE_CELLS.items():
         loaded = db.Layout()
         loaded.dbu = DBU
-        cell = layout.ring_stage(db, loaded, design, reset, name)
-        metal = loaded.layer(*layout.LAYERS["TopMetal1"])
+        cell = ring_stage.ring_stage(db, loaded, design, reset, name)
+        metal = loaded.layer(*primitives.LAYERS["TopMetal1"])
         found[name] = db.Region(cell.begin_shapes_rec(metal)).merged()
     return found
 
 
 @pytest.mark.parametrize("sizes", [{}, WIDE], ids=["design", "wide"])
 def test_top_plate_metal_meets_tm1_rules(sizes):
-    limit = round(layout.TOP_WIDE / DBU)
+    limit = round(primitives.TOP_WIDE / DBU)
     for name, region in drawn_top_metal(sizes).items():
         assert region.count() == 1, f"{name}: top plate metal is not one piece"
         assert region.width_check(limit).is_empty(), f"{name}: TopMetal1 under TM1.a"
@@ -197,10 +201,10 @@ def units_design(stage, bias=2):
 
 
 def drawn_stage(design, name):
-    db = layout.load_pcells()
+    db = primitives.load_pcells()
     loaded = db.Layout()
     loaded.dbu = DBU
-    return db, loaded, layout.ring_stage(db, loaded, design, netlist.STAGE_CELLS[name], name)
+    return db, loaded, ring_stage.ring_stage(db, loaded, design, netlist.STAGE_CELLS[name], name)
 
 
 def drawn_sizes(cell):
@@ -234,7 +238,7 @@ def test_starving_units_drawn_as_separate_devices(units, name):
 def test_stage_metal_meets_width_and_space(units, name):
     db, loaded, cell = drawn_stage(units_design(units), name)
     for metal, (width, space) in METAL_RULES.items():
-        region = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[metal]))).merged()
+        region = db.Region(cell.begin_shapes_rec(loaded.layer(*primitives.LAYERS[metal]))).merged()
         assert region.width_check(round(width / DBU)).is_empty(), f"{name}: {metal} width"
         assert region.space_check(round(space / DBU)).is_empty(), f"{name}: {metal} space"
 
@@ -243,8 +247,8 @@ def test_stage_metal_meets_width_and_space(units, name):
 @pytest.mark.parametrize("name", sorted(netlist.STAGE_CELLS))
 def test_top_plate_lands_on_the_out_track_with_units(name):
     db, loaded, cell = drawn_stage(units_design(3), name)
-    metal = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS["Metal2"]))).merged()
-    stack = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS["Via2"])))
+    metal = db.Region(cell.begin_shapes_rec(loaded.layer(*primitives.LAYERS["Metal2"]))).merged()
+    stack = db.Region(cell.begin_shapes_rec(loaded.layer(*primitives.LAYERS["Via2"])))
     labels = {shape.text_string: shape.text.trans.disp
               for shape in cell.shapes(loaded.layer(*TEXT["Metal2"])).each() if shape.is_text()}
     pieces = {}
@@ -264,7 +268,7 @@ def test_layout_build_refuses_unshared_units(tmp_path):
     assert count == 1
     path.write_text(text)
     with pytest.raises(netlist.NetlistError, match="one nmos unit"):
-        layout.build(path, tmp_path / "gds")
+        block.build(path, tmp_path / "gds")
 
 
 # ----------------------------------------------------------------------------
@@ -286,12 +290,12 @@ def scaled_design(factor):
 @pytest.mark.parametrize("factor", [1, 1.5, 2])
 @pytest.mark.parametrize("name", LOGIC_CELLS)
 def test_logic_metal_meets_width_and_space(factor, name):
-    db = layout.load_pcells()
+    db = primitives.load_pcells()
     loaded = db.Layout()
     loaded.dbu = DBU
-    cell = getattr(cell_layout, name)(db, loaded, scaled_design(factor))
+    cell = LOGIC_DRAWINGS[name](db, loaded, scaled_design(factor))
     for metal, (width, space) in METAL_RULES.items():
-        region = db.Region(cell.begin_shapes_rec(loaded.layer(*layout.LAYERS[metal]))).merged()
+        region = db.Region(cell.begin_shapes_rec(loaded.layer(*primitives.LAYERS[metal]))).merged()
         assert region.width_check(round(width / DBU)).is_empty(), f"{name}: {metal} width"
         assert region.space_check(round(space / DBU)).is_empty(), f"{name}: {metal} space"
 
@@ -299,10 +303,10 @@ def test_logic_metal_meets_width_and_space(factor, name):
 def test_unequal_lengths_in_a_column_fail():
     design = scaled_design(1)
     design["sizing"]["logic"]["pmos"]["l"] = 0.2
-    db = layout.load_pcells()
+    db = primitives.load_pcells()
     loaded = db.Layout()
-    with pytest.raises(layout.LayoutError, match="one poly line"):
-        cell_layout.tap_buffer(db, loaded, design)
+    with pytest.raises(primitives.LayoutError, match="one poly line"):
+        tap_buffer.tap_buffer(db, loaded, design)
 
 
 # ----------------------------------------------------------------------------
@@ -311,11 +315,179 @@ def test_unequal_lengths_in_a_column_fail():
 
 def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(layout.LayoutError, match="PDK_ROOT"):
-        layout.load_pcells()
+    with pytest.raises(primitives.LayoutError, match="PDK_ROOT"):
+        primitives.load_pcells()
 
 
 def test_missing_kit_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(layout.LayoutError, match=str(tmp_path)):
-        layout.load_pcells()
+    with pytest.raises(primitives.LayoutError, match=str(tmp_path)):
+        primitives.load_pcells()
+
+
+# ----------------------------------------------------------------------------
+# Package layers
+# ----------------------------------------------------------------------------
+
+PACKAGE = ROOT / "titrate" / "layout"
+
+# Layer of each module, primitives lowest. The package files hold their
+# banner alone, so they sit in the lowest layer and may import nothing.
+MODULE_LAYERS = {
+    "titrate.layout":            0,
+    "titrate.layout.primitives": 0,
+    "titrate.layout.channel":    0,
+    "titrate.layout.cells":      0,
+    "titrate.layout.block":      2,
+}
+CELL_LAYER   = 1
+SAME_LAYER   = {("titrate.layout.channel", "titrate.layout.primitives")}
+CELL_MODULES = ("ring_stage", "tap_buffer", "clock_gate")
+
+
+def layer_of(module):
+    if module in MODULE_LAYERS:
+        return MODULE_LAYERS[module]
+    if module.startswith("titrate.layout.cells."):
+        return CELL_LAYER
+    return None
+
+
+def module_name(path):
+    parts = ["titrate", "layout", *path.relative_to(PACKAGE).with_suffix("").parts]
+    return ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
+
+
+def layout_imports(text, module, is_package, modules):
+    """Modules of titrate.layout that a source text imports."""
+    found = set()
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, ast.Import):
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            if node.level:
+                package = module if is_package else module.rpartition(".")[0]
+                for _ in range(node.level - 1):
+                    package = package.rpartition(".")[0]
+                base = f"{package}.{base}" if base else package
+            for alias in node.names:
+                named = f"{base}.{alias.name}"
+                found.add(named if named in modules else base)
+    return {name for name in found
+            if name == "titrate.layout" or name.startswith("titrate.layout.")}
+
+
+def package_imports():
+    paths = sorted(PACKAGE.rglob("*.py"))
+    modules = {module_name(path) for path in paths}
+    return {module_name(path): layout_imports(path.read_text(), module_name(path),
+                                              path.name == "__init__.py", modules)
+            for path in paths}
+
+
+def upward_imports(graph):
+    """Imports from a module's own layer or above, and modules of no layer."""
+    wrong = []
+    for module, imported in sorted(graph.items()):
+        if layer_of(module) is None:
+            wrong.append(f"{module} has no layer")
+        for target in sorted(imported):
+            if (module, target) in SAME_LAYER:
+                continue
+            if layer_of(target) is None or layer_of(module) is None \
+                    or layer_of(target) >= layer_of(module):
+                wrong.append(f"{module} imports {target}")
+    return wrong
+
+
+def test_layout_layers_import_only_downward():
+    graph = package_imports()
+    assert {"titrate.layout.primitives", "titrate.layout.channel", "titrate.layout.block",
+            *(f"titrate.layout.cells.{name}" for name in CELL_MODULES)} <= set(graph)
+    assert "titrate.layout.primitives" in graph["titrate.layout.channel"]
+    assert upward_imports(graph) == []
+
+
+DOWNWARD = {
+    "titrate.layout.primitives":       set(),
+    "titrate.layout.channel":          {"titrate.layout.primitives"},
+    "titrate.layout.cells.ring_stage": {"titrate.layout.primitives"},
+    "titrate.layout.cells.tap_buffer": {"titrate.layout.channel"},
+    "titrate.layout.block":            {"titrate.layout.cells.ring_stage",
+                                        "titrate.layout.primitives"},
+}
+
+
+@pytest.mark.parametrize("module, target", [
+    ("titrate.layout.primitives",       "titrate.layout.cells.ring_stage"),
+    ("titrate.layout.primitives",       "titrate.layout.channel"),
+    ("titrate.layout.channel",          "titrate.layout.block"),
+    ("titrate.layout.cells.tap_buffer", "titrate.layout.cells.ring_stage"),
+    ("titrate.layout.cells.ring_stage", "titrate.layout.block"),
+    ("titrate.layout.cells",            "titrate.layout.cells.ring_stage"),
+    ("titrate.layout.block",            "titrate.layout.block"),
+    ("titrate.layout.block",            "titrate.layout.stray"),
+])
+def test_an_import_back_up_fails(module, target):
+    assert upward_imports(DOWNWARD) == []
+    graph = copy.deepcopy(DOWNWARD)
+    graph.setdefault(module, set()).add(target)
+    assert upward_imports(graph) == [f"{module} imports {target}"]
+
+
+def test_a_module_of_no_layer_fails():
+    graph = {**DOWNWARD, "titrate.layout.stray": set()}
+    assert upward_imports(graph) == ["titrate.layout.stray has no layer"]
+
+
+def test_imports_resolve_to_modules():
+    modules = {"titrate.layout", "titrate.layout.primitives", "titrate.layout.channel",
+               "titrate.layout.cells", "titrate.layout.cells.ring_stage"}
+    text = ("import math\n"
+            "from titrate import netlist\n"
+            "from . import primitives\n"
+            "from .primitives import Canvas\n"
+            "from ..layout.cells import ring_stage\n"
+            "import titrate.layout.channel\n")
+    found = layout_imports(text, "titrate.layout.block", False, modules)
+    assert found == {"titrate.layout.primitives", "titrate.layout.cells.ring_stage",
+                     "titrate.layout.channel"}
+
+
+def test_garbled_module_fails():
+    with pytest.raises(SyntaxError):
+        layout_imports("from titrate.layout import (Canvas\n", "titrate.layout.block",
+                       False, set())
+
+
+# ----------------------------------------------------------------------------
+# Function length
+# ----------------------------------------------------------------------------
+
+FUNCTION_LINES = 50
+
+
+def long_functions(text):
+    found = []
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            first = min([node.lineno, *(line.lineno for line in node.decorator_list)])
+            lines = node.end_lineno - first + 1
+            if lines > FUNCTION_LINES:
+                found.append(f"{node.name} spans {lines} lines")
+    return found
+
+
+def test_cell_and_channel_functions_fit_a_screen():
+    paths = sorted((PACKAGE / "cells").glob("*.py")) + [PACKAGE / "channel.py"]
+    assert {f"{name}.py" for name in CELL_MODULES} <= {path.name for path in paths}
+    for path in paths:
+        assert long_functions(path.read_text()) == [], path.name
+
+
+@pytest.mark.parametrize("lines, found", [(50, []), (51, ["padded spans 51 lines"])])
+def test_a_function_past_fifty_lines_fails(lines, found):
+    body = "".join(f"    step_{line} = {line}\n" for line in range(lines - 3))
+    text = f"@staticmethod\ndef padded():\n{body}    return 0\n"
+    assert long_functions(text) == found

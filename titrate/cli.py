@@ -6,11 +6,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from titrate import (benches, bias_loop, bias_study, layout, mismatch, netlist, oscillation,
-                     sizer, sleep_budget, stage_tables, tables, target)
+from titrate import (benches, bias_loop, bias_study, mismatch, netlist, oscillation, sizer,
+                     sleep_budget, stage_tables, tables, target)
 from titrate.kit import KitError
+from titrate.layout import block
+from titrate.layout.primitives import LayoutError
 
-ERRORS = (netlist.NetlistError, layout.LayoutError, KitError, target.TargetError,
+ERRORS = (netlist.NetlistError, LayoutError, KitError, target.TargetError,
           tables.TableError, oscillation.OscillationError, bias_study.StudyError,
           sizer.SizerError, stage_tables.StageError, bias_loop.LoopError,
           benches.BenchError, mismatch.MismatchError)
@@ -164,7 +166,7 @@ def parser():
 
     for name, build, about in (
         ("netlist", netlist.build, "write the cell netlists of a design"),
-        ("layout",  layout.build,  "draw the cell layouts of a design"),
+        ("layout",  block.build,   "draw the cell layouts of a design"),
     ):
         command = commands.add_parser(name, help=about)
         command.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")

@@ -1,45 +1,13 @@
 # ============================================================================
-# cell_layout.py    clock gate and tap buffer from the kit's PCells
+# channel.py    logic rows routed through a Metal2 channel
 # ============================================================================
 
 import math
 
-from titrate import netlist
-from titrate.layout import (CONTACT, MARGIN, NMOS_Y, PAD, PITCH, RAIL, TRACK, Canvas,
-                            LayoutError, active_length, gate_centre, on_grid, size)
-
-# ----------------------------------------------------------------------------
-# Columns
-# ----------------------------------------------------------------------------
-
-# One column a gate: the pmos above and the nmos below share its poly. Each
-# device names its size and the nets of its left and right diffusion.
-TAP_BUFFER = (
-    # gate        pmos   left      right        nmos   left    right
-    ("tap",       "pmos", "vdd",   "y",         "nmos", "vss",  "n1"),
-    ("ring_en",   "pmos", "y",     "vdd",       "nmos", "n1",   "y"),
-    ("ring_en",   "pmos", "vdd",   "z",         "nmos", "z",    "n2"),
-    ("y",         "pmos", "z",     "vdd",       "nmos", "n2",   "vss"),
-    ("z",         "pmos", "vdd",   "clk_ring",  "nmos", "vss",  "clk_ring"),
-)
-
-# The clocked inverters of the latch pair their devices across by gate net
-# (mp3 with mn6, mp6 with mn3), so that the series nodes a1, a2 and b1 are
-# joined in their rows and only b2 needs a track.
-CLOCK_GATE = (
-    # gate        pmos        left      right        nmos        left      right
-    ("clk_ring",  "pmos",     "vdd",    "clk_b",     "nmos",     "vss",    "clk_b"),
-    ("clk_ring",  "pmos",     "open_b", "a1",        "nmos",     "open_b", "b2"),
-    ("gate_en",   "pmos",     "a1",     "vdd",       "nmos",     "vss",    "a2"),
-    ("clk_b",     "pmos",     "open_b", "b1",        "nmos",     "a2",     "open_b"),
-    ("gate_open", "pmos",     "b1",     "vdd",       "nmos",     "b2",     "vss"),
-    ("open_b",    "pmos",     "vdd",    "gate_open", "nmos",     "vss",    "gate_open"),
-    ("gate_open", "pmos",     "vdd",    "nd",        "nmos",     "vss",    "a3"),
-    ("clk_ring",  "pmos",     "nd",     "vdd",       "nmos",     "a3",     "nd"),
-    ("nd",        "pmos",     "vdd",    "an",        "nmos",     "vss",    "an"),
-    ("an",        "pre_pmos", "vdd",    "pre",       "pre_nmos", "vss",    "pre"),
-    ("pre",       "out_pmos", "vdd",    "clk_out",   "out_nmos", "vss",    "clk_out"),
-)
+from titrate.layout.primitives import (CONTACT, M1_SPACE, M2_SPACE, MARGIN, NMOS_Y, PAD,
+                                       PITCH, STRAP, Canvas, LayoutError, active_length,
+                                       gate_centre, gate_line, on_grid, rail_pins, rails, size,
+                                       track, track_pin, vdd_strap, vss_strap)
 
 RAILS = {"n": "vss", "p": "vdd"}
 
@@ -48,9 +16,6 @@ RAILS = {"n": "vss", "p": "vdd"}
 # ----------------------------------------------------------------------------
 
 COLUMN_GAP  = 0.80    # gate contact lane between columns, M1.b to both sides
-STRAP       = 0.16    # Metal1 strap width, M1.a
-M1_SPACE    = 0.18    # M1.b
-M2_SPACE    = 0.21    # M2.b
 FIRST_TRACK = 0.35    # nmos row top to the lowest track
 LAST_TRACK  = 0.55    # highest track to the pmos row
 RAIL_GAP    = 0.60    # pmos row top to the vdd rail
@@ -204,14 +169,7 @@ def assign_tracks(name, spans, lower):
 # Drawing
 # ----------------------------------------------------------------------------
 
-def logic_cell(db, layout, name, table, sizes, ports):
-    columns = place_columns(name, table, sizes)
-    groups = diffusion_groups(columns)
-    routed = channel_nets(columns, groups, ports)
-    terminals, lower = access(groups, columns, routed)
-    spans = segments(terminals)
-    tracks, count = assign_tracks(name, spans, lower)
-
+def floorplan(columns, tracks, count):
     # rows and tracks
     n_top = NMOS_Y + max(column.devices["n"]["w"] for column in columns)
     first_y = on_grid(n_top + FIRST_TRACK)
@@ -219,43 +177,37 @@ def logic_cell(db, layout, name, table, sizes, ports):
     pmos_y = on_grid(first_y + (count - 1) * PITCH + LAST_TRACK)
     p_top = pmos_y + max(column.devices["p"]["w"] for column in columns)
     vdd_y = on_grid(p_top + RAIL_GAP)
-    height = vdd_y + RAIL
     width = on_grid(columns[-1].gate_lane + PAD / 2 + MARGIN)
+    return track_y, pmos_y, vdd_y, width
 
-    cell = layout.create_cell(name)
-    draw = Canvas(db, layout, cell)
 
+def place_devices(draw, columns, pmos_y):
     # devices and their shared gates
     for column in columns:
         nmos, pmos = column.devices["n"], column.devices["p"]
         draw.device("nmos", size(nmos), column.x, NMOS_Y)
         draw.device("pmos", size(pmos), column.x, pmos_y)
-        half = nmos["l"] / 2
-        draw.box("GatPoly", column.gate_x - half, NMOS_Y + nmos["w"],
-                 column.gate_x + half, pmos_y)
+        gate_line(draw, column.gate_x, nmos, NMOS_Y + nmos["w"], pmos_y)
 
-    # rails with substrate and well ties
-    draw.box("Metal1", 0, 0, width, RAIL)
-    draw.box("Metal1", 0, vdd_y, width, height)
-    for x in spread(0.4, width - 1.18):
-        draw.device("ptap1", {"w": "0.78u", "l": "0.78u"}, x, 0)
+
+def row_rails(draw, width, vdd_y, pmos_y):
     # The kit's deck grows nBuLay inside a wide NWell, 1 um in from its edge,
     # and joins it to the ntap's own. One ntap spans the rail with its
     # nBuLay on the grown edges, because shorter ones leave steps under
     # NBL.a and notches under NBL.b.
     inset = NBL_INSET + NTAP_NBL
-    draw.device("ntap1", {"w": f"{on_grid(width - 2 * inset):g}u", "l": "0.78u"},
-                inset, vdd_y)
-    draw.box("NWell", 0, pmos_y - 0.4, width, height + 0.24)
+    rails(draw, width, vdd_y, pmos_y, spread(0.4, width - 1.18), inset,
+          on_grid(width - 2 * inset))
 
+
+def join_diffusions(draw, columns, groups, pmos_y, vdd_y):
     # diffusions to the rails
     for column in columns:
         for side, lane in column.lanes.items():
             if column.nets[("n", side)] == "vss":
-                draw.box("Metal1", lane - STRAP / 2, RAIL - 0.1, lane + STRAP / 2, NMOS_Y + 0.1)
+                vss_strap(draw, lane)
             if column.nets[("p", side)] == "vdd":
-                top = pmos_y + column.devices["p"]["w"]
-                draw.box("Metal1", lane - STRAP / 2, top - 0.1, lane + STRAP / 2, vdd_y + 0.1)
+                vdd_strap(draw, lane, pmos_y + column.devices["p"]["w"], vdd_y)
 
     # abutting diffusions joined in their row
     for group in groups:
@@ -266,6 +218,8 @@ def logic_cell(db, layout, name, table, sizes, ports):
             draw.box("Metal1", start - STRAP / 2, base + 0.05, end + STRAP / 2,
                      base + shorter - 0.05)
 
+
+def lane_risers(draw, terminals, track_y, pmos_y):
     # lanes up and down to the tracks
     for terminal in terminals:
         x, y, column = terminal["x"], track_y[terminal["net"]], terminal["column"]
@@ -280,6 +234,8 @@ def logic_cell(db, layout, name, table, sizes, ports):
             draw.poly_contact(x, y)
         draw.via1(x, y)
 
+
+def channel_metal(draw, terminals, track_y, spans):
     # Pads of one net closer than M1.b are bridged, because a gap narrower
     # than M1.b fails even within a net.
     for net, y in track_y.items():
@@ -291,29 +247,29 @@ def logic_cell(db, layout, name, table, sizes, ports):
     # Metal2 tracks
     for net, y in track_y.items():
         low, high = spans[net]
-        draw.box("Metal2", low, y - TRACK / 2, high, y + TRACK / 2)
+        track(draw, y, low, high)
+
+
+def logic_cell(db, layout, name, table, sizes, ports):
+    columns = place_columns(name, table, sizes)
+    groups = diffusion_groups(columns)
+    routed = channel_nets(columns, groups, ports)
+    terminals, lower = access(groups, columns, routed)
+    spans = segments(terminals)
+    tracks, count = assign_tracks(name, spans, lower)
+    track_y, pmos_y, vdd_y, width = floorplan(columns, tracks, count)
+
+    cell = layout.create_cell(name)
+    draw = Canvas(db, layout, cell)
+    place_devices(draw, columns, pmos_y)
+    row_rails(draw, width, vdd_y, pmos_y)
+    join_diffusions(draw, columns, groups, pmos_y, vdd_y)
+    lane_risers(draw, terminals, track_y, pmos_y)
+    channel_metal(draw, terminals, track_y, spans)
 
     # ports
-    draw.label("Metal1", "vss", 0, 0, width, RAIL)
-    draw.label("Metal1", "vdd", 0, vdd_y, width, height)
+    rail_pins(draw, width, vdd_y)
     for port in ports:
         low, high = spans[port]
-        y = track_y[port]
-        draw.label("Metal2", port, low, y - TRACK / 2, high, y + TRACK / 2)
+        track_pin(draw, port, track_y[port], low, high)
     return cell
-
-
-# ----------------------------------------------------------------------------
-# Cells
-# ----------------------------------------------------------------------------
-
-def tap_buffer(db, layout, design, name="tap_buffer"):
-    sizes = netlist.logic_sizes(design)
-    return logic_cell(db, layout, name, TAP_BUFFER, sizes, ("tap", "ring_en", "clk_ring"))
-
-
-def clock_gate(db, layout, design, name="clock_gate"):
-    sizes = dict(netlist.logic_sizes(design))
-    sizes.update(netlist.section_sizes(design, "driver", netlist.DRIVER_DEVICES, "design"))
-    return logic_cell(db, layout, name, CLOCK_GATE, sizes,
-                      ("clk_ring", "gate_en", "gate_open", "clk_out"))

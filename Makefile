@@ -12,9 +12,11 @@ TEMPLATES   := $(wildcard titrate/templates/*.j2)
 STAGES      := ring_stage ring_stage_high
 CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core clock_gate wakeup_clock
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS     := $(STAGES:%=build/gds/%.gds) build/gds/tap_buffer.gds build/gds/clock_gate.gds
+LAYOUTS     := $(STAGES:%=build/gds/%.gds) build/gds/tap_buffer.gds build/gds/clock_gate.gds \
+               build/gds/bias_core.gds
 
-.PHONY: all venv netlists layouts controller build tables check size signoff test clean
+.PHONY: all venv netlists layouts pictures controller build tables check size rules signoff test \
+        clean
 
 all: signoff
 
@@ -42,6 +44,9 @@ layouts: $(LAYOUTS)
 
 $(LAYOUTS) &: $(DESIGN) $(wildcard titrate/layout/*.py titrate/layout/cells/*.py) titrate/netlist.py titrate/cli.py $(VENV)/.installed
 	$(VENV)/bin/titrate layout $(DESIGN) build/gds
+
+pictures: $(LAYOUTS)
+	$(VENV)/bin/titrate picture $(LAYOUTS) --out build/pictures
 
 # ----------------------------------------------------------------------------
 # Controller
@@ -91,6 +96,12 @@ check: $(VENV)/.installed
 size: $(VENV)/.installed
 	$(VENV)/bin/titrate size $(TARGET)
 
+# The project's own layout rules, on the built GDS of the cells that they cover
+GUARDED := build/gds/bias_core.gds
+
+rules: layouts
+	$(PYTHON) -m titrate.rules guard-ring $(GUARDED)
+
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
@@ -98,12 +109,13 @@ size: $(VENV)/.installed
 signoff: build
 	signoff run $(SIGNOFF)
 
-# The sign-off run starts first, and the gain check and the tests run beside
-# it, save the tests that read its extracted netlists and bench waveforms,
-# which wait for its end.
+# The sign-off run starts first, and the gain check, the layout rules and the
+# tests run beside it, save the tests that read its extracted netlists and
+# bench waveforms, which wait for its end.
 test: build
 	signoff run $(SIGNOFF) > build/signoff.out 2>&1 & run=$$!; \
-	$(MAKE) --no-print-directory check && $(PYTHON) -m pytest -q -m "not signoff_output"; tests=$$?; \
+	$(MAKE) --no-print-directory check && \
+	$(MAKE) --no-print-directory rules && $(PYTHON) -m pytest -q -m "not signoff_output"; tests=$$?; \
 	wait $$run; signoff=$$?; cat build/signoff.out; \
 	$(PYTHON) -m pytest -q -m signoff_output; output=$$?; \
 	test $$tests -eq 0 -a $$signoff -eq 0 -a $$output -eq 0

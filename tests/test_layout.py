@@ -5,13 +5,15 @@
 import ast
 import copy
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from titrate import netlist
 from titrate.layout import block, primitives
-from titrate.layout.cells import clock_gate, ring_stage, tap_buffer
+from titrate.layout.cells import bias_core, clock_gate, ring_stage, tap_buffer
+from titrate.rules import guard_ring
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "titrate" / "starting_sizes.toml"
@@ -20,7 +22,7 @@ DBU    = 0.001
 
 LOGIC_CELLS = ("tap_buffer", "clock_gate")
 LOGIC_DRAWINGS = {"tap_buffer": tap_buffer.tap_buffer, "clock_gate": clock_gate.clock_gate}
-CELLS       = sorted([*netlist.STAGE_CELLS, *LOGIC_CELLS])
+CELLS       = sorted([*netlist.STAGE_CELLS, *LOGIC_CELLS, "bias_core"])
 
 
 def port_metals(signals):
@@ -32,6 +34,7 @@ PORTS = {
     "ring_stage_high": port_metals("in out vbn vbp rst"),
     "tap_buffer":      port_metals("tap ring_en clk_ring"),
     "clock_gate":      port_metals("clk_ring gate_en gate_open clk_out"),
+    "bias_core":       port_metals("vbn vbp bias_en bias_ok"),
 }
 
 # Kit PCells each cell must instance
@@ -40,6 +43,7 @@ PCELLS = {
     "ring_stage_high": {"nmos", "pmos", "cmim", "ptap1", "ntap1"},
     "tap_buffer":      {"nmos", "pmos", "ptap1", "ntap1"},
     "clock_gate":      {"nmos", "pmos", "ptap1", "ntap1"},
+    "bias_core":       {"nmos", "pmos", "rppd", "cmim", "ptap1", "ntap1"},
 }
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -310,6 +314,68 @@ def test_unequal_lengths_in_a_column_fail():
 
 
 # ----------------------------------------------------------------------------
+# Bias core
+# ----------------------------------------------------------------------------
+
+def test_bias_core_inside_its_guard_ring(built):
+    _, read = built
+    loaded = read["bias_core"]
+    result = guard_ring.check(loaded, top(loaded))
+    assert result.violations == []
+    assert result.summary.endswith("1 closed rings")
+
+
+def test_bias_core_counts_resistor_segments_and_dummies(built):
+    _, read = built
+    loaded = read["bias_core"]
+    rows = sum(1 for instance in top(loaded).each_inst()
+               if loaded.cell(instance.cell_index).name.startswith("rppd"))
+    assert rows == 2 * bias_core.SEGMENTS + 2
+
+
+def test_short_bias_resistor_patch_says_it_is_a_test_bug_and_applies():
+    patch = ROOT / "tests" / "faults" / "short_bias_resistor.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("resistor, field", [("r_vt", "l"), ("r_bias", "w")])
+def test_unequal_bias_resistors_fail(resistor, field):
+    design = netlist.load_design(DESIGN)
+    design["sizing"]["bias"][resistor][field] *= 1.1
+    db = primitives.load_pcells()
+    with pytest.raises(primitives.LayoutError, match="must be equal"):
+        bias_core.bias_core(db, db.Layout(), design)
+
+
+# ----------------------------------------------------------------------------
+# Pictures
+# ----------------------------------------------------------------------------
+
+def test_picture_of_a_cell_is_a_png_of_the_set_size(built, tmp_path):
+    source = tmp_path / "clock_gate.gds"
+    built[1]["clock_gate"].write(str(source))
+    written = block.picture(source, tmp_path / "pictures" / "clock_gate.png", (320, 200))
+    data = written.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")) == (320, 200)
+
+
+def test_picture_of_a_missing_gds_fails(tmp_path):
+    with pytest.raises(primitives.LayoutError, match="not found"):
+        block.picture(tmp_path / "absent.gds", tmp_path / "absent.png")
+
+
+def test_picture_of_a_garbled_gds_fails(tmp_path):
+    source = tmp_path / "garbled.gds"
+    source.write_text("not a stream file\n")
+    with pytest.raises(primitives.LayoutError, match="cannot be read"):
+        block.picture(source, tmp_path / "garbled.png")
+
+
+# ----------------------------------------------------------------------------
 # Bad set-up
 # ----------------------------------------------------------------------------
 
@@ -342,7 +408,7 @@ MODULE_LAYERS = {
 }
 CELL_LAYER   = 1
 SAME_LAYER   = {("titrate.layout.channel", "titrate.layout.primitives")}
-CELL_MODULES = ("ring_stage", "tap_buffer", "clock_gate")
+CELL_MODULES = ("ring_stage", "tap_buffer", "clock_gate", "bias_core")
 
 
 def layer_of(module):

@@ -28,6 +28,13 @@ def write_views(arguments):
     return 0
 
 
+def draw_pictures(arguments):
+    for gds in arguments.gds:
+        target = Path(arguments.out) / f"{Path(gds).stem}.png"
+        print(f"wrote {block.picture(gds, target)}")
+    return 0
+
+
 def build_tables(arguments):
     tables.build(arguments.limits, arguments.folder, arguments.workers)
     return 0
@@ -172,6 +179,11 @@ def parser():
         command.add_argument("design", help="design file, such as designs/wakeup_40mhz.sized.toml")
         command.add_argument("out", help="output folder")
         command.set_defaults(action=write_views, build=build)
+
+    command = commands.add_parser("picture", help="draw a PNG of each cell layout")
+    command.add_argument("gds", nargs="+", help="GDS files, such as build/gds/bias_core.gds")
+    command.add_argument("--out", default="build/pictures", help="output folder")
+    command.set_defaults(action=draw_pictures)
 
     for name, action, about in (
         ("tables", build_tables, "sweep the device tables at every corner"),

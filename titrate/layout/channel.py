@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from dataclasses import dataclass
 
 from titrate.layout.primitives import (CONTACT, M1_SPACE, M2_SPACE, MARGIN, NMOS_Y, PAD,
                                        PITCH, STRAP, Canvas, LayoutError, active_length,
@@ -26,30 +27,42 @@ NTAP_NBL    = 0.24    # ntap1 nBuLay beyond its active
 
 
 class Column:
+    """One gate line, with a pmos above, an nmos below or both."""
+
     def __init__(self, x, gate, pmos, nmos, nets):
         self.x = x
         self.gate = gate
         self.devices = {"p": pmos, "n": nmos}
         self.nets = nets
-        self.length = active_length(nmos)
+        self.device = nmos or pmos
+        self.length = active_length(self.device)
         self.lanes = {"left": on_grid(x + CONTACT),
                       "right": on_grid(x + self.length - CONTACT)}
-        self.gate_x = gate_centre(x, nmos)
+        self.gate_x = gate_centre(x, self.device)
         self.gate_lane = on_grid(x + self.length + COLUMN_GAP / 2)
+
+    def rows(self):
+        return [row for row in ("n", "p") if self.devices[row] is not None]
 
 
 def place_columns(name, table, sizes):
+    """Columns from left to right; a size of None leaves that row empty."""
     columns = []
     x = MARGIN + 0.1
     for gate, p_size, p_left, p_right, n_size, n_left, n_right in table:
-        pmos, nmos = sizes[p_size], sizes[n_size]
-        if pmos["l"] != nmos["l"]:
+        pmos = sizes[p_size] if p_size else None
+        nmos = sizes[n_size] if n_size else None
+        if pmos is None and nmos is None:
+            raise LayoutError(f"{name}: the {gate} column holds no device")
+        if pmos and nmos and pmos["l"] != nmos["l"]:
             raise LayoutError(f"{name}: the {gate} column pairs lengths of {nmos['l']:g} "
                               f"and {pmos['l']:g} um, which one poly line cannot share")
-        nets = {("p", "left"): p_left, ("p", "right"): p_right,
-                ("n", "left"): n_left, ("n", "right"): n_right}
+        nets = {("p", "left"): p_left if pmos else None,
+                ("p", "right"): p_right if pmos else None,
+                ("n", "left"): n_left if nmos else None,
+                ("n", "right"): n_right if nmos else None}
         for (row, _), net in nets.items():
-            if net == RAILS["p" if row == "n" else "n"]:
+            if net is not None and net == RAILS["p" if row == "n" else "n"]:
                 raise LayoutError(f"{name}: a {row}mos of the {gate} column reaches {net}")
         column = Column(x, gate, pmos, nmos, nets)
         columns.append(column)
@@ -72,6 +85,9 @@ def diffusion_groups(columns):
     for row in ("n", "p"):
         previous = None
         for column in columns:
+            if column.devices[row] is None:
+                previous = None
+                continue
             left = column.nets[(row, "left")]
             if left != RAILS[row]:
                 if previous is not None and previous["net"] == left:
@@ -88,17 +104,23 @@ def diffusion_groups(columns):
     return groups
 
 
-def channel_nets(columns, groups, ports):
+def channel_nets(columns, groups, ports, external=()):
     reach = {}
     for group in groups:
         reach.setdefault(group["net"], []).append(group)
     for column in columns:
         reach.setdefault(column.gate, []).append(column)
+    for net, x in external:
+        reach.setdefault(net, []).append(x)
     return {net for net, ends in reach.items() if len(ends) > 1 or net in ports}
 
 
-def access(groups, columns, routed):
-    """Lane of each routed group into the channel, and the nets that must lie lower."""
+def access(groups, columns, routed, external=()):
+    """Lane of each routed group into the channel, and the nets that must lie lower.
+
+    An external terminal lands on its net's track from Metal3 above, so it
+    adds to the track's span and to no lane order.
+    """
     facing = {}
     for column in columns:
         for side, lane in column.lanes.items():
@@ -118,6 +140,8 @@ def access(groups, columns, routed):
         if column.gate in routed:
             terminals.append({"net": column.gate, "kind": "g", "x": column.gate_lane,
                               "column": column})
+    for net, x in external:
+        terminals.append({"net": net, "kind": "e", "x": on_grid(x), "column": None})
 
     lower = {net: set() for net in routed}
     by_lane = {}
@@ -169,25 +193,53 @@ def assign_tracks(name, spans, lower):
 # Drawing
 # ----------------------------------------------------------------------------
 
-def floorplan(columns, tracks, count):
+@dataclass
+class Channel:
+    name:      str
+    columns:   list
+    groups:    list
+    terminals: list
+    spans:     dict
+    track_y:   dict
+    pmos_y:    float
+    vdd_y:     float
+    width:     float
+
+
+def widest(columns, row):
+    return max((column.devices[row]["w"] for column in columns
+                if column.devices[row] is not None), default=0.0)
+
+
+def route(name, table, sizes, ports, external=()):
+    """Columns, tracks and rows of a channel, before anything is drawn."""
+    columns = place_columns(name, table, sizes)
+    groups = diffusion_groups(columns)
+    routed = channel_nets(columns, groups, ports, external)
+    terminals, lower = access(groups, columns, routed, external)
+    spans = segments(terminals)
+    tracks, count = assign_tracks(name, spans, lower)
+
     # rows and tracks
-    n_top = NMOS_Y + max(column.devices["n"]["w"] for column in columns)
-    first_y = on_grid(n_top + FIRST_TRACK)
+    first_y = on_grid(NMOS_Y + widest(columns, "n") + FIRST_TRACK)
     track_y = {net: on_grid(first_y + level * PITCH) for net, level in tracks.items()}
     pmos_y = on_grid(first_y + (count - 1) * PITCH + LAST_TRACK)
-    p_top = pmos_y + max(column.devices["p"]["w"] for column in columns)
-    vdd_y = on_grid(p_top + RAIL_GAP)
-    width = on_grid(columns[-1].gate_lane + PAD / 2 + MARGIN)
-    return track_y, pmos_y, vdd_y, width
+    vdd_y = on_grid(pmos_y + widest(columns, "p") + RAIL_GAP)
+    width = on_grid(max(columns[-1].gate_lane + PAD / 2,
+                        *(high for _, high in spans.values())) + MARGIN)
+    return Channel(name, columns, groups, terminals, spans, track_y, pmos_y, vdd_y, width)
 
 
-def place_devices(draw, columns, pmos_y):
+def place_devices(draw, channel):
     # devices and their shared gates
-    for column in columns:
+    for column in channel.columns:
         nmos, pmos = column.devices["n"], column.devices["p"]
-        draw.device("nmos", size(nmos), column.x, NMOS_Y)
-        draw.device("pmos", size(pmos), column.x, pmos_y)
-        gate_line(draw, column.gate_x, nmos, NMOS_Y + nmos["w"], pmos_y)
+        if nmos is not None:
+            draw.device("nmos", size(nmos), column.x, NMOS_Y)
+        if pmos is not None:
+            draw.device("pmos", size(pmos), column.x, channel.pmos_y)
+        if nmos is not None and pmos is not None:
+            gate_line(draw, column.gate_x, nmos, NMOS_Y + nmos["w"], channel.pmos_y)
 
 
 def row_rails(draw, width, vdd_y, pmos_y):
@@ -200,17 +252,18 @@ def row_rails(draw, width, vdd_y, pmos_y):
           on_grid(width - 2 * inset))
 
 
-def join_diffusions(draw, columns, groups, pmos_y, vdd_y):
+def join_diffusions(draw, channel):
     # diffusions to the rails
-    for column in columns:
+    pmos_y = channel.pmos_y
+    for column in channel.columns:
         for side, lane in column.lanes.items():
             if column.nets[("n", side)] == "vss":
                 vss_strap(draw, lane)
             if column.nets[("p", side)] == "vdd":
-                vdd_strap(draw, lane, pmos_y + column.devices["p"]["w"], vdd_y)
+                vdd_strap(draw, lane, pmos_y + column.devices["p"]["w"], channel.vdd_y)
 
     # abutting diffusions joined in their row
-    for group in groups:
+    for group in channel.groups:
         row = group["row"]
         base = NMOS_Y if row == "n" else pmos_y
         for (start, left), (end, right) in zip(group["lanes"], group["lanes"][1:]):
@@ -219,57 +272,70 @@ def join_diffusions(draw, columns, groups, pmos_y, vdd_y):
                      base + shorter - 0.05)
 
 
-def lane_risers(draw, terminals, track_y, pmos_y):
+def gate_riser(draw, column, y, x, pmos_y):
+    # A gate with one device reaches the track from its own row alone
+    nmos, pmos = column.devices["n"], column.devices["p"]
+    if pmos is None:
+        gate_line(draw, column.gate_x, nmos, NMOS_Y + nmos["w"], y + 0.15)
+    elif nmos is None:
+        gate_line(draw, column.gate_x, pmos, y - 0.15, pmos_y)
+    half = column.device["l"] / 2
+    draw.box("GatPoly", column.gate_x - half, y - 0.15, x + 0.15, y + 0.15)
+    draw.poly_contact(x, y)
+
+
+def lane_risers(draw, channel):
     # lanes up and down to the tracks
-    for terminal in terminals:
-        x, y, column = terminal["x"], track_y[terminal["net"]], terminal["column"]
+    for terminal in channel.terminals:
+        x, y, column = terminal["x"], channel.track_y[terminal["net"]], terminal["column"]
+        if terminal["kind"] == "e":
+            draw.stack(x, y, "Metal2", "Metal3")
+            continue
         if terminal["kind"] == "n":
             top = NMOS_Y + column.devices["n"]["w"]
             draw.box("Metal1", x - STRAP / 2, top - 0.1, x + STRAP / 2, y)
         elif terminal["kind"] == "p":
-            draw.box("Metal1", x - STRAP / 2, y, x + STRAP / 2, pmos_y + 0.1)
+            draw.box("Metal1", x - STRAP / 2, y, x + STRAP / 2, channel.pmos_y + 0.1)
         else:
-            half = column.devices["n"]["l"] / 2
-            draw.box("GatPoly", column.gate_x - half, y - 0.15, x + 0.15, y + 0.15)
-            draw.poly_contact(x, y)
+            gate_riser(draw, column, y, x, channel.pmos_y)
         draw.via1(x, y)
 
 
-def channel_metal(draw, terminals, track_y, spans):
+def channel_metal(draw, channel):
     # Pads of one net closer than M1.b are bridged, because a gap narrower
     # than M1.b fails even within a net.
-    for net, y in track_y.items():
-        xs = sorted({terminal["x"] for terminal in terminals if terminal["net"] == net})
+    for net, y in channel.track_y.items():
+        xs = sorted({terminal["x"] for terminal in channel.terminals
+                     if terminal["net"] == net and terminal["kind"] != "e"})
         for start, end in zip(xs, xs[1:]):
             if end - start < PAD + M1_SPACE:
                 draw.box("Metal1", start, y - PAD / 2, end, y + PAD / 2)
 
     # Metal2 tracks
-    for net, y in track_y.items():
-        low, high = spans[net]
+    for net, y in channel.track_y.items():
+        low, high = channel.spans[net]
         track(draw, y, low, high)
 
 
-def logic_cell(db, layout, name, table, sizes, ports):
-    columns = place_columns(name, table, sizes)
-    groups = diffusion_groups(columns)
-    routed = channel_nets(columns, groups, ports)
-    terminals, lower = access(groups, columns, routed)
-    spans = segments(terminals)
-    tracks, count = assign_tracks(name, spans, lower)
-    track_y, pmos_y, vdd_y, width = floorplan(columns, tracks, count)
+def draw_channel(draw, channel):
+    place_devices(draw, channel)
+    row_rails(draw, channel.width, channel.vdd_y, channel.pmos_y)
+    join_diffusions(draw, channel)
+    lane_risers(draw, channel)
+    channel_metal(draw, channel)
 
+
+def port_pins(draw, channel, ports):
+    rail_pins(draw, channel.width, channel.vdd_y)
+    for port in ports:
+        low, high = channel.spans[port]
+        track_pin(draw, port, channel.track_y[port], low, high)
+
+
+def logic_cell(db, layout, name, table, sizes, ports):
+    channel = route(name, table, sizes, ports)
     cell = layout.create_cell(name)
     draw = Canvas(db, layout, cell)
-    place_devices(draw, columns, pmos_y)
-    row_rails(draw, width, vdd_y, pmos_y)
-    join_diffusions(draw, columns, groups, pmos_y, vdd_y)
-    lane_risers(draw, terminals, track_y, pmos_y)
-    channel_metal(draw, terminals, track_y, spans)
-
-    # ports
-    rail_pins(draw, width, vdd_y)
-    for port in ports:
-        low, high = spans[port]
-        track_pin(draw, port, track_y[port], low, high)
+    draw_channel(draw, channel)
+    port_pins(draw, channel, ports)
     return cell

@@ -10,10 +10,12 @@ DESIGN      := designs/wakeup_40mhz.sized.toml
 SIGNOFF     := signoff/wakeup_clock.toml
 TEMPLATES   := $(wildcard titrate/templates/*.j2)
 STAGES      := ring_stage ring_stage_high
-CELLS       := $(STAGES) ring_nand_stage tap_buffer ring bias_core clock_gate wakeup_clock
+CELLS       := $(STAGES) ring_nand_stage tap_buffer nmos_bank pmos_bank ring bias_core clock_gate \
+               wakeup_clock
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS     := $(STAGES:%=build/gds/%.gds) build/gds/tap_buffer.gds build/gds/clock_gate.gds \
-               build/gds/bias_core.gds
+LAYOUTS     := $(STAGES:%=build/gds/%.gds) build/gds/ring_nand_stage.gds build/gds/tap_buffer.gds \
+               build/gds/clock_gate.gds build/gds/bias_core.gds build/gds/nmos_bank.gds \
+               build/gds/pmos_bank.gds build/gds/ring.gds
 
 .PHONY: all venv netlists layouts pictures controller build tables check size rules signoff test \
         clean
@@ -42,7 +44,8 @@ $(NETLISTS) &: $(DESIGN) $(TEMPLATES) titrate/netlist.py titrate/cli.py $(VENV)/
 
 layouts: $(LAYOUTS)
 
-$(LAYOUTS) &: $(DESIGN) $(wildcard titrate/layout/*.py titrate/layout/cells/*.py) titrate/netlist.py titrate/cli.py $(VENV)/.installed
+$(LAYOUTS) &: $(DESIGN) $(wildcard titrate/layout/*.py titrate/layout/cells/*.py) \
+              titrate/netlist.py titrate/cli.py $(VENV)/.installed
 	$(VENV)/bin/titrate layout $(DESIGN) build/gds
 
 pictures: $(LAYOUTS)
@@ -96,11 +99,11 @@ check: $(VENV)/.installed
 size: $(VENV)/.installed
 	$(VENV)/bin/titrate size $(TARGET)
 
-# The project's own layout rules, on the built GDS of the cells that they cover
-GUARDED := build/gds/bias_core.gds
-
+# The project's own layout rules, on the built GDS of the cells that they
+# cover: the bias core and the ring's column of banks and stages
 rules: layouts
-	$(PYTHON) -m titrate.rules guard-ring $(GUARDED)
+	$(PYTHON) -m titrate.rules guard-ring build/gds/bias_core.gds
+	$(PYTHON) -m titrate.rules guard-ring build/gds/ring.gds --cell ring_column
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

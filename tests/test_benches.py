@@ -250,8 +250,26 @@ def test_fault_patch_says_it_is_a_test_bug_and_applies(tmp_path):
     halved["units"] = units
     assert patched == clean, "the patch changes more than the starving nmos units"
     patched["sizing"]["ring_stage"]["starve_nmos"]["units"] = units // 2
-    stage = netlist.ring_stage(patched)
-    assert sum(line.startswith("xmns") for line in stage.splitlines()) == units // 2
+
+    # Each stage keeps half its units in the nmos bank, the reference units all of theirs
+    before = bank_devices(netlist.nmos_bank(clean))
+    after = bank_devices(netlist.nmos_bank(patched))
+    drains = [words[1] for words in after.values() if words[0].startswith("xmns")]
+    for stage in netlist.STAGES:
+        assert drains.count(f"nn{stage}") == units // 2, f"stage {stage}: {drains}"
+    assert len(drains) == len(netlist.STAGES) * units // 2
+    kept = {name: words for name, words in before.items() if not name.startswith("xmns")}
+    assert kept == {name: words for name, words in after.items()
+                    if not name.startswith("xmns")}
+    assert [name for name in kept if name.startswith(("xdn", "xmm"))]
+    assert netlist.ring_stage(patched) == netlist.ring_stage(clean)
+    assert netlist.pmos_bank(patched) == netlist.pmos_bank(clean)
+
+
+def bank_devices(text):
+    """Instance lines of a bank cell by instance name, split into words."""
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line.startswith("x")}
 
 
 # ----------------------------------------------------------------------------

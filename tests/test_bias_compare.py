@@ -11,6 +11,7 @@ import pytest
 from titrate import bias_compare, netlist
 from titrate.bias_compare import CompareError
 from titrate.bias_loop import EN_AT
+from titrate.kit import find_kit
 
 ROOT      = Path(__file__).resolve().parents[1]
 DESIGN    = ROOT / "designs" / "wakeup_40mhz.sized.toml"
@@ -340,7 +341,8 @@ def test_command_line_is_read():
 
 
 @pytest.mark.parametrize("option, value", [("--corners", "tt,,ff_hot"), ("--corners", "tt,"),
-                                           ("--workers", "0"), ("--workers", "two")])
+                                           ("--corners", "tt,tt"), ("--workers", "0"),
+                                           ("--workers", "two")])
 def test_bad_command_line_is_refused(option, value):
     with pytest.raises(SystemExit) as stopped:
         bias_compare.parser().parse_args(["a.spice", "b.spice", option, value])
@@ -356,6 +358,24 @@ def test_missing_netlist_stops_the_command(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Schematic at tt
 # ----------------------------------------------------------------------------
+
+# The extracted core will hold no reference devices once its layout is
+# redrawn, so both sides run beside the schematic banks of the bench's ring.
+@pytest.mark.parametrize("side", ["schematic", "trimmed"])
+def test_both_sides_run_beside_the_ring_banks(side):
+    text = netlist.bias_core(design()) if side == "schematic" else FLAT.read_text()
+    point = bias_compare.corner_points(["tt"], LIMITS)[0]
+    kit = find_kit()
+    decks = (bias_compare.startup_deck(text, point, kit, design(), probe=True),
+             bias_compare.step_deck(text, point, kit, design()))
+    for deck in decks:
+        lines = [line.split() for line in deck.splitlines() if line.startswith("x")]
+        instances = [words[-1] for words in lines]
+        assert (instances.count("ring"), instances.count("nmos_bank")) == (1, 1)
+        assert [words[0] for words in lines if words[0].startswith("xdn")] == ["xdn0", "xdn1"]
+    assert "let i_diode = @n.xring.xnb.xdn0.nsg13_lv_nmos[ids] + " \
+           "@n.xring.xnb.xdn1.nsg13_lv_nmos[ids]" in decks[0]
+
 
 @pytest.mark.ngspice
 def test_copy_diode_reads_the_diode_current(tmp_path):

@@ -330,6 +330,27 @@ def test_split_moves_only_the_copy_and_sink_drains():
     assert changed[1:-1] == [["xok1", "copy"], ["xok2", "sink"]]
 
 
+DECKS = (bias_loop.startup_deck, bias_loop.loop_deck, bias_loop.step_deck,
+         bias_loop.split_deck)
+
+
+# The bias core holds no reference devices, and the ring's banks hold them
+# once, so every bench has the diode, the mirror input and the pmos diode of
+# the design file once each.
+@pytest.mark.parametrize("build", DECKS, ids=[build.__name__ for build in DECKS])
+def test_bench_holds_the_reference_devices_once(build):
+    point = Point(tables.Corner("tt", "tt", 27.0), SUPPLY)
+    lines = [line.split() for line in build(design(), point, find_kit()).splitlines()
+             if line.startswith("x")]
+    instances = [words[-1] for words in lines]
+    assert (instances.count("ring"), instances.count("nmos_bank"),
+            instances.count("pmos_bank")) == (1, 1, 1)
+    bias = netlist.bias_sizes(design())
+    for prefix, device in (("xdn", "diode"), ("xmm", "mirror_nmos"), ("xdp", "mirror_pmos")):
+        found = [words for words in lines if words[0].startswith(prefix)]
+        assert len(found) == bias[device]["units"] == 2, prefix
+
+
 def test_variant_of_a_changed_core_is_refused():
     core = netlist.bias_core(design()).replace("xm2   pg    y     x", "xm2   pg    x     x")
     with pytest.raises(LoopError, match="bias_probe"):

@@ -8,9 +8,11 @@ import pytest
 
 from titrate import bias_study, netlist, tables
 from titrate.bias_study import Point, Row, StudyError
+from titrate.kit import find_kit
 
 ROOT       = Path(__file__).resolve().parents[1]
 DESIGN     = ROOT / "titrate" / "starting_sizes.toml"
+SIZED      = ROOT / "designs" / "wakeup_40mhz.sized.toml"
 STUDY      = ROOT / "designs" / "bias_study.toml"
 LIMITS     = ROOT / "signoff" / "wakeup_clock.limits.toml"
 CASES      = Path(__file__).resolve().parent / "cases"
@@ -76,10 +78,24 @@ def test_bad_study_file_fails(path, name, words):
 
 
 def test_candidate_missing_a_size_fails():
-    candidate = bias_study.load_candidate(CASES / "study_missing_size.toml", "ideal",
-                                          netlist.load_design(DESIGN))
-    with pytest.raises(StudyError, match="mirror_nmos"):
+    # The mirror sizes build the ring's banks, so the candidate is refused as
+    # it is loaded rather than when its template is rendered.
+    with pytest.raises(StudyError, match="candidate.ideal.mirror_nmos"):
+        bias_study.load_candidate(CASES / "study_missing_size.toml", "ideal",
+                                  netlist.load_design(DESIGN))
+
+
+def test_template_missing_a_size_fails():
+    candidate = bias_study.load_candidate(STUDY, "resistor", netlist.load_design(DESIGN))
+    del candidate.params["switch"]
+    with pytest.raises(StudyError, match="switch"):
         bias_study.bias_text(candidate)
+
+
+def test_reference_devices_off_the_ring_unit_are_refused():
+    # The ideal candidate's 0.625/1 diode against the 0.81/3 starving unit
+    with pytest.raises(StudyError, match="must share one nmos unit"):
+        bias_study.load_candidate(STUDY, "ideal", netlist.load_design(SIZED))
 
 
 def test_ring_keys_change_only_the_candidate():
@@ -87,6 +103,51 @@ def test_ring_keys_change_only_the_candidate():
     candidate = bias_study.load_candidate(STUDY, "ring_first_cut", design)
     assert candidate.design["sizing"]["ring_stage"]["inv_nmos"] == {"w": 0.5, "l": 0.13}
     assert design["sizing"]["ring_stage"]["inv_nmos"] == {"w": 1.0, "l": 0.4}
+
+
+@pytest.mark.parametrize("name", ["ring_first_cut", "summed_first_cut"])
+def test_reference_sizes_of_the_candidate_build_the_banks(name):
+    design = netlist.load_design(DESIGN)
+    candidate = bias_study.load_candidate(STUDY, name, design)
+    bias = candidate.design["sizing"]["bias"]
+    for device in bias_study.REFERENCE:
+        assert bias[device] == candidate.params[device]
+    assert bias["diode"] == {"w": 0.5, "l": 1.0, "units": 1}
+    assert design["sizing"]["bias"]["diode"] == {"w": 0.625, "l": 1.0, "units": 1}
+    assert "xdn0  vbn   vbn  vss  vss  sg13_lv_nmos  w=0.5u  l=1u" in \
+        netlist.nmos_bank(candidate.design)
+
+
+@pytest.mark.parametrize("name", ["ideal", "resistor", "summed"])
+def test_study_deck_holds_the_reference_devices_once(name):
+    candidate = bias_study.load_candidate(STUDY, name, netlist.load_design(DESIGN))
+    deck = bias_study.deck(candidate, tables.Corner("tt", "tt", 27.0), 1.2, find_kit())
+    lines = [line.split() for line in deck.splitlines() if line.startswith("x")]
+    assert [words[-1] for words in lines].count("nmos_bank") == 1
+    assert [words[-1] for words in lines].count("pmos_bank") == 1
+    for prefix in ("xdn", "xmm", "xdp"):
+        assert len([words for words in lines if words[0].startswith(prefix)]) == 1, prefix
+
+
+@pytest.mark.parametrize("path, units", [(DESIGN, 1), (SIZED, 2)])
+def test_headroom_probes_name_each_stage_in_the_banks(path, units):
+    design = netlist.load_design(path)
+    banks = {"xnb": netlist.nmos_bank(design), "xpb": netlist.pmos_bank(design)}
+    devices = bias_study.starving_devices(design)
+    assert list(devices) == [1, 2, 3, 4, 5]
+    for stage, paths in devices.items():
+        for path, node in zip(paths, ("nn", "np")):
+            ring, bank, device = path.split(".")
+            assert (ring, device[-1]) == ("xring", str((stage - 1) * units))
+            line = next(line.split() for line in banks[bank].splitlines()
+                        if line.startswith(device + " "))
+            assert line[1] == f"{node}{stage}"
+    probes = bias_study.probes(design=design)
+    assert probes[2:4] == [f"@n.xring.xnb.xmns{units}.nsg13_lv_nmos[vdss]",
+                           f"@n.xring.xpb.xmps{units}.nsg13_lv_pmos[vdss]"]
+    measures = "\n".join(bias_study.headroom_measures(1.2, design=design))
+    assert "find v(xring.nn3) at=t_fall3" in measures
+    assert "find v(xring.np3) at=t_rise3" in measures
 
 
 def test_bias_core_candidate_starts_from_the_design_file():

@@ -87,9 +87,12 @@ def test_macro_is_instanced_once_with_its_probes():
     assert text.count(".subckt wakeup_clock ") == 1
     assert [line.split()[0] for line in text.splitlines()
             if line.startswith("x") and line.endswith(" wakeup_clock")] == ["xdut"]
-    assert "@n.xdut.xring.xs5.xmps0.nsg13_lv_pmos[vdss]" in text
-    assert "find @n.xdut.xring.xs2.xmns0.nsg13_lv_nmos[vdss] at=t_fall2" in text
-    assert "find v(xdut.xring.xs3.nn)" in text
+
+    # Unit 0 of a stage in the banks, two units a stage in the sized design
+    assert "@n.xdut.xring.xpb.xmps8.nsg13_lv_pmos[vdss]" in text
+    assert "find @n.xdut.xring.xnb.xmns2.nsg13_lv_nmos[vdss] at=t_fall2" in text
+    assert "find v(xdut.xring.nn3)" in text
+    assert ".xs2.xmns" not in text and ".xs5.xmps" not in text
 
 
 def test_wiring_lumped_on_each_stage_output():

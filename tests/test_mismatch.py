@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from titrate import cli, mismatch, netlist, tables
+from titrate import cli, macro_bench, mismatch, netlist, tables
 from titrate.kit import find_kit
 from titrate.mismatch import MismatchError
 
@@ -18,6 +18,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases"
 LIMITS  = ROOT / tables.LIMITS
 PRESENT = CASES / "mismatch_present_40mhz.toml"
+SIZED   = ROOT / "designs" / "wakeup_40mhz.sized.toml"
 LIBRARIES = (mismatch.MOS_LIBRARY, mismatch.MOS_MODEL, mismatch.RES_LIBRARY,
              mismatch.CAP_LIBRARY)
 
@@ -429,47 +430,79 @@ def test_current_that_no_diode_carries_fails(present, tt_tables):
 # ----------------------------------------------------------------------------
 
 NETLIST = """\
-.subckt ring_stage in out vbn vbp rst vdd vss
-xmps0 np   vbp  vdd  vdd  sg13_lv_pmos  w=1.5u  l=1u  ng=1
-xmns0 nn   vbn  vss  vss  sg13_lv_nmos  w=0.5u  l=1u  ng=1
-xmns1 nn   vbn  vss  vss  sg13_lv_nmos  w=0.5u  l=1u  ng=1
+.subckt ring_stage in out np nn rst vdd vss
 xmni  out  in   nn   vss  sg13_lv_nmos  w=0.82u  l=0.4u  ng=1
 xct   out  vss  cap_cmim  w=1.2u  l=1.2u
 .ends ring_stage
+.subckt nmos_bank vbn vbp nn1 nn2 vss
+xdn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=0.5u  l=1u  ng=1
+xmns0 nn1  vbn  vss  vss  sg13_lv_nmos  w=0.5u  l=1u  ng=1
+xmns1 nn2  vbn  vss  vss  sg13_lv_nmos  w=0.5u  l=1u  ng=1
+xdum0 vss  vss  vss  vss  sg13_lv_nmos  w=0.5u  l=1u  ng=1
+.ends nmos_bank
+.subckt pmos_bank vbp np1 np2 vdd
+xmps0 np1  vbp  vdd  vdd  sg13_lv_pmos  w=1.5u  l=1u  ng=1
+.ends pmos_bank
 .subckt bias_core vbn vbp bias_en bias_ok vdd vss
 xmns0 a    b    vss  vss  sg13_lv_nmos  w=0.5u  l=1u  ng=1
 xrb   rt   vbn  vss  rppd  w=0.5u  l=522.3u
 .ends bias_core"""
 
 
+def drawn_names(text):
+    return [line.split()[0] for line in text.splitlines() if line.startswith("x")
+            and not line.endswith("mm_ok=0")]
+
+
 def test_confine_keeps_the_group_alone():
-    lines = mismatch.confine(NETLIST, "starving nmos").splitlines()
-    drawn = [line.split()[0] for line in lines if line.startswith("x")
-             and not line.endswith("mm_ok=0")]
-    assert drawn == ["xmns0", "xmns1"]
-    assert sum(line.endswith("mm_ok=0") for line in lines) == 5
+    text = mismatch.confine(NETLIST, "starving nmos")
+    assert drawn_names(text) == ["xmns0", "xmns1"]
+    assert sum(line.endswith("mm_ok=0") for line in text.splitlines()) == 7
 
 
+# The bank's dummy belongs to no group, and a unit name in another cell
+# belongs to none either
 def test_confine_others_leaves_every_group_off():
-    lines = mismatch.confine(NETLIST, mismatch.OTHERS).splitlines()
-    drawn = [line.split()[0] for line in lines if line.startswith("x")
-             and not line.endswith("mm_ok=0")]
-    assert drawn == ["xmns0"]
+    assert drawn_names(mismatch.confine(NETLIST, mismatch.OTHERS)) == ["xdum0", "xmns0"]
 
 
+# The reference diode shares the starving units' gate in the bank, and keeps
+# it. Each stage's units take their own source.
 def test_shift_gates_of_the_group_alone():
     lines = mismatch.shift_gates(NETLIST, "starving nmos", 0.002).splitlines()
     assert [line.split()[2] for line in lines if line.startswith("xmns")] == \
-        ["vbn_n_shifted", "vbn_n_shifted", "b"]
-    assert lines.index("vshift_vbn_n  vbn_n_shifted  vbn  0.002") == \
-        lines.index(".ends ring_stage") - 1
-    assert sum(line.startswith("vshift") for line in lines) == 1
+        ["vbn_n_nn1_shifted", "vbn_n_nn2_shifted", "b"]
+    assert next(line for line in lines if line.startswith("xdn0")).split()[2] == "vbn"
+    end = lines.index(".ends nmos_bank")
+    assert lines[end - 2:end] == ["vshift_vbn_n_nn1  vbn_n_nn1_shifted  vbn  0.002",
+                                  "vshift_vbn_n_nn2  vbn_n_nn2_shifted  vbn  0.002"]
+    assert sum(line.startswith("vshift") for line in lines) == 2
 
 
 def test_shift_gates_drives_a_pmos_gate_down():
     lines = mismatch.shift_gates(NETLIST, "starving pmos", 0.002).splitlines()
-    assert "vshift_vbp_p  vbp_p_shifted  vbp  -0.002" in lines
-    assert lines[1].split()[2] == "vbp_p_shifted"
+    assert "vshift_vbp_p_np1  vbp_p_np1_shifted  vbp  -0.002" in lines
+    assert next(line for line in lines if line.startswith("xmps0")).split()[2] == \
+        "vbp_p_np1_shifted"
+
+
+# One source a stage in the bank, whatever its units, and one an inverter cell
+@pytest.mark.parametrize("group, cells", [
+    ("starving nmos", {"nmos_bank": 5}),
+    ("starving pmos", {"pmos_bank": 5}),
+    ("inverter nmos", {name: 1 for name in mismatch.RING_CELLS}),
+])
+def test_shift_gates_of_the_sized_macro(group, cells):
+    corner = next(entry for entry in tables.corners(LIMITS) if entry.name == "tt")
+    text = mismatch.deck(netlist.load_design(SIZED), corner, 1.2, find_kit(),
+                         shift=((group, 0.002),))
+    found, cell = {}, None
+    for line in text.splitlines():
+        if line.startswith(".subckt "):
+            cell = line.split()[1]
+        elif line.startswith("vshift"):
+            found[cell] = found.get(cell, 0) + 1
+    assert found == cells
 
 
 def test_shift_gates_of_a_capacitor_fails():
@@ -480,7 +513,8 @@ def test_shift_gates_of_a_capacitor_fails():
 def test_scale_widths_of_the_group_alone():
     lines = mismatch.scale_widths(NETLIST, "starving nmos", 1.02).splitlines()
     widths = [word for line in lines for word in line.split() if word.startswith("w=")]
-    assert widths == ["w=1.5u", "w=0.51u", "w=0.51u", "w=0.82u", "w=1.2u", "w=0.5u", "w=0.5u"]
+    assert widths == ["w=0.82u", "w=1.2u", "w=0.5u", "w=0.51u", "w=0.51u", "w=0.5u",
+                      "w=1.5u", "w=0.5u", "w=0.5u"]
 
 
 @pytest.mark.parametrize("group, message", [
@@ -494,8 +528,42 @@ def test_group_that_matches_nothing_fails(group, message):
 
 def test_continued_instance_fails():
     text = NETLIST.replace("w=1.5u  l=1u  ng=1", "w=1.5u\n+ l=1u  ng=1")
-    with pytest.raises(MismatchError, match=r"xmps0 of ring_stage continues on a \+ line"):
+    with pytest.raises(MismatchError, match=r"xmps0 of pmos_bank continues on a \+ line"):
         mismatch.confine(text, "starving nmos")
+
+
+def macro_devices(path):
+    design = netlist.load_design(path)
+    text = macro_bench.macro_text(design, macro_bench.wiring_of(design),
+                                  macro_bench.route_of(design))
+    return design, mismatch.instance_lines(text)
+
+
+# The reference and starving units of the sized macro are bank units, one
+# line a unit, and the stage devices sit once in each stage cell
+@pytest.mark.parametrize("group, cells, section, device, stages", [
+    ("reference diode",   ("nmos_bank",), "bias", "diode", 1),
+    ("nmos mirror input", ("nmos_bank",), "bias", "mirror_nmos", 1),
+    ("pmos diode",        ("pmos_bank",), "bias", "mirror_pmos", 1),
+    ("starving nmos",     ("nmos_bank",), "ring_stage", "starve_nmos", 5),
+    ("starving pmos",     ("pmos_bank",), "ring_stage", "starve_pmos", 5),
+    ("timing capacitors", mismatch.RING_CELLS, None, None, 3),
+    ("inverter nmos",     mismatch.RING_CELLS, None, None, 3),
+])
+def test_groups_of_the_sized_macro(group, cells, section, device, stages):
+    design, found = macro_devices(SIZED)
+    members = [(cell, name) for _, cell, name in found if mismatch.belongs(cell, name, group)]
+    units = 1 if section is None else design["sizing"][section][device]["units"]
+    assert sorted({cell for cell, _ in members}) == sorted(cells)
+    assert len(members) == units * stages
+
+
+def test_bank_dummies_are_other_devices():
+    _, found = macro_devices(SIZED)
+    dummies = [(cell, name) for _, cell, name in found if name.startswith("xdum")]
+    assert dummies == [("nmos_bank", "xdum0"), ("nmos_bank", "xdum1"),
+                       ("pmos_bank", "xdum0"), ("pmos_bank", "xdum1")]
+    assert all(mismatch.belongs(cell, name, mismatch.OTHERS) for cell, name in dummies)
 
 
 def test_deck_draws_from_its_seed_alone(present):

@@ -15,11 +15,17 @@ ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "titrate" / "starting_sizes.toml"
 CASES  = Path(__file__).resolve().parent / "cases"
 FAULTS = Path(__file__).resolve().parent / "faults"
-PORTS  = "in out vbn vbp rst vdd vss"
+PORTS  = "in out np nn rst vdd vss"
+STAGES = 5
 
-# Unit devices of each cell, by instance prefix and key of the design file
-STAGE_UNITS = {"xmns": "starve_nmos", "xmps": "starve_pmos"}
-BIAS_UNITS  = {"xdn": "diode", "xmm": "mirror_nmos", "xdp": "mirror_pmos"}
+# Unit devices of each bank, by instance prefix and section and key of the
+# design file
+BANK_UNITS = {
+    "nmos_bank": {"xdn": ("bias", "diode"), "xmm": ("bias", "mirror_nmos"),
+                  "xmns": ("ring_stage", "starve_nmos")},
+    "pmos_bank": {"xdp": ("bias", "mirror_pmos"), "xmps": ("ring_stage", "starve_pmos")},
+}
+STAGE_PREFIXES = ("xmns", "xmps")
 
 
 def devices(text):
@@ -62,15 +68,24 @@ def test_reset_low_holds_np_at_vss():
 def test_reset_high_has_no_hold():
     found = devices(netlist.ring_stage(netlist.load_design(DESIGN), "high"))
     assert "xmh" not in found
-    assert sorted(found) == ["xct", "xmni", "xmns0", "xmpi", "xmps0", "xmr"]
+    assert sorted(found) == ["xct", "xmni", "xmpi", "xmr"]
+
+
+def test_stage_inverter_runs_between_its_internal_nodes():
+    for text in (netlist.ring_stage(netlist.load_design(DESIGN), "low"),
+                 netlist.ring_nand_stage(netlist.load_design(DESIGN))):
+        found = devices(text)
+        assert found["xmpi"][1:5] == ["out", "in", "np", "vdd"]
+        assert found["xmni"][3:5] == ["nn", "vss"]
+        assert not any(name.startswith(STAGE_PREFIXES) for name in found)
 
 
 def test_sizes_follow_design():
     design = netlist.load_design(DESIGN)
     found = devices(netlist.ring_stage(design, "low"))
     sizes = design["sizing"]["ring_stage"]
-    assert f"w={sizes['starve_nmos']['w']:g}u" in found["xmns0"]
-    assert f"l={sizes['starve_pmos']['l']:g}u" in found["xmps0"]
+    assert f"w={sizes['inv_nmos']['w']:g}u" in found["xmni"]
+    assert f"l={sizes['inv_pmos']['l']:g}u" in found["xmpi"]
     assert found["xct"][1:4] == ["out", "vss", "cap_cmim"]
     assert f"w={sizes['timing_cap']['w']:g}u" in found["xct"]
 
@@ -79,8 +94,8 @@ def test_build_writes_every_cell(tmp_path):
     written = netlist.build(DESIGN, tmp_path)
     assert sorted(path.name for path in written) == sorted(
         f"{name}.spice" for name in
-        ("ring_stage", "ring_stage_high", "ring_nand_stage", "tap_buffer", "ring",
-         "bias_core", "clock_gate", "wakeup_clock"))
+        ("ring_stage", "ring_stage_high", "ring_nand_stage", "tap_buffer", "nmos_bank",
+         "pmos_bank", "ring", "bias_core", "clock_gate", "wakeup_clock"))
 
 
 def test_macro_holds_every_cell_it_instantiates(tmp_path):
@@ -121,39 +136,72 @@ def unit_lines(text, prefixes):
     return lines
 
 
+def bank_prefixes(cell):
+    return tuple(BANK_UNITS[cell])
+
+
 @pytest.mark.parametrize("stage, bias", [(1, 1), (2, 3), (3, 2)])
 def test_units_are_repeated_instances(stage, bias):
     design = with_units(stage, bias)
     texts = netlist.cells(design)
-    for cell in ("ring_stage", "ring_stage_high", "ring_nand_stage"):
+    for cell, units in BANK_UNITS.items():
         found = devices(texts[cell])
-        for prefix, key in STAGE_UNITS.items():
+        for prefix, (section, key) in units.items():
+            count = stage * STAGES if section == "ring_stage" else bias
             names = units_of(found, prefix)
-            assert names == [f"{prefix}{unit}" for unit in range(stage)], cell
-            assert len({tuple(found[name][1:]) for name in names}) == 1, cell
-            entry = design["sizing"]["ring_stage"][key]
+            assert names == sorted(f"{prefix}{unit}" for unit in range(count)), cell
+            entry = design["sizing"][section][key]
             assert f"w={entry['w']:g}u" in found[names[0]]
             assert f"l={entry['l']:g}u" in found[names[0]]
-    found = devices(texts["bias_core"])
-    for prefix in BIAS_UNITS:
-        names = units_of(found, prefix)
-        assert names == [f"{prefix}{unit}" for unit in range(bias)]
-        assert len({tuple(found[name][1:]) for name in names}) == 1
+        assert units_of(found, "xdum") == ["xdum0", "xdum1"]
     assert not any("m=" in word for text in texts.values()
                    for line in text.splitlines() if line.startswith("x")
                    for word in line.split())
 
 
+@pytest.mark.parametrize("cell, prefix, rail", [("nmos_bank", "xmns", "nn"),
+                                                ("pmos_bank", "xmps", "np")])
+def test_each_stage_takes_its_own_units(cell, prefix, rail):
+    found = devices(netlist.cells(with_units(3, 2))[cell])
+    drains = [found[f"{prefix}{unit}"][1] for unit in range(3 * STAGES)]
+    assert drains == [f"{rail}{stage}" for stage in range(1, STAGES + 1) for _ in range(3)]
+
+
+def test_bank_dummies_sit_on_the_off_rail():
+    texts = netlist.cells(with_units())
+    for cell, rail in (("nmos_bank", "vss"), ("pmos_bank", "vdd")):
+        found = devices(texts[cell])
+        for name in ("xdum0", "xdum1"):
+            assert found[name][1:5] == [rail] * 4, cell
+
+
+def test_reference_devices_left_the_bias_core():
+    found = devices(netlist.cells(with_units())["bias_core"])
+    assert not any(name.startswith(("xdn", "xmm", "xdp")) for name in found)
+
+
+def test_ring_joins_stages_to_their_bank_units():
+    found = devices(netlist.cells(with_units())["ring"])
+    assert found["xnb"][1:] == ["vbn", "vbp", "nn1", "nn2", "nn3", "nn4", "nn5", "vss",
+                                "nmos_bank"]
+    assert found["xpb"][1:] == ["vbp", "np1", "np2", "np3", "np4", "np5", "vdd", "pmos_bank"]
+    for stage in range(2, STAGES + 1):
+        assert found[f"xs{stage}"][3:5] == [f"np{stage}", f"nn{stage}"]
+    assert found["xs1"][5:7] == ["np1", "nn1"]
+
+
 def test_units_change_only_the_unit_devices():
     single, double = netlist.cells(with_units(1, 1)), netlist.cells(with_units(2, 2))
-    for cell, prefixes in (("ring_stage", STAGE_UNITS), ("ring_nand_stage", STAGE_UNITS),
-                           ("bias_core", BIAS_UNITS)):
-        assert unit_lines(double[cell], prefixes) == [
-            line for line in unit_lines(single[cell], prefixes) for _ in range(2)]
+    for cell in BANK_UNITS:
+        prefixes = bank_prefixes(cell)
+        doubled = [line for line in unit_lines(single[cell], prefixes) for _ in range(2)]
+        assert sorted(unit_lines(double[cell], prefixes)) == sorted(doubled)
         rest = [[line for line in text.splitlines() if line not in unit_lines(text, prefixes)
                  and not any(line.startswith(prefix) for prefix in prefixes)]
                 for text in (single[cell], double[cell])]
         assert rest[0] == rest[1]
+    for cell in ("ring_stage", "ring_nand_stage", "bias_core"):
+        assert single[cell] == double[cell]
 
 
 def bad_units(section, device, value):
@@ -178,7 +226,8 @@ def test_bad_units_are_refused_by_name(section, device, value):
 
 def test_one_unit_is_the_least_taken():
     design = bad_units("ring_stage", "starve_nmos", 1)
-    assert units_of(devices(netlist.ring_stage(design)), "xmns") == ["xmns0"]
+    found = devices(netlist.nmos_bank(design))
+    assert units_of(found, "xmns") == sorted(f"xmns{unit}" for unit in range(STAGES))
 
 
 @pytest.mark.parametrize("section, device", [("ring_stage", "inv_nmos"), ("bias", "ok_sink")])

@@ -145,7 +145,8 @@ def ac_gain(design, supply, folder):
     starve_n, starve_p = sizes["starve_nmos"], sizes["starve_pmos"]
 
     # The inductor closes the loop at DC only, so input equals output and the
-    # capacitor drives the input at 10 Hz.
+    # capacitor drives the input at 10 Hz. The stage's starving units, which
+    # the ring's mirror banks hold, sit beside it.
     deck = "\n".join([
         "* ring stage gain at its switching point",
         *kit.corner_lines("tt"),
@@ -156,7 +157,11 @@ def ac_gain(design, supply, folder):
         f"xdn  vbn  vbn  0  0  sg13_lv_nmos  w={starve_n['w']}u  l={starve_n['l']}u  ng=1",
         f"ibp  vbp  0  {current / starve_p['units']}u",
         f"xdp  vbp  vbp  vdd  vdd  sg13_lv_pmos  w={starve_p['w']}u  l={starve_p['l']}u  ng=1",
-        "xdut in  out  vbn  vbp  0  vdd  0  ring_stage",
+        "xdut in  out  np  nn  0  vdd  0  ring_stage",
+        *(f"xmps{unit} np  vbp  vdd  vdd  sg13_lv_pmos  w={starve_p['w']}u  l={starve_p['l']}u  "
+          f"ng=1" for unit in range(starve_p["units"])),
+        *(f"xmns{unit} nn  vbn  0  0  sg13_lv_nmos  w={starve_n['w']}u  l={starve_n['l']}u  "
+          f"ng=1" for unit in range(starve_n["units"])),
         "lfb  out  in  1e9",
         "cin  in  drive  1",
         "vac  drive  0  0  ac 1",

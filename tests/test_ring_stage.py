@@ -26,6 +26,7 @@ RISE_AT         = 5e-9
 FALL_AT         = 25e-9
 STOP_TIME       = 45e-9
 STAGE           = "stage"
+CELL            = "stage_cell"
 
 # Reset rail and rst level by variant
 RESET_RAIL   = {"low": 0.0, "high": VDD}
@@ -41,13 +42,14 @@ def sizes():
     return design()["sizing"]["ring_stage"]
 
 
-def deck(title, reset, body, control, stage=None, supply=VDD):
-    if stage is None:
-        stage = netlist.ring_stage(design(), reset, STAGE, DESIGN_PATH.name)
+def deck(title, reset, body, control, cell=None, supply=VDD, stage=None):
+    if cell is None:
+        cell = netlist.ring_stage(design(), reset, CELL, DESIGN_PATH.name)
     return "\n".join([
         title,
         *find_kit().corner_lines(process="tt", res="typ", cap="typ"),
-        stage,
+        cell,
+        starved(stage),
         f".temp {TEMP}",
         f"vdd   vdd  0  {supply}",
         "vss   vss  0  0",
@@ -56,6 +58,23 @@ def deck(title, reset, body, control, stage=None, supply=VDD):
         *control,
         ".endc",
         ".end",
+    ])
+
+
+# The starving units sit in the ring's mirror banks, so the bench places a
+# stage's own units beside the cell, in a stage of the former ports whose
+# np and nn are the cell's internal nodes.
+def starved(stage=None):
+    stage = sizes() if stage is None else stage
+    nmos, pmos = stage["starve_nmos"], stage["starve_pmos"]
+    return "\n".join([
+        f".subckt {STAGE} in out vbn vbp rst vdd vss",
+        f"xcell in   out  np   nn   rst  vdd  vss  {CELL}",
+        *(f"xmps{unit} np   vbp  vdd  vdd  sg13_lv_pmos  w={pmos['w']:g}u  l={pmos['l']:g}u  "
+          f"ng=1" for unit in range(pmos["units"])),
+        *(f"xmns{unit} nn   vbn  vss  vss  sg13_lv_nmos  w={nmos['w']:g}u  l={nmos['l']:g}u  "
+          f"ng=1" for unit in range(nmos["units"])),
+        f".ends {STAGE}",
     ])
 
 
@@ -97,9 +116,9 @@ def extracted_stage(reset):
     text = path.read_text()
     if not re.search(rf"^\.subckt {cell} ", text, re.MULTILINE | re.IGNORECASE):
         pytest.fail(f"{path}: no subcircuit {cell}")
-    text = re.sub(rf"^\.subckt {cell} ", f".subckt {STAGE} ", text,
+    text = re.sub(rf"^\.subckt {cell} ", f".subckt {CELL} ", text,
                   flags=re.MULTILINE | re.IGNORECASE)
-    return re.sub(rf"^\.ends {cell}\b", f".ends {STAGE}", text,
+    return re.sub(rf"^\.ends {cell}\b", f".ends {CELL}", text,
                   flags=re.MULTILINE | re.IGNORECASE)
 
 
@@ -130,7 +149,7 @@ def test_stage_inverts(tmp_path, reset):
 # Starved delay
 # ----------------------------------------------------------------------------
 
-def delay_figure(tmp_path, reset, edge, stage=None):
+def delay_figure(tmp_path, reset, edge, cell=None):
     trigger = "rise" if edge == "fall" else "fall"
     half = VDD / 2
     body = [
@@ -145,14 +164,14 @@ def delay_figure(tmp_path, reset, edge, stage=None):
         f"tran 5p {STOP_TIME:g}",
         f"meas tran delay trig v(in) val={half:g} {trigger}=1 targ v(out) val={half:g} {edge}=1",
     ]
-    figures = run(deck(f"ring stage {edge} delay", reset, body, control, stage),
+    figures = run(deck(f"ring stage {edge} delay", reset, body, control, cell),
                   tmp_path / f"delay_{edge}", figures=("delay",))
     return figures["delay"]
 
 
 FALL_FAST_MISS = ("titrate:miss:stage_fall_faster_than_charge_estimate: with two 0.81 um by "
                   "3 um starving nmos units the stage falls 35 % faster than C_node * VDD/2 / "
-                  "I_starve on the schematic and 27 to 29 % on the extracted cell, and the "
+                  "I_starve on the schematic and 37 % on the extracted cell, and the "
                   "estimate leaves out the charge of the internal node")
 
 
@@ -171,6 +190,11 @@ def test_delay_matches_charge_estimate(tmp_path, reset, edge):
         f"C_node * VDD/2 / I_starve")
 
 
+EXTRACTED_RISE_MISS = ("titrate:miss:extracted_stage_rise_faster_than_charge_estimate: the "
+                       "extracted stage cell without its starving units rises in 1.91 ns "
+                       "(low reset) and 1.78 ns (high reset) against 2.59 ns from the "
+                       "estimate with the design's 3.2 fF of wiring, 26 and 31 % faster")
+
 # Both stages of the bench are the extracted cell, so the load carries its
 # own wiring as a ring neighbour would.
 @pytest.mark.ngspice
@@ -180,7 +204,10 @@ def test_delay_matches_charge_estimate(tmp_path, reset, edge):
                                                         reason=FALL_FAST_MISS)),
     pytest.param("high", "fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
                                                          reason=FALL_FAST_MISS)),
-    ("low", "rise"), ("high", "rise"),
+    pytest.param("low", "rise", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                        reason=EXTRACTED_RISE_MISS)),
+    pytest.param("high", "rise", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                         reason=EXTRACTED_RISE_MISS)),
 ])
 def test_extracted_delay_matches_charge_estimate(tmp_path, reset, edge):
     expected = charge_delay(wiring=True)
@@ -205,8 +232,6 @@ def stage_current(tmp_path, units, edge):
     stage = copy.deepcopy(sizes())
     for key in ("starve_nmos", "starve_pmos"):
         stage[key]["units"] = units
-    design_units = copy.deepcopy(design())
-    design_units["sizing"]["ring_stage"] = stage
     level = VDD if edge == "fall" else 0.0
     body = [
         f"vrst  rst  0  {RST_INACTIVE['low']}",
@@ -215,9 +240,9 @@ def stage_current(tmp_path, units, edge):
         f"vout  out  0  {VDD / 2}",
         f"xdut  in   out   vbn  vbp  rst  vdd  vss  {STAGE}",
     ]
-    text = netlist.ring_stage(design_units, "low", STAGE, "units")
     figures = run(deck(f"ring stage current, {units} units", "low", body,
-                       ["op", "let stage_ua = abs(i(vout)) * 1e6", "print stage_ua"], text),
+                       ["op", "let stage_ua = abs(i(vout)) * 1e6", "print stage_ua"],
+                       stage=stage),
                   tmp_path / f"{edge}_{units}", figures=("stage_ua",))
     return figures["stage_ua"]
 

@@ -184,6 +184,21 @@ def test_resistor_and_mim_inside_pass(tmp_path, kind, layer):
     assert judge(tmp_path, case) == []
 
 
+# A capacitor over a cell's own tap strip inside the ring, as a ring stage
+# draws its timing capacitor over its vss rail
+@pytest.mark.parametrize("left, verdict", [
+    (3.0, []),
+    (0.3, ["MIM at (1.650, 4.000) um: not enclosed, reaches 0.200 um past the inner edge of "
+           "the nearest closed ring"]),
+])
+def test_mim_over_a_tap_strip_inside_the_ring(tmp_path, left, verdict):
+    case = ring(Case())
+    for name in ("Activ", "pSD", "Metal1"):
+        case.box(name, 2.0, 3.5, 8.0, 4.3)
+    case.box("MIM", left, 3.0, left + 2.7, 5.0)
+    assert lines(judge(tmp_path, case)) == verdict
+
+
 @pytest.mark.parametrize("kind, layer", [("resistor", "PolyRes"), ("MIM", "MIM")])
 def test_resistor_and_mim_outside_fail(tmp_path, kind, layer):
     case = standard()

@@ -839,6 +839,17 @@ def test_committed_sensitivities_match_a_fresh_measurement(built, tmp_path):
 # Stage delay against ngspice
 # ----------------------------------------------------------------------------
 
+def starving_units(stage, names):
+    """Each named stage's starving units on its np_NAME and nn_NAME, as the banks hold them."""
+    nmos, pmos = stage["starve_nmos"], stage["starve_pmos"]
+    return [
+        *(f"xmps_{name}{unit}  np_{name}  vbp  vdd  vdd  sg13_lv_pmos  w={pmos['w']:g}u "
+          f"l={pmos['l']:g}u  ng=1" for name in names for unit in range(pmos["units"])),
+        *(f"xmns_{name}{unit}  nn_{name}  vbn  vss  vss  sg13_lv_nmos  w={nmos['w']:g}u "
+          f"l={nmos['l']:g}u  ng=1" for name in names for unit in range(nmos["units"])),
+    ]
+
+
 def chain_deck(design, supply):
     # A driver stage gives the device under test a ring-like input edge, and
     # a load stage gives it the next stage's gate. The reset devices are held
@@ -862,9 +873,10 @@ def chain_deck(design, supply):
         *(f"xmbp{unit}  vbp  vbp  vdd  vdd  sg13_lv_pmos  w={pmos['w']:g}u l={pmos['l']:g}u  ng=1"
           for unit in range(pmos["units"])),
         f"vin   in   0  pwl(0 0 20n 0 20.1n {supply:g} 60n {supply:g} 60.1n 0)",
-        "xa    in   a    vbn  vbp  vdd  vdd  vss  stage_high",
-        "xb    a    b    vbn  vbp  vss  vdd  vss  stage_low",
-        "xc    b    c    vbn  vbp  vdd  vdd  vss  stage_high",
+        "xa    in   a    np_a  nn_a  vdd  vdd  vss  stage_high",
+        "xb    a    b    np_b  nn_b  vss  vdd  vss  stage_low",
+        "xc    b    c    np_c  nn_c  vdd  vdd  vss  stage_high",
+        *starving_units(stage, "abc"),
         ".control",
         "tran 10p 100n",
         f"meas tran a_fall when v(a)={supply / 2:g} fall=1",
@@ -957,6 +969,32 @@ def test_stage_cell_without_its_end_fails():
     cells["ring_stage_high"] = ".subckt ring_stage_high a b\n"
     with pytest.raises(stage_tables.StageError, match="ring_stage_high cell has no line"):
         stage_tables.with_internal(cells, 3e-15)
+
+
+# The ring's banks hold the reference diode and the nmos-to-pmos mirror, so
+# the fixed source of the stage tables must add none of its own, and every
+# stage cell reaches its starving units through np and nn
+@pytest.mark.parametrize("plan", stage_tables.PLANS)
+def test_stage_table_ring_holds_one_reference(plan):
+    corner = next(entry for entry in tables.corners(LIMITS) if entry.name == "tt")
+    candidate = stage_tables.fixed_candidate(sizer.starting_sizes(), 5.0, stage_tables.WIDTH,
+                                             stage_tables.PLATES[0], plan)
+    text = stage_tables.ring_deck(candidate, corner, 1.2, find_kit(),
+                                  stage_tables.timing(5.0, stage_tables.PLATES[0]),
+                                  stage_tables.INTERNAL)
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    sizes = candidate.design["sizing"]
+    for prefix, section, device, count in (("xdn", "bias", "diode", 1),
+                                           ("xmm", "bias", "mirror_nmos", 1),
+                                           ("xdp", "bias", "mirror_pmos", 1),
+                                           ("xmns", "ring_stage", "starve_nmos", 5),
+                                           ("xmps", "ring_stage", "starve_pmos", 5)):
+        found = [name for name in names if re.fullmatch(rf"{prefix}\d+", name)]
+        assert len(found) == count * sizes[section][device]["units"], prefix
+    assert sum(line.split()[:1] == ["iref"] for line in text.splitlines()) == 1
+    for name in stage_tables.STAGES:
+        cell = text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+        assert "cin  nn  vss  3f" in cell and " np nn " in cell.splitlines()[0]
 
 
 PLAN = stage_tables.PLANS[0]

@@ -28,7 +28,8 @@ POINTS  = [(process, supply) for process in CORNERS for supply in SUPPLIES]
 
 # Instances of each cell in the sleep netlist
 USES = {"bias_core": 1, "ring": 1, "ring_nand_stage": 1, "ring_stage": 2,
-        "ring_stage_high": 2, "tap_buffer": 1, "clock_gate": 1}
+        "ring_stage_high": 2, "tap_buffer": 1, "nmos_bank": 1, "pmos_bank": 1,
+        "clock_gate": 1}
 
 
 @pytest.fixture(scope="module")
@@ -379,7 +380,7 @@ def test_every_device_is_placed(texts):
     assert len(devices) == sum(USES[cell] * lines[cell] for cell in USES)
     assert {"xbias.xm2", "xbias.xrb", "xring.xs1.xct", "xring.xtap.xmn5",
             "xgate.xmn2", "xgate.xmp11"} <= names
-    assert nets["xring.xs2.np"].level == "vss"
+    assert nets["xring.np2"].level == "vss"
     assert nets["xring.n2"].level == "vss"
     assert (nets["xgate.a2"].level, nets["xgate.b2"].level) == ("vdd", "vss")
     assert (nets["gate_open"].level, nets["clk_out"].level) == ("vss", "vss")
@@ -400,16 +401,18 @@ def test_every_unit_is_a_device_with_the_same_levels(texts, stage, bias):
     devices, _ = devices_of(netlist.cells(units_design(stage, bias)))
     assert len(devices) == len(single) + 5 * 2 * (stage - 1) + 3 * (bias - 1)
     found = {device.name: device for device in devices}
-    groups = [[f"xring.xs{number}.{prefix}{unit}" for unit in range(stage)]
-              for number in range(1, 6) for prefix in ("xmns", "xmps")]
-    groups += [[f"xbias.{prefix}{unit}" for unit in range(bias)]
-               for prefix in ("xdn", "xmm", "xdp")]
+    groups = [[f"xring.{bank}.{prefix}{(number - 1) * stage + unit}" for unit in range(stage)]
+              for number in range(1, 6) for bank, prefix in (("xnb", "xmns"), ("xpb", "xmps"))]
+    groups += [[f"xring.{bank}.{prefix}{unit}" for unit in range(bias)]
+               for bank, prefix in (("xnb", "xdn"), ("xnb", "xmm"), ("xpb", "xdp"))]
     for names in groups:
         assert {(found[name].nets, found[name].levels, found[name].params)
                 for name in names} == {(found[names[0]].nets, found[names[0]].levels,
                                         found[names[0]].params)}
-    assert found["xring.xs3.xmns1"].levels == ("vss", "vss", "vss", "vss")
-    assert found["xbias.xdp2" if bias == 3 else "xbias.xdp1"].levels == \
+    assert found[f"xring.xnb.xmns{2 * stage + 1}"].nets == \
+        ("xring.nn3", "vbn", "vss", "vss")
+    assert found[f"xring.xnb.xmns{2 * stage + 1}"].levels == ("vss", "vss", "vss", "vss")
+    assert found["xring.xpb.xdp2" if bias == 3 else "xring.xpb.xdp1"].levels == \
         ("vdd", "vdd", "vdd", "vdd")
 
 
@@ -433,7 +436,9 @@ def test_ports_take_the_level_of_their_net(texts):
     found = {device.name: device for device in devices}
     assert found["xring.xs2.xmr"].nets == ("xring.n2", "xring.ring_en_b", "vss", "vss")
     assert found["xring.xs2.xmr"].levels == ("vss", "vdd", "vss", "vss")
-    assert found["xring.xs1.xmps0"].levels == ("vdd", "vdd", "vdd", "vdd")
+    assert found["xring.xpb.xmps0"].nets == ("xring.np1", "vbp", "vdd", "vdd")
+    assert found["xring.xpb.xmps0"].levels == ("vdd", "vdd", "vdd", "vdd")
+    assert found["xring.xs2.xmh"].nets[0] == "xring.np2"
     assert found["xgate.xmn3"].nets == ("xgate.open_b", "xgate.clk_b", "xgate.a2", "vss")
     assert found["xgate.xmn3"].levels == ("vdd", "vdd", "vdd", "vss")
     assert found["xgate.xmn2"].levels == ("vdd", "vss", "vss", "vss")
@@ -443,7 +448,7 @@ def test_ports_take_the_level_of_their_net(texts):
 # The missing-net cases are cut from the live states file, so a template
 # change that renames other nets leaves the case about the one net it drops.
 @pytest.mark.parametrize("cell, net, words", [
-    ("ring_stage", "nn",        "net nn of cell ring_stage"),
+    ("ring",       "nn3",       "net nn3 of cell ring"),
     ("clock_gate", "a2",        "net a2 of cell clock_gate"),
     ("top",        "gate_open", "net gate_open of cell top"),
 ])

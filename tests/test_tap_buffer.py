@@ -17,19 +17,13 @@ RAIL   = 0.05
 
 def deck(current_ua):
     design = sizer.load_sized(SIZED)
-    stage = design["sizing"]["ring_stage"]
-    starve_n, starve_p = stage["starve_nmos"], stage["starve_pmos"]
+    starve_n = design["sizing"]["ring_stage"]["starve_nmos"]
+    diode = design["sizing"]["bias"]["diode"]
     cells = netlist.cells(design)
     if current_ua:
-        # one bench diode for every starving unit of a stage
-        bias = [
-            f"ibn   vdd  vbn  {current_ua:g}u",
-            *(f"xmbn{unit} vbn  vbn  vss  vss  sg13_lv_nmos  w={starve_n['w']:g}u  "
-              f"l={starve_n['l']:g}u  ng=1" for unit in range(starve_n["units"])),
-            f"ibp   vbp  vss  {current_ua:g}u",
-            *(f"xmbp{unit} vbp  vbp  vdd  vdd  sg13_lv_pmos  w={starve_p['w']:g}u  "
-              f"l={starve_p['l']:g}u  ng=1" for unit in range(starve_p["units"])),
-        ]
+        # The reference diode of the nmos bank mirrors the bench current into
+        # every stage, and the bank's nmos-to-pmos mirror sets vbp
+        bias = [f"ibn   vdd  vbn  {current_ua * diode['units'] / starve_n['units']:g}u"]
     else:
         # No starving current: the bias rails sit at their off rails
         bias = ["vbn   vbn  0  0", f"vbp   vbp  0  {VDD}"]
@@ -38,7 +32,7 @@ def deck(current_ua):
         *find_kit().corner_lines(),
         ".temp 27",
         cells["ring_stage"], cells["ring_stage_high"], cells["ring_nand_stage"],
-        cells["tap_buffer"], cells["ring"],
+        cells["tap_buffer"], cells["nmos_bank"], cells["pmos_bank"], cells["ring"],
         f"vdd   vdd  0  {VDD}",
         "vss   vss  0  0",
         *bias,

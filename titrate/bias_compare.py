@@ -18,6 +18,7 @@ from titrate.bias_loop import (EN_AT, PORTS, SETTLE_SHARE, SETTLE_SPAN, LoopErro
                                enable_source, header, read_columns, run_deck, step_figures,
                                window_mean)
 from titrate.kit import KitError, find_kit
+from titrate.sleep_budget import whole_number
 
 DESIGN        = Path("designs") / "wakeup_40mhz.sized.toml"
 FOLDER        = Path("build") / "bias_compare"
@@ -43,7 +44,8 @@ HIGH_NODE     = "y"
 LOOP_GATE     = "pg"
 DIODE         = "diode"
 LOOP_DEVICE   = "loop_pmos"
-DIODE_PROBE   = "@n.xbias.xdn{unit}.nsg13_lv_nmos[ids]"
+# The reference diode sits in the nmos bank of the bench's disabled ring
+DIODE_PROBE   = "@n.xring.xnb.xdn{unit}.nsg13_lv_nmos[ids]"
 
 STARTUP_COLUMNS = ("bias_ok", "i_ref")
 PROBE_COLUMNS   = ("i_diode",)
@@ -509,17 +511,9 @@ def corner_names(text):
     names = [name.strip() for name in text.split(",")]
     if not all(names):
         raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of corners")
+    if len(set(names)) != len(names):
+        raise argparse.ArgumentTypeError(f"{text!r} names a corner twice")
     return names
-
-
-def whole_number(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} must be 1 or more")
-    return value
 
 
 def parser():

@@ -99,6 +99,9 @@ class Point:
 
 
 def header(title, point, kit, cells, bias):
+    # Add no mirror banks beside bias_core, because the disabled ring's banks
+    # already hold its reference diode and mirror and a second pair would
+    # double them.
     corner = point.corner
     lines = [f"* {title} at {corner.name}, {point.supply:g} V"
              + (f", mismatch seed {point.seed}" if point.seed else ""),

@@ -18,6 +18,7 @@ SUPPLIES   = (1.08, 1.2, 1.32)
 FOLDER     = Path("build") / "bias_study"
 TEMPLATES  = Path(__file__).parent / "templates"
 STEP       = 50e-12
+REFERENCE  = ("diode", "mirror_nmos", "mirror_pmos")
 
 
 class StudyError(Exception):
@@ -69,6 +70,17 @@ def load_candidate(path, name, design):
     # The bias core starts from the design file's sizes
     if template == "bias_core.sp.j2":
         entry = {**design["sizing"].get("bias", {}), **entry}
+
+    # The reference devices are units of the ring's mirror banks, so the
+    # candidate's sizes go to the design that builds the banks.
+    for device in REFERENCE:
+        if not isinstance(entry.get(device), dict):
+            raise StudyError(f"{path}: candidate.{name}.{device} must be a table of sizes")
+        design.setdefault("sizing", {}).setdefault("bias", {})[device] = dict(entry[device])
+    try:
+        netlist.unit_sizes(design, f"{path}: candidate {name}")
+    except netlist.NetlistError as error:
+        raise StudyError(str(error)) from None
     return Candidate(name, template, about, entry, design)
 
 
@@ -96,33 +108,44 @@ def bias_name(candidate):
     return Path(candidate.template).name.split(".")[0]
 
 
-# Unit 0 of each stage's starving devices stands for its units, which share
-# their gate, source and drain
-def probes(ring="xring"):
+def starving_devices(design, ring="xring"):
+    """Unit 0 of each stage's starving nmos and pmos in the mirror banks, by stage.
+
+    The unit stands for its stage's units, which share their gate, source
+    and drain.
+    """
+    try:
+        sizes = netlist.stage_sizes(design)
+    except netlist.NetlistError as error:
+        raise StudyError(str(error)) from None
+    nmos, pmos = sizes["starve_nmos"]["units"], sizes["starve_pmos"]["units"]
+    return {stage: (f"{ring}.xnb.xmns{(stage - 1) * nmos}",
+                    f"{ring}.xpb.xmps{(stage - 1) * pmos}") for stage in netlist.STAGES}
+
+
+def probes(ring="xring", *, design):
     lines = []
-    for stage in range(1, 6):
-        lines.append(f"@n.{ring}.xs{stage}.xmns0.nsg13_lv_nmos[vdss]")
-        lines.append(f"@n.{ring}.xs{stage}.xmps0.nsg13_lv_pmos[vdss]")
+    for nmos, pmos in starving_devices(design, ring).values():
+        lines.append(f"@n.{nmos}.nsg13_lv_nmos[vdss]")
+        lines.append(f"@n.{pmos}.nsg13_lv_pmos[vdss]")
     return lines
 
 
-def headroom_measures(supply, ring="xring", crossing=6):
+def headroom_measures(supply, ring="xring", crossing=6, *, design):
     """Starving devices at the instant their stage output crosses mid-rail."""
     half = supply / 2
     lines = []
-    for stage in range(1, 6):
-        node, path = f"{ring}.n{stage}", f"{ring}.xs{stage}"
+    for stage, (nmos, pmos) in starving_devices(design, ring).items():
+        node = f"{ring}.n{stage}"
         lines += [
             f"meas tran t_fall{stage} when v({node})={half:g} fall={crossing}",
-            f"meas tran vds_n{stage} find v({path}.nn) at=t_fall{stage}",
-            f"meas tran sat_n{stage} find @n.{path}.xmns0.nsg13_lv_nmos[vdss] "
-            f"at=t_fall{stage}",
+            f"meas tran vds_n{stage} find v({ring}.nn{stage}) at=t_fall{stage}",
+            f"meas tran sat_n{stage} find @n.{nmos}.nsg13_lv_nmos[vdss] at=t_fall{stage}",
             f"let head_n{stage} = vds_n{stage} - sat_n{stage}",
             f"print head_n{stage}",
             f"meas tran t_rise{stage} when v({node})={half:g} rise={crossing}",
-            f"meas tran v_np{stage} find v({path}.np) at=t_rise{stage}",
-            f"meas tran sat_p{stage} find @n.{path}.xmps0.nsg13_lv_pmos[vdss] "
-            f"at=t_rise{stage}",
+            f"meas tran v_np{stage} find v({ring}.np{stage}) at=t_rise{stage}",
+            f"meas tran sat_p{stage} find @n.{pmos}.nsg13_lv_pmos[vdss] at=t_rise{stage}",
             f"let head_p{stage} = {supply:g} - v_np{stage} - abs(sat_p{stage})",
             f"print head_p{stage}",
         ]
@@ -149,7 +172,7 @@ def deck(candidate, corner, supply, kit, timing=TIMING):
         "print supply_ua",
     ]
 
-    measures += headroom_measures(supply)
+    measures += headroom_measures(supply, design=candidate.design)
 
     # The candidate's own bias template replaces the design file's bias core
     cells = netlist.cells(candidate.design, "the study's design")
@@ -173,7 +196,7 @@ def deck(candidate, corner, supply, kit, timing=TIMING):
         "xring    vbn  vbp  ring_en  clk_ring  vdd  vss  ring",
         "",
         ".control",
-        f"save all {' '.join(probes())}",
+        f"save all {' '.join(probes(design=candidate.design))}",
         f"tran {STEP:g} {timing.stop:g} 0 {STEP:g}",
         *measures,
         ".endc",

@@ -142,7 +142,7 @@ def figure_names(timing=TIMING):
             *head_names()]
 
 
-def measures(supply, timing):
+def measures(supply, timing, design):
     half, low, high = supply / 2, 0.1 * supply, 0.9 * supply
     lines = [
         f"meas tran t_ok when v(bias_ok)={half:g} rise=1",
@@ -170,7 +170,7 @@ def measures(supply, timing):
             lines.append(f"meas tran {name} trig v(clk_out) val={high:g} fall={number} "
                          f"targ v(clk_out) val={low:g} fall={number}")
 
-    return lines + bias_study.headroom_measures(supply, RING, CROSSING)
+    return lines + bias_study.headroom_measures(supply, RING, CROSSING, design=design)
 
 
 def step_source(name, net, supply, at):
@@ -204,9 +204,9 @@ def deck(design, corner, supply, load, kit, timing=TIMING, wiring_ff=None):
         f"cload    clk_out  vss  {load:g}",
         "",
         ".control",
-        f"save all {' '.join(bias_study.probes(RING))}",
+        f"save all {' '.join(bias_study.probes(RING, design=design))}",
         f"tran {STEP:g} {timing.stop:g} 0 {STEP:g}",
-        *measures(supply, timing),
+        *measures(supply, timing, design),
         ".endc",
         ".end",
     ])

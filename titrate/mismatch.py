@@ -705,14 +705,16 @@ def spread_table(spread):
 # ----------------------------------------------------------------------------
 
 # Instances of each group, by cell and instance name. A unit device is named
-# by its group's name and its index (xmns0, xmns1 and so on).
+# by its group's name and its index (xmns0, xmns1 and so on). The mirror
+# banks hold the reference units and every stage's starving units, and their
+# dummies belong to no group.
 RING_CELLS = ("ring_stage", "ring_stage_high", "ring_nand_stage")
 GROUPS = {
-    "reference diode":   {"bias_core": ("xdn",)},
-    "nmos mirror input": {"bias_core": ("xmm",)},
-    "pmos diode":        {"bias_core": ("xdp",)},
-    "starving nmos":     {cell: ("xmns",) for cell in RING_CELLS},
-    "starving pmos":     {cell: ("xmps",) for cell in RING_CELLS},
+    "reference diode":   {"nmos_bank": ("xdn",)},
+    "nmos mirror input": {"nmos_bank": ("xmm",)},
+    "pmos diode":        {"pmos_bank": ("xdp",)},
+    "starving nmos":     {"nmos_bank": ("xmns",)},
+    "starving pmos":     {"pmos_bank": ("xmps",)},
     "loop pmos":         {"bias_core": ("xm3", "xm4")},
     "summing pmos":      {"bias_core": ("xm5",)},
     "loop device":       {"bias_core": ("xm1",)},
@@ -799,7 +801,7 @@ def scale_widths(text, group, factor):
 
 
 def shift_gates(text, group, volts):
-    """The netlist with the group's gates driven harder by volts, from a source in each cell."""
+    """The netlist with the group's gates driven harder by volts, from sources in each cell."""
     lines = text.splitlines()
     shifted = {}
     for index, cell, name in instance_lines(text):
@@ -809,24 +811,28 @@ def shift_gates(text, group, volts):
         model = next(word.lower() for word in words[1:] if word.lower() in DRAWN)
         if model not in MODELS:
             raise MismatchError(f"{name} of {cell} is {model}, which has no gate to shift")
-        gate = words[2]
-        words[2] = f"{gate}_{SIDES[model]}_shifted"
+        drain, gate = words[1], words[2]
+        words[2] = f"{gate}_{SIDES[model]}_{drain}_shifted"
         lines[index] = "  ".join(words)
-        shifted.setdefault(cell, {})[gate] = model
+        shifted.setdefault(cell, {}).setdefault((gate, drain), model)
     if not shifted:
         raise MismatchError(f"group {group} matches no device of the netlist")
 
-    # One source a gate net, placed before the end of each cell
+    # Give each drain net its own source, so that every stage's units in a
+    # bank are driven apart as they were inside their stage cells. One source
+    # for the whole bank moved the pull-up run by 32 ppm through ngspice's
+    # step control, which changed the sized design's pull-up sensitivity in
+    # its third decimal.
     found, cell = [], None
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt":
             cell = words[1].lower() if len(words) > 1 else None
         if words and words[0].lower().startswith(".ends") and cell in shifted:
-            for gate, model in sorted(shifted[cell].items()):
+            for (gate, drain), model in shifted[cell].items():
                 side = SIDES[model]
-                found.append(f"vshift_{gate}_{side}  {gate}_{side}_shifted  {gate}  "
-                             f"{MODELS[model] * volts:g}")
+                found.append(f"vshift_{gate}_{side}_{drain}  {gate}_{side}_{drain}_shifted  "
+                             f"{gate}  {MODELS[model] * volts:g}")
         found.append(line)
     return "\n".join(found)
 

@@ -10,6 +10,7 @@ from titrate.files import read_toml
 
 TEMPLATES = Path(__file__).parent / "templates"
 RESETS    = ("low", "high")
+STAGES    = (1, 2, 3, 4, 5)
 
 # Cells built from the design file: name and reset rail
 STAGE_CELLS = {
@@ -30,6 +31,12 @@ BIAS_DEVICES  = ("r_bias", "r_vt", "switch", "loop_nmos", "follower", "loop_pmos
 UNIT_DEVICES = {
     "ring_stage": ("starve_nmos", "starve_pmos"),
     "bias":       ("diode", "mirror_nmos", "mirror_pmos"),
+}
+
+# Cells of cells, with the cells that each instantiates
+CHILDREN = {
+    "ring": ("ring_nand_stage", "ring_stage", "ring_stage_high", "nmos_bank", "pmos_bank",
+             "tap_buffer"),
 }
 
 # Devices that share one unit size, the first being the reference
@@ -160,6 +167,22 @@ def ring(design, name="ring", source="the design file"):
     return template.render(name=name, g=logic_sizes(design, source), um=micro, source=source)
 
 
+def nmos_bank(design, name="nmos_bank", source="the design file"):
+    unit_sizes(design, source)
+    template = environment().get_template("nmos_bank.sp.j2")
+    return template.render(name=name, b=bias_sizes(design, source),
+                           s=stage_sizes(design, source), stages=STAGES, um=micro,
+                           source=source)
+
+
+def pmos_bank(design, name="pmos_bank", source="the design file"):
+    unit_sizes(design, source)
+    template = environment().get_template("pmos_bank.sp.j2")
+    return template.render(name=name, b=bias_sizes(design, source),
+                           s=stage_sizes(design, source), stages=STAGES, um=micro,
+                           source=source)
+
+
 def bias_sizes(design, path="design"):
     return section_sizes(design, "bias", BIAS_DEVICES, path)
 
@@ -185,6 +208,8 @@ def cells(design, source="the design file"):
         "ring_stage_high": ring_stage(design, "high", "ring_stage_high", source),
         "ring_nand_stage": ring_nand_stage(design, "ring_nand_stage", source),
         "tap_buffer":      tap_buffer(design, "tap_buffer", source),
+        "nmos_bank":       nmos_bank(design, "nmos_bank", source),
+        "pmos_bank":       pmos_bank(design, "pmos_bank", source),
         "ring":            ring(design, "ring", source),
         "bias_core":       bias_core(design, "bias_core", source),
         "clock_gate":      clock_gate(design, "clock_gate", source),
@@ -198,6 +223,11 @@ def build(design_path, out_dir):
     written = []
     source = Path(design_path).name
     views = {**cells(design, source), "wakeup_clock": wakeup_clock(design, source=source)}
+
+    # A cell of cells carries the cells that it instantiates in its own file,
+    # so that LVS reads each view whole.
+    for name, children in CHILDREN.items():
+        views[name] = "\n".join([*(views[child] for child in children), views[name]])
     for name, text in views.items():
         target = out_dir / f"{name}.spice"
         target.write_text(text)

@@ -13,6 +13,6 @@ xm2   pg    y     x    vss  sg13_lv_nmos  w=1.73u  l=0.4u  ng=1
 xrv   x     vss   vss  rppd  w=0.5u  l=497.2u
 xm3   pg    pg    vdd  vdd  sg13_lv_pmos  w=5.19u  l=1u    ng=1
 xm4   y     pg    vdd  vdd  sg13_lv_pmos  w=5.19u  l=1u    ng=1
-xdn0  vbn   vbn   vss  vss  sg13_lv_nmos  w=0.81u  l=3u    ng=1
+xok2  ok    vbn   vss  vss  sg13_lv_nmos  w=0.305u  l=28u  ng=1
 xob1  bias_ok  pg  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 .ends bias_core

@@ -3,5 +3,4 @@
 # ============================================================================
 
 [ring_stage]
-np = "vdd"
 nx = "vss"

@@ -20,9 +20,10 @@ TABLE   = re.compile(r"^\s*\[\s*([^\[\]]+?)\s*\]\s*(#.*)?$")
 HEADER = """\
 Deliberate test bug, applied by sign-off to a copy of the project.
 It halves the number of each stage's starving nmos units in the sized 40 MHz
-design, from {before} to {after}, and leaves the reference diode and the nmos
-mirror input alone. Each stage then pulls down at half its current, and the
-ring must fail spec:freq_corners.
+design, from {before} to {after}. The nmos bank loses half of each stage's xmns
+units and keeps every unit of the reference diode and the nmos mirror input
+(xdn, xmm). Each stage then pulls down at half its current, and the ring must
+fail spec:freq_corners.
 Written by tests/faults/halve_starving_nmos.py; run it again instead of editing.
 
 """

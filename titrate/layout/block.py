@@ -6,18 +6,23 @@ from pathlib import Path
 
 from titrate import netlist
 from titrate.kit import KitError, find_kit
-from titrate.layout.cells import bias_core, clock_gate, ring_stage, tap_buffer
+from titrate.layout import ring
+from titrate.layout.cells import bank, bias_core, clock_gate, nand_stage, ring_stage, tap_buffer
 from titrate.layout.primitives import LayoutError, load_pcells
 
 PICTURE = (1600, 900)    # pixels of a layout picture
 
 CELLS = (
-    # name              drawing                  options
-    ("ring_stage",      ring_stage.ring_stage,   {"reset": "low"}),
-    ("ring_stage_high", ring_stage.ring_stage,   {"reset": "high"}),
-    ("tap_buffer",      tap_buffer.tap_buffer,   {}),
-    ("clock_gate",      clock_gate.clock_gate,   {}),
-    ("bias_core",       bias_core.bias_core,     {}),
+    # name               drawing                       options
+    ("ring_stage",       ring_stage.ring_stage,        {"reset": "low"}),
+    ("ring_stage_high",  ring_stage.ring_stage,        {"reset": "high"}),
+    ("ring_nand_stage",  nand_stage.ring_nand_stage,   {}),
+    ("tap_buffer",       tap_buffer.tap_buffer,        {}),
+    ("clock_gate",       clock_gate.clock_gate,        {}),
+    ("bias_core",        bias_core.bias_core,          {}),
+    ("nmos_bank",        bank.nmos_bank,               {}),
+    ("pmos_bank",        bank.pmos_bank,               {}),
+    ("ring",             ring.ring,                    {}),
 )
 
 

@@ -165,20 +165,37 @@ def segments(terminals):
     return spans
 
 
-def assign_tracks(name, spans, lower):
-    """Left-edge packing, each net above every net that shares a lane below it."""
+def beside(net, level, tracks, spans, apart):
+    """A net kept apart from this one on the track just below, where the two overlap."""
+    low, high = spans[net]
+    return any(tracks[other] == level - 1 and spans[other][0] < high and low < spans[other][1]
+               for pair in apart if net in pair for other in pair
+               if other != net and other in tracks)
+
+
+def assign_tracks(name, spans, lower, apart=()):
+    """Left-edge packing, each net above every net that shares a lane below it.
+
+    Pairs in apart never take neighbouring tracks where their spans overlap.
+    """
     tracks = {}
     waiting = sorted(spans, key=lambda net: spans[net][0])
     level = 0
     while waiting:
         edge = -math.inf
-        placed = []
+        placed, held = [], False
         for net in waiting:
             low, high = spans[net]
             below_done = all(other in tracks for other in lower[net])
+            if beside(net, level, tracks, spans, apart):
+                held = True
+                continue
             if below_done and low - edge >= M2_SPACE:
                 placed.append(net)
                 edge = high
+        if not placed and held:
+            level += 1
+            continue
         if not placed:
             raise LayoutError(f"{name}: nets {', '.join(waiting)} cross in their lanes, "
                               "so no track order exists")
@@ -211,14 +228,14 @@ def widest(columns, row):
                 if column.devices[row] is not None), default=0.0)
 
 
-def route(name, table, sizes, ports, external=()):
+def route(name, table, sizes, ports, external=(), apart=()):
     """Columns, tracks and rows of a channel, before anything is drawn."""
     columns = place_columns(name, table, sizes)
     groups = diffusion_groups(columns)
     routed = channel_nets(columns, groups, ports, external)
     terminals, lower = access(groups, columns, routed, external)
     spans = segments(terminals)
-    tracks, count = assign_tracks(name, spans, lower)
+    tracks, count = assign_tracks(name, spans, lower, apart)
 
     # rows and tracks
     first_y = on_grid(NMOS_Y + widest(columns, "n") + FIRST_TRACK)

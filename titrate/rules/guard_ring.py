@@ -89,11 +89,14 @@ def enclosure(devices, ring, closed, dbu):
              for piece in closed for index in range(piece.holes())]
     inner = db.Region(holes)
 
+    # A device may lie over a tap strip inside the ring, such as a capacitor
+    # over its cell's vss rail, so only the closed rings themselves count.
+    rings = db.Region(closed)
     violations = []
     for kind, polygon in devices:
         device = db.Region(polygon)
         within = not device.inside(inner).is_empty()
-        if within and device.interacting(ring).is_empty():
+        if within and device.interacting(rings).is_empty():
             continue
 
         if not closed:

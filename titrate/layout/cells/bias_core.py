@@ -11,12 +11,16 @@ from titrate.layout.primitives import (HEAD_METAL, ISLAND, PLATE_IN, RAIL, RES_P
 
 PORTS = ("vbn", "vbp", "bias_en", "bias_ok")
 
+# The loop's high-impedance node y keeps off the tracks next to the loop
+# gate pg and the enable, because either coupling moves the loop's step.
+APART = (("y", "pg"), ("y", "bias_en"), ("pg", "bias_en"), ("pg", "en_b"))
+
 # ----------------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------------
 
 # One column a gate line, as in the logic cells, with None for an empty row.
-# Unit devices take one column each and are added where the table names them.
+# The reference diode and the mirrors are units of the banks, not of this cell.
 ENABLE = (
     # gate        pmos             left    right      nmos           left    right
     ("bias_en",   "logic_pmos",    "vdd",  "en_b",    "logic_nmos",  "vss",  "en_b"),
@@ -35,21 +39,14 @@ LOOP = (
     ("su_b",      "startup",       "vdd",  "y",       None,          None,   None),
 )
 
-# reference diode, nmos-to-pmos mirror and pmos diode, by units
-MIRRORS = (
-    # gate   size           row   drain
-    ("vbn",  "diode",       "n",  "vbn"),
-    ("vbn",  "mirror_nmos", "n",  "vbp"),
-    ("vbp",  "mirror_pmos", "p",  "vbp"),
-)
-
 # The comparator node ok carries the small difference of two currents, so
-# its source, sink and pull-down sit side by side to keep its track short.
+# its source, pull-down, inverter and sink sit side by side to keep its
+# track short, with the source next to the loop to keep pg short too.
 COMPARATOR = (
-    ("vbn",       None,            None,   None,      "ok_sink",     "vss",  "ok"),
-    ("pg",        "ok_source",     "ok",   "vdd",     None,          None,   None),
+    ("pg",        "ok_source",     "vdd",  "ok",      None,          None,   None),
     ("en_b",      None,            None,   None,      "logic_nmos",  "ok",   "vss"),
     ("ok",        "logic_pmos",    "vdd",  "ok_b",    "logic_nmos",  "vss",  "ok_b"),
+    ("vbn",       None,            None,   None,      "ok_sink",     "ok",   "vss"),
     ("ok_b",      "logic_pmos",    "su_b", "vdd",     "logic_nmos",  "vss",  "sn"),
     ("bias_en",   "logic_pmos",    "vdd",  "su_b",    "logic_nmos",  "sn",   "su_b"),
     ("ok_b",      "release_delay", "vdd",  "ok_d",    None,          None,   None),
@@ -58,24 +55,6 @@ COMPARATOR = (
     ("su_b",      "logic_pmos",    "bias_n", "vdd",   "logic_nmos",  "on",   "vss"),
     ("bias_n",    "logic_pmos",    "vdd",  "bias_ok", "logic_nmos",  "vss",  "bias_ok"),
 )
-
-
-def mirror_columns(sizes):
-    """Unit columns, each unit's drain facing the next one's, sources outward."""
-    columns = []
-    for gate, key, row, drain in MIRRORS:
-        rail = "vss" if row == "n" else "vdd"
-        for unit in range(sizes[key]["units"]):
-            left, right = (drain, rail) if unit % 2 == 0 else (rail, drain)
-            device = (key, left, right)
-            empty = (None, None, None)
-            pmos, nmos = (device, empty) if row == "p" else (empty, device)
-            columns.append((gate, *pmos, *nmos))
-    return tuple(columns)
-
-
-def columns(sizes):
-    return ENABLE + LOOP + COMPARATOR + mirror_columns(sizes)
 
 
 # ----------------------------------------------------------------------------
@@ -177,10 +156,10 @@ def ring_box(pair, channel):
 def bias_core(db, layout, design, name="bias_core"):
     sizes = netlist.bias_sizes(design)
     pair, risers = resistor_floorplan(sizes)
-    table = columns(sizes)
+    table = ENABLE + LOOP + COMPARATOR
     place = capacitor_place(pair, sizes["loop_cap"], place_columns(name, table, sizes))
     external = [*risers.items(), ("y", place[2])]
-    channel = route(name, table, sizes, PORTS, external)
+    channel = route(name, table, sizes, PORTS, external, APART)
 
     cell = layout.create_cell(name)
     draw = Canvas(db, layout, cell)

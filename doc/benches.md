@@ -18,9 +18,16 @@ in the following table.
 | clk_ring  | output    | the ring's clock through the tap buffer |
 | clk_out   | output    | the gated clock, 50 fF load |
 
-The starving devices sit inside the stages. The mirror banks of the floorplan come with the
-layout, which is not drawn yet, so sign-off holds every row on the schematic (ROW/schematic) and
-the missing layout keeps its own pending row.
+The schematic has the hierarchy of the floorplan. The starving devices of the five stages sit in
+two mirror banks, `nmos_bank` and `pmos_bank`, as units beside the reference diode, the nmos
+input of the nmos-to-pmos mirror and the pmos diode, which left the bias core. Each stage cell
+holds its inverter or NAND pair, its reset device and its timing capacitor, and reaches its
+starving units through its internal nodes np and nn, which are ports. The circuit is the same as
+before the split. The run bench at 1.2 V gave 46.64214 MHz at tt before and 46.64011 MHz after
+(-0.004 %), 44.21927 and 44.21846 MHz at ss_cold, and 43.35879 MHz at ff_hot both times, with a
+supply current of 23.648 and 23.675 uA at tt (runs of `titrate.benches.run` on the schematic of
+each commit). The block has no layout yet, so sign-off holds every row on the schematic
+(ROW/schematic) and the missing layout keeps its own pending row.
 
 ## 2 Benches
 
@@ -148,7 +155,10 @@ departure of clk_ready. The re-enable during the first cycle's stop raises clk_r
 0.531 us later.
 
 With 40 mismatch samples at tt the frequency lies between 44.61 and 48.53 MHz and ready_us between
-0.379 and 0.408 us. The spread is 2.23 % (sigma over mean), inside the 3 % stretch row. freq_typ
+0.379 and 0.408 us. The spread is 2.23 % (sigma over mean), inside the 3 % stretch row. The
+sign-off run of the mirror-bank hierarchy (`signoff run signoff/wakeup_clock.toml -j 4`, section
+1) drew the same seeds in another instance order and gave 44.64 to 49.11 MHz, 0.375 to 0.408 us
+and a spread of 2.36 %. The worst figures of that run stand in signoff/pending. freq_typ
 and freq_corners fail on the schematic for the missing wiring alone and stay in signoff/pending
 with that reason, and every other row of these benches is met on the schematic.
 
@@ -263,22 +273,36 @@ wall time and 50 core-minutes, with its spec group at 512 s and its faults group
 
 The time of `.ci/run` on a clean clone, with an empty HOME and under `taskset -c 0,1`, is listed
 in the following table for each commit that was timed. Other work ran on the remaining six cores
-during the last run, pinned away from the two of the CI run.
+during the last three runs, pinned away from the two of the CI run.
 
 | Commit | Wall time | Core-minutes | Tests end | spec group | faults group |
 |---|---|---|---|---|---|
 | "Commit the fitted stage tables" | 52 min 35 s | 101 | 29 min | 2192 s | 916 s |
 | "Every target field reaches the sizer, device tables with a width axis, and size-check on the whole macro" | 54 min 14 s | 104 | 21 min | 2352 s | 854 s |
 | "Judge the gate faults on the run bench's own rows, drop en inside the 16th edge's window in the modes bench, and read the sign-off run's tt run in the tests" | 42 min 26 s | 78 | 21 min | 2030 s | 385 s |
+| "Add the guard-ring rule: a closed, contacted substrate ring tied to vss around every device of a cell" | 36 min 48 s | 69 | 21 min | 1774 s | 324 s |
+| "Draw the bias core inside its guard ring, run the guard-ring rule in make test, plant the short_bias_resistor fault and compare the extracted bias core with its schematic" | 39 min 55 s | 75 | 25 min | 1951 s | 334 s |
 
-Of the 78 core-minutes of the last run, the sign-off run took about 50 (the figure of the 5-core
+Of the 78 core-minutes of the run of "Judge the gate faults on the run bench's own rows", the
+sign-off run took about 50 (the figure of the 5-core
 run above), the tests about 16 (a run of `pytest -m "not signoff_output"` without the bench and waveform
 tests took 15 core-minutes on this machine), the device tables about 3 (their seven sweeps took
 355 s of wall time as four jobs on two cores, against 1.8 core-minutes alone,
 "Sizer of the wake-up clock", section 2), and the build, the gain check and the tests after the
 sign-off run the rest. That leaves about 17 minutes of the 60. The extracted block will add about
 43 core-minutes of benches (the architecture, section 5), about 22 minutes on two cores, so the
-margin will then be near 0 again.
+margin will then be near 0 again. The extracted ring already shows the scale: in the run of
+`titrate.ring_compare` ("Layout of the wake-up clock", section 3.3) one run of `run` took 52.8
+to 63.9 s of one core with the extracted ring against 22.8 to 28.3 s on the schematic, and one of
+`drift` 61.3 to 79.8 s against 26.7 to 33.7 s.
+
+Two comparisons are run by hand and not by CI, and their costs are listed in the following
+table, each from the run that the layout document names.
+
+| Run | Runs of ngspice | Wall time | Cost |
+|---|---|---|---|
+| `python -m titrate.bias_compare`, three corners | 12 | about 3 min on 4 cores | start-up 4.3 to 21.8 s, step 48.0 to 102.6 s of wall time each, four at once |
+| `python -m titrate.ring_compare`, run at three corners, drift at seven | 20 | 3 min 12 s on 6 cores | 15.7 core-minutes |
 
 ## 6 Runs not made
 

@@ -190,7 +190,7 @@ The bias generator is the template `bias_core`. Its parts are listed in the foll
 | R_bias and switch | xrb (rppd), xsw (pmos, gate en_b) | first term, cut at vdd while disabled |
 | loop | xm1, xm2, xm3, xm4, xrv (rppd), xcy (cap_cmim) | V_GS1 of xm1 across R_vt, xm2 follows onto R_vt |
 | sum | xm5 | copies the loop current into the reference diode |
-| reference and mirror | xdn, xmm, xdp | vbn for the starving nmos, vbp through one nmos-to-pmos mirror |
+| reference and mirror | xdn, xmm, xdp | vbn for the starving nmos, vbp through one nmos-to-pmos mirror; now units of the ring's nmos_bank (xdn, xmm) and pmos_bank (xdp) |
 | comparator | xok1, xok2, xok3, xob1, xob2 | a copy of the loop current against a sink from vbn, ok high once the copy passes the sink |
 | start-up | xsp1, xsp2, xsn1, xsn2, xsu | a NAND of ok_b and bias_en turns on the 0.15/4 pmos xsu, which drives current into y until ok rises |
 | bias_ok | xod1, xod2, xob3 to xob8 | ok delayed by the 0.15/8 pmos xod1, then ANDed with the start-up's off state |
@@ -411,6 +411,9 @@ The largest contributors at that point are listed in the following table.
 | xring.xsN.xmni | ring stages | inverter nmos of xs1, xs2 and xs4, on, by gate tunnelling | 1.36 nA each |
 | xring.xsN.xmni | ring stages | inverter nmos of xs3 and xs5, off                         | 1.19 nA each |
 | xbias.xmm      | bias_core   | nmos-to-pmos mirror, off                                  | 0.89 nA      |
+
+The table is of the design and hierarchy of that run. The nmos-to-pmos mirror input is now
+xring.xnb.xmm0 and xmm1 in nmos_bank.
 
 Of the clock gate's 4.09 nA, the off output pmos xmp11 draws 1.51 nA, the off pmos devices xmp4
 and xmp9 of the latch output and the AND inverter 0.50 nA each, and the on output nmos xmn11

@@ -573,6 +573,15 @@ stands on the measured sensitivities. The sign-off run's spread row gave 5.45 % 
 samples of the run bench for the present design, on the schematic without the stage wiring. The
 run bench's own 100 samples were not run.
 
+The mirror banks moved the starving units and the reference devices into two bank cells and
+added two dummy units to each, without changing the circuit. Runs without mismatch gave the same
+figures as before to the last printed digit (the sensitivity runs, 38.82095 MHz at tt, and the
+predictions of 2.01 and 2.18 %). The samples moved, because ngspice draws each device's
+mismatch in instance order and the banks changed that order: 40 samples of the sized design
+(seeds 1 to 40, the macro with its gate closed) gave 38.919 MHz and 2.20 % (90 % interval 1.86
+to 2.71 %) before the banks and 38.969 MHz and 2.33 % (1.97 to 2.88 %) after, both intervals
+holding the 2.18 % prediction.
+
 Each group of the present design drawn alone gave the figures in the following table, against
 its part of the prediction with the measured sensitivities.
 

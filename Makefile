@@ -100,10 +100,12 @@ size: $(VENV)/.installed
 	$(VENV)/bin/titrate size $(TARGET)
 
 # The project's own layout rules, on the built GDS of the cells that they
-# cover: the bias core and the ring's column of banks and stages
+# cover: the guard rings of the bias core and of the ring's column of banks
+# and stages, and vss between the ring's bias nets and its clock nets
 rules: layouts
 	$(PYTHON) -m titrate.rules guard-ring build/gds/bias_core.gds
 	$(PYTHON) -m titrate.rules guard-ring build/gds/ring.gds --cell ring_column
+	$(PYTHON) -m titrate.rules shielding build/gds/ring.gds
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

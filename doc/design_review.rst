@@ -15,12 +15,13 @@ bias generator sets the starving current from rppd resistors, and a latch-based 
 whole ring periods to clk_out and always stops it low. A Verilog controller in the always-on domain
 sequences bias_en, ring_en and gate_en and raises clk_ready after 16 rising edges of clk_ring.
 
-Of the block, the ring stage cells, the clock gate and the tap buffer are built through
-sign-off. The five-stage ring with its NAND stage and tap buffer, and the bias generator
-``bias_core``, are built on the schematic only and are described in the bias study. The macro
-``wakeup_clock`` is run by sign-off on its schematic with the run, drift and sleep benches, which
-are described in the benches document. Its netlist is generated from a template for a
-stage that resets low (an nmos to vss) or high (a pmos to vdd). The reset device on the output is
+Of the block, the ring stage cells, the NAND stage, the two mirror banks, the ring, the bias
+generator ``bias_core``, the clock gate and the tap buffer are built through sign-off's drc, lvs
+and pex, and their layouts are described in the layout document. The macro ``wakeup_clock`` has
+no layout yet and is run by sign-off on its schematic with the run, modes, drift and sleep
+benches, which are described in the benches document. The stage netlist is generated from a
+template for a stage that resets low (an nmos to vss) or high (a pmos to vdd), and its starving
+devices are units of the mirror banks, which reach the stage at its internal nodes np and nn. The reset device on the output is
 gated by the ring enable, and a cap_cmim timing capacitor loads the output. The layout carries Via1
 to Via4 and TopVia1 stacks to both plates. The runs that cover the cell are listed in the following
 table. The tests are in ``tests/test_ring_stage.py`` and run ngspice at tt, 27 C and 1.2 V on
@@ -37,8 +38,10 @@ both reset variants.
    * - ``test_delay_matches_charge_estimate``
      - Both delays with an ideal starving current are within 25 % of C_node * (VDD / 2) / I_starve.
    * - ``test_extracted_delay_matches_charge_estimate``
-     - The same delays on the R-C netlist of the sign-off run are within 25 % of the estimate with
-       the extracted output wiring added to C_node.
+     - The same delays on the R-C netlist of the sign-off run, with schematic starving units
+       beside the cell, are within 25 % of the estimate with the design's wiring added to C_node.
+       All four cases are listed misses (titrate:miss:stage_fall_faster_than_charge_estimate and
+       titrate:miss:extracted_stage_rise_faster_than_charge_estimate).
    * - ``test_reset_holds_output_on_rail``
      - With the ring enable low, the output is within 50 mV of its reset rail (DC operating point).
    * - sign-off run

@@ -15,7 +15,8 @@ import pytest
 from titrate import netlist
 from titrate.layout import block, channel, primitives
 from titrate.layout.cells import bias_core, clock_gate, nand_stage, ring_stage, tap_buffer
-from titrate.rules import guard_ring
+from titrate.rules import guard_ring, shielding
+from titrate.rules.gds import read_cell
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "titrate" / "starting_sizes.toml"
@@ -612,6 +613,39 @@ def test_a_lengthened_route_is_found(built):
     routes = internal_routes(loaded)
     assert [name for name in long_routes(routes) if name.startswith("nn")] == \
         [f"nn{k}" for k in range(1, 6)]
+
+
+def vbp_riser_case(tmp_path, built, shield):
+    """The ring with a clock line planted 0.5 um beside the vbp riser, 6 um long."""
+    _, read = built
+    path = tmp_path / "ring.gds"
+    read["ring"].write(str(path))
+    layout, cell = read_cell(path)
+    # the lowest vbp label sits on the nmos bank, where the riser starts
+    x, y = min(((text.text.x * DBU, text.text.y * DBU)
+                for text in cell.shapes(layout.layer(*TEXT["Metal2"])).each()
+                if text.is_text() and text.text_string == "vbp"), key=lambda point: point[1])
+    metal3, label = layout.layer(30, 0), layout.layer(30, 25)
+    cell.shapes(metal3).insert(db.DBox(x + 0.65, y + 0.5, x + 0.85, y + 6.5))
+    cell.shapes(label).insert(db.DText("out", db.DTrans(x + 0.75, y + 1.0)))
+    if shield:
+        cell.shapes(metal3).insert(db.DBox(x + 0.35, y + 0.3, x + 0.45, y + 7.1))
+        cell.shapes(metal3).insert(db.DBox(x + 0.35, y + 6.9, x + 3.0, y + 7.1))
+        cell.shapes(label).insert(db.DText("vss", db.DTrans(x + 2.0, y + 7.0)))
+    return layout, cell
+
+
+def test_ring_keeps_clock_nets_off_the_bias_lines(built, tmp_path):
+    _, read = built
+    path = tmp_path / "ring.gds"
+    read["ring"].write(str(path))
+    assert shielding.check(*read_cell(path)).violations == []
+
+
+@pytest.mark.parametrize("shield, count", [(False, 1), (True, 0)])
+def test_a_clock_line_beside_vbp_is_found(built, tmp_path, shield, count):
+    result = shielding.check(*vbp_riser_case(tmp_path, built, shield))
+    assert len(result.violations) == count
 
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from titrate.kit import find_kit
-from titrate.rules import guard_ring
+from titrate.rules import guard_ring, shielding
 from titrate.rules.gds import RuleError, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -405,3 +405,75 @@ def test_command_line_fails_what_it_cannot_judge(tmp_path):
     result = run("--cell", "absent", str(passing))
     assert result.returncode == 1
     assert "cannot judge: the file holds no cell absent" in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Shielding of the bias nets
+# ----------------------------------------------------------------------------
+
+def boxes(*found):
+    region = db.Region()
+    for x0, y0, x1, y1 in found:
+        region.insert(db.DBox(x0, y0, x1, y1).to_itype(DBU))
+    return region
+
+
+BIAS_LINE = (0.0, 0.0, 20.0, 0.2)
+
+
+@pytest.mark.parametrize("clock, shield, count", [
+    ((2.0, 0.7, 8.0, 0.9), (), 1),                     # 6 um at 0.5 um
+    ((2.0, 0.7, 7.005, 0.9), (), 1),                   # one grid step past 5 um
+    ((2.0, 0.7, 7.0, 0.9), (), 0),                     # 5 um, not past it
+    ((2.0, 1.19, 8.0, 1.39), (), 1),                   # 0.99 um apart
+    ((2.0, 1.21, 8.0, 1.41), (), 0),                   # 1.01 um apart
+    ((2.0, 0.7, 8.0, 0.9), ((0.0, 0.35, 20.0, 0.55),), 0),   # vss line between
+    ((2.0, 0.7, 8.0, 0.9), ((12.0, 0.35, 20.0, 0.55),), 1),  # vss line elsewhere
+])
+def test_clock_beside_a_bias_line(clock, shield, count):
+    found = shielding.unshielded(boxes(BIAS_LINE), boxes(clock), boxes(*shield), DBU)
+    assert len(found) == count
+
+
+def shielding_case(clock_y, shield_y=None, labels=("vbp", "out", "vss")):
+    case = Case("banked")
+    metal = guard_ring.LAYERS["Metal1"]
+    case.boxes(metal, [BIAS_LINE, (2.0, clock_y, 8.0, clock_y + 0.2)])
+    case.text((8, 25), labels[0], 1.0, 0.1)
+    case.text((8, 25), labels[1], 3.0, clock_y + 0.1)
+    shield = [] if shield_y is None else [(0.0, shield_y, 20.0, shield_y + 0.2)]
+    case.boxes(metal, shield + [(0.0, -3.0, 20.0, -2.6)])
+    case.text((8, 25), labels[2], 1.0, -2.8)
+    return case
+
+
+def test_clock_beside_a_bias_net_is_reported(tmp_path):
+    layout, cell = read_cell(shielding_case(0.7).write(tmp_path / "case.gds"))
+    assert lines(shielding.check(layout, cell).violations) == [
+        "Metal1 at (5.000, 0.450) um: a clock net runs 6.000 um beside vbp at 0.500 um with "
+        "no vss between"]
+
+
+def test_clock_with_vss_between_passes(tmp_path):
+    case = shielding_case(1.2, shield_y=0.6)
+    layout, cell = read_cell(case.write(tmp_path / "case.gds"))
+    assert shielding.check(layout, cell).violations == []
+
+
+@pytest.mark.parametrize("labels, missing", [
+    (("vbx", "out", "vss"), "vbn or vbp"),
+    (("vbp", "data", "vss"), "in, out"),
+    (("vbp", "out", "gnd"), "vss"),
+])
+def test_shielding_without_its_nets_cannot_be_judged(tmp_path, labels, missing):
+    layout, cell = read_cell(shielding_case(0.7, labels=labels).write(tmp_path / "case.gds"))
+    with pytest.raises(RuleError, match=missing):
+        shielding.check(layout, cell)
+
+
+def test_the_command_line_runs_the_shielding_rule(tmp_path):
+    failing = shielding_case(0.7).write(tmp_path / "failing.gds")
+    result = subprocess.run([sys.executable, "-m", "titrate.rules", "shielding", str(failing)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1].startswith(f"{failing} banked: shielding FAIL, 1 ")

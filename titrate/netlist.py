@@ -167,20 +167,20 @@ def ring(design, name="ring", source="the design file"):
     return template.render(name=name, g=logic_sizes(design, source), um=micro, source=source)
 
 
-def nmos_bank(design, name="nmos_bank", source="the design file"):
+def mirror_bank(design, kind, name, source):
     unit_sizes(design, source)
-    template = environment().get_template("nmos_bank.sp.j2")
+    template = environment().get_template(f"{kind}_bank.sp.j2")
     return template.render(name=name, b=bias_sizes(design, source),
                            s=stage_sizes(design, source), stages=STAGES, um=micro,
                            source=source)
+
+
+def nmos_bank(design, name="nmos_bank", source="the design file"):
+    return mirror_bank(design, "nmos", name, source)
 
 
 def pmos_bank(design, name="pmos_bank", source="the design file"):
-    unit_sizes(design, source)
-    template = environment().get_template("pmos_bank.sp.j2")
-    return template.render(name=name, b=bias_sizes(design, source),
-                           s=stage_sizes(design, source), stages=STAGES, um=micro,
-                           source=source)
+    return mirror_bank(design, "pmos", name, source)
 
 
 def bias_sizes(design, path="design"):

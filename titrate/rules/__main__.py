@@ -5,11 +5,12 @@
 import argparse
 import sys
 
-from titrate.rules import guard_ring
+from titrate.rules import guard_ring, shielding
 from titrate.rules.gds import RuleError, read_cell
 
 RULES = {
     "guard-ring": guard_ring.check,
+    "shielding":  shielding.check,
 }
 
 

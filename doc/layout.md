@@ -181,7 +181,9 @@ the ring_en line, 17.0 fF in all with 8.9 fF of it to ring_en, and 35.32 MHz at 
 low over the nmos devices. The drift stays under the row's 8 % at every corner on both sides. The
 run took 3 min 12 s of wall time on six cores, 15.7 core-minutes.
 
-## 4 Guard-ring rule
+## 4 Layout rules
+
+### 4.1 Guard ring
 
 `python -m titrate.rules guard-ring GDS... [--cell CELL]` is the project's own rule, run by
 `make rules` inside `make test` on the bias core and on the ring's column (ring_column). It finds
@@ -196,6 +198,21 @@ a gap one grid step wide, a side with no contacts, a device just outside the rin
 over a tap strip inside the ring and one reaching past the ring, a missing layer and a ring not
 tied to vss. On the sized design it reports 45 devices inside one closed ring for the bias core
 and 54 for the ring's column.
+
+### 4.2 Shielding of the bias nets
+
+`python -m titrate.rules shielding GDS...` is run by `make rules` on the ring. It joins the
+metals through their vias into nets, names each net by the labels on it, and takes vbn and vbp
+as the bias nets, every net that carries a stage's in or out, tap, clk_ring or clk_out as a clock
+net, and the vss net as the shield. On each metal, a clock shape closer than 1.0 um to a bias
+shape over a projected run longer than 5 um must have a vss shape in the space between them. The
+rule reads "beside" as within 1.0 um, about one track pitch of the upper metals, and compares
+shapes on the same metal only, so a clock net crossing a bias net on another metal is not
+counted. A cell without a bias, clock or vss label cannot be judged and fails. Its tests cover
+runs of 5 um and one grid step past it, separations of 0.99 and 1.01 um, a vss line between and
+one beside the run, the command line, and a clock line planted 0.5 um beside the ring's vbp
+riser, which fails, and passes with a vss line between. On the ring of the sized design it
+reports no violation.
 
 ## 5 Extracted bias core against its schematic
 

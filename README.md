@@ -30,12 +30,16 @@ build/gds` with DESIGN the sized file, `designs/wakeup_40mhz.sized.toml`. The co
 | `titrate bias-check DESIGN` | runs the bias core's loop gain, start-up and bias_ok comparator at every corner and supply and in 40 mismatch samples at tt, prints their tables, and fails when a figure misses its limit |
 | `titrate bench-cost DESIGN` | times one run of each sign-off bench at every corner and prints one-core seconds |
 | `titrate sleep-budget DESIGN` | sums each device's sleep current over the bias core, the ring and the clock gate, compares the sum with the sleep operating point of the whole schematic, and fails over the sleep row (`--corner`, `--supply`) |
+| `titrate picture GDS...` | writes a PNG of each cell layout in the kit's layer colours into `build/pictures/` (`make pictures`) |
+| `python -m titrate.rules RULE GDS...` | the project's own layout rules, `guard-ring` and `shielding` (`--cell`), which `make rules` runs on the built cells |
+| `python -m titrate.bias_compare SCHEMATIC EXTRACTED` | compares the extracted bias core with its schematic at tt, ss_cold and ff_hot |
+| `python -m titrate.ring_compare [EXTRACTED]` | runs the macro with the extracted ring against its schematic ring and sums the extracted capacitance of each ring net |
 
 A table older than `titrate/tables.py`, or swept at another corner, is swept
 again. `make check` runs `titrate check` on the sized design. `make test`
-starts the sign-off run, runs the check and the tests beside it, and runs the
-tests that read the sign-off run's extracted netlists and bench waveforms once
-it has ended. It fails when any of the three fails. The tests run the bias
+starts the sign-off run, runs the check, the layout rules and the tests beside
+it, and runs the tests that read the sign-off run's extracted netlists and
+bench waveforms once it has ended. It fails when any of the three fails. The tests run the bias
 check and the sleep budget themselves.
 
 The sign-off is `signoff run signoff/wakeup_clock.toml`. Only a report whose

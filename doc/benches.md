@@ -306,7 +306,8 @@ table, each from the run that the layout document names.
 
 ## 6 Runs not made
 
-The jitter bench is not built. No bench has been run on an extracted netlist, because the macro
-has no layout, so every row stays in signoff/pending with its schematic figure. The bench costs
-were taken on the schematic alone, and the cost on the first extracted netlist is still to be
-recorded.
+The jitter bench is not built. The macro has no layout, so sign-off runs no bench on an
+extracted netlist and every row stays in signoff/pending with its schematic figure. The run and
+drift benches were run once by hand with the extracted ring in the schematic macro (section 5
+and "Layout of the wake-up clock", section 3.3), and the modes and sleep benches were not. The
+costs of the bench-cost table were taken on the schematic alone.

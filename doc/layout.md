@@ -35,9 +35,12 @@ The channel holds a pmos row under the vdd rail and an nmos row over the vss rai
 a column, with Metal2 tracks between the rows. Its columns run from left to right in three
 groups: the enable inverter and the sleep pulls, the threshold-referenced loop and its start-up
 device, and the comparator with the bias_ok logic. The reference diode, the nmos-to-pmos mirror
-and the pmos diode are units of the ring's mirror banks (section 3). The comparator node ok carries the difference of two small currents,
-so its source, its 28 um sink and its pull-down sit side by side, which keeps its Metal2 track
-to 6.6 um.
+and the pmos diode are units of the ring's mirror banks (section 3). The comparator node ok
+carries the difference of two small currents, so its source, its pull-down, the inverter that it
+drives and its 28 um sink sit side by side, which keeps its Metal2 track to 4.7 um, and the
+source sits next to the loop, which keeps pg short too. The channel router keeps y off the
+tracks beside pg and bias_en, and pg off those beside bias_en and en_b, where their spans
+overlap (section 5).
 
 R_bias and R_vt are equal rppd resistors of 0.5 um by 497.2 um, each drawn as six segments of
 82.865 um. Their segments are interleaved row by row in one array under the vss rail, R_bias on
@@ -52,8 +55,9 @@ Metal3 riser placed just past the last device on y, so that the y track stays sh
 
 The guard ring is a 0.78 um ring of Activ with pSD, contacted every 0.36 um and covered by
 Metal1, 1 um clear of everything inside it, and the vss rail runs out to it on both sides. The
-cell measures 93.4 um by 27.8 um, and the area that sign-off reports (bias_core.area_um2) is
-AREA_BIAS um2, in the run of section 6.
+cell measures 93.5 um by 29.0 um, and the area that sign-off reports (bias_core.area_um2) is
+2712.7 um2, in the run `signoff run signoff/wakeup_clock.toml -j 4` of the layout of this
+commit.
 
 ### 2.2 Ports
 
@@ -281,6 +285,8 @@ one rppd in the layout against two in the schematic and the net rt missing.
 
 ## 7 Runs not made
 
-The ring, its mirror banks and the block are not drawn, so the interdigitated banks, the ring's
-own guard ring and every extracted row of the block wait for them. The comparison of section 4 is
-not part of `make test`, because its six extracted step runs take 80 to 100 s each.
+The block `wakeup_clock` is not drawn, so every row of the specification is still judged on the
+schematic. The comparisons of sections 3.3 and 5 are not part of `make test`, because their
+extracted runs take 50 to 140 s of one core each, and they were run once each on the layout of
+this commit. No check reads the 20 um from an N+ area to a substrate tie or the wide-metal
+spacing on these cells.

@@ -273,7 +273,9 @@ wall time and 50 core-minutes, with its spec group at 512 s and its faults group
 
 The time of `.ci/run` on a clean clone, with an empty HOME and under `taskset -c 0,1`, is listed
 in the following table for each commit that was timed. Other work ran on the remaining six cores
-during the last three runs, pinned away from the two of the CI run.
+during the last four runs, pinned away from the two of the CI run. The last commit adds nine
+layout cells to drc, lvs and pex (373 s of the sign-off run on two cores, against 241 s for five),
+the banks in every bias bench, and the bias core's ngspice test of its copy diode.
 
 | Commit | Wall time | Core-minutes | Tests end | spec group | faults group |
 |---|---|---|---|---|---|
@@ -282,6 +284,7 @@ during the last three runs, pinned away from the two of the CI run.
 | "Judge the gate faults on the run bench's own rows, drop en inside the 16th edge's window in the modes bench, and read the sign-off run's tt run in the tests" | 42 min 26 s | 78 | 21 min | 2030 s | 385 s |
 | "Add the guard-ring rule: a closed, contacted substrate ring tied to vss around every device of a cell" | 36 min 48 s | 69 | 21 min | 1774 s | 324 s |
 | "Draw the bias core inside its guard ring, run the guard-ring rule in make test, plant the short_bias_resistor fault and compare the extracted bias core with its schematic" | 39 min 55 s | 75 | 25 min | 1951 s | 334 s |
+| "Bring the layout and bench documents and the README up to the drawn ring and bias core" | 40 min 44 s | 77 | 26 min | 2007 s | 330 s |
 
 Of the 78 core-minutes of the run of "Judge the gate faults on the run bench's own rows", the
 sign-off run took about 50 (the figure of the 5-core

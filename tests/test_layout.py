@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 
 from titrate import netlist
-from titrate.layout import block, channel, primitives
+from titrate.layout import block, channel, primitives, stage_frame
 from titrate.layout.cells import bias_core, clock_gate, nand_stage, ring_stage, tap_buffer
 from titrate.rules import guard_ring, shielding
 from titrate.rules.gds import read_cell
@@ -312,7 +312,7 @@ def drop_clearance(db, loaded, cell, port, edge):
     """Metal3 of the cell within M3.b of a bank's drop from the edge onto the
     port, and whether the port's Metal2 encloses the drop's Via2."""
     point = labels(loaded, cell, "Metal2")[port]
-    half, space = round(primitives.DROP / 2 / DBU), round(primitives.M3_SPACE / DBU)
+    half, space = round(stage_frame.DROP / 2 / DBU), round(stage_frame.M3_SPACE / DBU)
     drop = db.Box(point.x - half, min(point.y, edge), point.x + half, max(point.y, edge))
     metal3 = db.Region(cell.begin_shapes_rec(loaded.layer(*primitives.LAYERS["Metal3"])))
     near = metal3 & db.Region(drop.enlarged(space - 1, space - 1))
@@ -342,7 +342,7 @@ def test_metal3_beside_a_drop_is_found():
     draw = primitives.Canvas(db, loaded, cell)
     primitives.track(draw, 1.0, 0.5, 1.5)
     primitives.track_pin(draw, "nn", 1.0, 0.5, 1.5)
-    gap = primitives.DROP / 2 + primitives.M3_SPACE
+    gap = stage_frame.DROP / 2 + stage_frame.M3_SPACE
     for x, clear in ((1.0 + gap - 0.005, False), (1.0 + gap, True)):
         loaded.clear_layer(loaded.layer(*primitives.LAYERS["Metal3"]))
         draw.box("Metal3", x, 0.2, x + 0.2, 0.4)
@@ -353,7 +353,7 @@ def test_metal3_beside_a_drop_is_found():
 @pytest.mark.parametrize("name", RING_STAGES)
 def test_capacitor_taller_than_the_stage_fails(name):
     plan = SimpleNamespace()
-    primitives.stage_rows(plan, netlist.load_design(DESIGN)["sizing"]["ring_stage"])
+    stage_frame.stage_rows(plan, netlist.load_design(DESIGN)["sizing"]["ring_stage"])
     limit = plan.height - 2 * primitives.PLATE_IN
     drawn_stage(sized_design({"timing_cap": {"w": 2.23, "l": round(limit - 0.05, 3)}}), name)
     with pytest.raises(primitives.LayoutError, match="does not fit"):
@@ -698,17 +698,19 @@ PACKAGE = ROOT / "titrate" / "layout"
 # Layer of each module, primitives lowest. The package files hold their
 # banner alone, so they sit in the lowest layer and may import nothing.
 MODULE_LAYERS = {
-    "titrate.layout":            0,
-    "titrate.layout.primitives": 0,
-    "titrate.layout.channel":    0,
-    "titrate.layout.floorplan":  0,
-    "titrate.layout.cells":      0,
-    "titrate.layout.ring":       2,
-    "titrate.layout.block":      2,
+    "titrate.layout":             0,
+    "titrate.layout.primitives":  0,
+    "titrate.layout.channel":     0,
+    "titrate.layout.floorplan":   0,
+    "titrate.layout.stage_frame": 0,
+    "titrate.layout.cells":       0,
+    "titrate.layout.ring":        2,
+    "titrate.layout.block":       2,
 }
 CELL_LAYER   = 1
 SAME_LAYER   = {("titrate.layout.channel", "titrate.layout.primitives"),
                 ("titrate.layout.floorplan", "titrate.layout.primitives"),
+                ("titrate.layout.stage_frame", "titrate.layout.primitives"),
                 ("titrate.layout.block", "titrate.layout.ring")}
 CELL_MODULES = ("ring_stage", "nand_stage", "tap_buffer", "clock_gate", "bias_core")
 

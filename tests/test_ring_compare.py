@@ -132,22 +132,6 @@ def test_extracted_ring_swaps_in():
 # Capacitance sums
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("text, value", [
-    ("1.5f", 1.5e-15), ("250a", 2.5e-16), ("0.002p", 2e-15), ("1e-15", 1e-15),
-    ("4.5e-16", 4.5e-16), ("0.5F", 5e-16), (".5p", 5e-13), ("+1e+3", 1e3), ("12", 12.0),
-    ("2.5Meg", 2.5e6), ("3m", 3e-3), ("7u", 7e-6), ("2n", 2e-9), ("1k", 1e3),
-])
-def test_spice_numbers_are_read_with_their_scale(text, value):
-    assert ring_compare.spice_number(text) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("text", ["1.5x", "1,5f", "f", "1.5e", "--1f", "nan", "inf", "1.5ff",
-                                  "", "1.2.3f"])
-def test_garbled_spice_numbers_are_refused(text):
-    with pytest.raises(ValueError):
-        ring_compare.spice_number(text)
-
-
 def wired(text=None, nets=NETS):
     rows = ring_compare.wiring(FLAT.read_text() if text is None else text,
                                [SCHEMATIC.read_text()], nets)
@@ -198,35 +182,11 @@ def test_garbled_device_size_fails():
 # Net mapping
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("pin", ["xc_out", "xa_in"])
-def test_net_named_after_a_pin_is_mapped_by_it(pin):
-    row = wired(renamed("n1", pin))["n1"]
-    assert row.mapping == f"pin {pin}"
-    assert row.total == pytest.approx(4.75e-15, rel=1e-12)
-
-
-def test_unnamed_net_is_mapped_by_the_devices_it_reaches():
-    rows = wired(renamed("n1", "a_5_6"))
-    assert rows["n1"].mapping == "devices of a_5_6"
-    assert rows["n1"].total == pytest.approx(4.75e-15, rel=1e-12)
-
-
-def test_unnamed_net_beside_a_labelled_twin_is_mapped():
-    # n2 and n3 reach the same kinds of device, and the label of n3 rules it out
-    assert wired(renamed("n2", "a_7_8"))["n2"].mapping == "devices of a_7_8"
-
-
-def test_two_unnamed_twins_fail():
-    text = renamed("n3", "a_9_10", renamed("n2", "a_7_8"))
-    with pytest.raises(CompareError, match="n2: .* 2 unnamed nets reach its devices"):
-        wired(text)
-
-
-def test_two_pin_names_fail():
-    # Half of n1 is named after each of its pins, so it reads as two nets
-    text = renamed("n1", "xc_out").replace("xc_out__a_3_4t1", "xa_in__a_3_4t1")
-    with pytest.raises(CompareError, match="pins xa_in, xc_out all name extracted nets"):
-        wired(text)
+# A net is found by its label alone; one named after a pin or left unnamed fails
+@pytest.mark.parametrize("name", ["xc_out", "xa_in", "a_5_6"])
+def test_net_without_its_label_fails(name):
+    with pytest.raises(CompareError, match="n1: no extracted net carries its label"):
+        wired(renamed("n1", name))
 
 
 @pytest.mark.parametrize("old, new, match", [
@@ -246,10 +206,9 @@ def test_net_missing_from_both_sides_fails():
 
 
 def test_net_missing_from_the_extraction_fails():
-    # The net's devices are gone with it, so nothing is left to map it by
     text = "\n".join(line for line in FLAT.read_text().splitlines()
                      if " n3" not in line and not line.startswith("+"))
-    with pytest.raises(CompareError, match="n3: no extracted net"):
+    with pytest.raises(CompareError, match="n3: no extracted net carries its label"):
         wired(text, ("n3",))
 
 

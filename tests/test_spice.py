@@ -181,3 +181,23 @@ def test_unparsable_figure_is_raised(tmp_path):
         run(divider_deck(control), folder, figures=("v(mid)",))
     assert str(folder) in str(caught.value)
     assert "gain" in str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Numbers in netlists
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("1.5f", 1.5e-15), ("250a", 2.5e-16), ("0.002p", 2e-15), ("1e-15", 1e-15),
+    ("4.5e-16", 4.5e-16), ("0.5F", 5e-16), (".5p", 5e-13), ("+1e+3", 1e3), ("12", 12.0),
+    ("2.5Meg", 2.5e6), ("3m", 3e-3), ("7u", 7e-6), ("2n", 2e-9), ("1k", 1e3),
+])
+def test_spice_numbers_are_read_with_their_scale(text, value):
+    assert spice.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.5x", "1,5f", "f", "1.5e", "--1f", "nan", "inf", "1.5ff",
+                                  "", "1.2.3f"])
+def test_garbled_spice_numbers_are_refused(text):
+    with pytest.raises(ValueError):
+        spice.number(text)

@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import math
-import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from titrate import netlist, spice, tables, waveform
-from titrate.bias_loop import (EN_AT, PORTS, SETTLE_SHARE, SETTLE_SPAN, LoopError, Point,
+from titrate.bias_loop import (EN_AT, PORTS, SETTLE_SHARE, SETTLE_SPAN, STEP, LoopError, Point,
                                enable_source, header, read_columns, run_deck, step_figures,
                                window_mean)
 from titrate.kit import KitError, find_kit
@@ -31,7 +30,6 @@ TOLERANCE     = 5.0
 PROBE_SHARE   = 0.01
 
 STOP          = 400e-9
-STEP          = 100e-12
 STEP_AT       = 20e-9
 STEP_EDGE     = 10e-12
 STEP_STOP     = 520e-9
@@ -522,15 +520,20 @@ def parser():
     top.add_argument("schematic", help="schematic netlist, build/netlist/bias_core.spice")
     top.add_argument("extracted",
                      help="extracted netlist, build/signoff/wakeup_clock/netlists/bias_core.spice")
-    top.add_argument("--corners", type=corner_names, default=list(CORNERS),
+    return compare_options(top, CORNERS, WORKERS, FOLDER)
+
+
+def compare_options(top, corners, workers, folder):
+    """Options that the comparisons of extracted cells share."""
+    top.add_argument("--corners", type=corner_names, default=list(corners),
                      help="corners of the limits file, comma-separated")
-    top.add_argument("--workers", type=whole_number, default=WORKERS,
+    top.add_argument("--workers", type=whole_number, default=workers,
                      help="ngspice runs at once")
     top.add_argument("--design", default=str(DESIGN), help="sized design file")
     top.add_argument("--limits", default=str(tables.LIMITS), help="limits file")
-    top.add_argument("--folder", default=str(FOLDER), help="folder of the runs")
+    top.add_argument("--folder", default=str(folder), help="folder of the runs")
     top.add_argument("--markdown", action="store_true",
-                     help="print the comparison as a Markdown table for the documents")
+                     help="print the tables in Markdown for the documents")
     return top
 
 

@@ -95,18 +95,12 @@ def read_text(path):
         raise MismatchError(f"{path}: cannot be read ({error})") from None
 
 
-SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?",
-                          re.IGNORECASE)
-SCALES       = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-                "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 def coefficient(path, name, text, line=None):
     where = f"{path}: line {line}: " if line else f"{path}: "
-    match = SPICE_NUMBER.fullmatch(text)
-    if not match:
-        raise MismatchError(f"{where}{name} = {text!r} is not a number")
-    value = float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    try:
+        value = spice.number(text)
+    except ValueError:
+        raise MismatchError(f"{where}{name} = {text!r} is not a number") from None
     if not math.isfinite(value) or value < 0:
         raise MismatchError(f"{where}{name} = {text} must be a number at or above zero")
     return value

@@ -13,11 +13,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from titrate import benches, netlist, spice, tables
-from titrate.bias_compare import CompareError, corner_names, read_netlist, statements, words
+from titrate.bias_compare import (CompareError, compare_options, failures, number,
+                                  read_netlist, statements, words)
 from titrate.bias_loop import Point
 from titrate.files import read_toml
 from titrate.kit import KitError, find_kit
-from titrate.sleep_budget import whole_number
 
 DESIGN      = Path("designs") / "wakeup_40mhz.sized.toml"
 EXTRACTED   = Path("build") / "signoff" / "wakeup_clock" / "netlists" / "ring.spice"
@@ -51,9 +51,6 @@ ROLES = {
     "cap_cmim":     ("top", "bottom"),
 }
 
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 # ----------------------------------------------------------------------------
@@ -169,6 +166,7 @@ def limit_corners(limits=tables.LIMITS):
 
 
 def corner_points(names, limits=tables.LIMITS, supply=SUPPLY):
+    """Named corners at the run bench's supply, every corner of the file read first."""
     known = limit_corners(limits)
     missing = [name for name in names if name not in known]
     if missing:
@@ -296,11 +294,6 @@ class Row:
         return 100 * self.change / abs(self.schematic)
 
 
-def number(value):
-    return (isinstance(value, (int, float)) and not isinstance(value, bool)
-            and math.isfinite(value))
-
-
 def compare(corner, figure, schematic, extracted):
     """One row; a figure missing or not a number on either side is a problem."""
     values = dict(zip(SIDES, (schematic, extracted)))
@@ -322,11 +315,6 @@ def table_rows(results, run_corners, drift_corners):
 def run_errors(results):
     return [f"{entry.bench} {entry.side} at {entry.corner}: {entry.error}"
             for entry in results.values() if entry.error]
-
-
-def failures(rows, errors=()):
-    return [*errors, *(f"{row.corner} {row.figure}: {row.problem}" for row in rows
-                       if row.problem)]
 
 
 # ----------------------------------------------------------------------------
@@ -354,13 +342,6 @@ class Cell:
     devices:    list
     capacitors: list
     nets:       set
-
-
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
 
 
 def device_of(entry):
@@ -400,14 +381,14 @@ def parse_cell(text, cell=CELL):
                 if len(entry) != 4:
                     raise ValueError("a capacitor is written as name, two nets and a value")
                 capacitors.append(Capacitor(entry[0], tuple(entry[1:3]),
-                                            spice_number(entry[3])))
+                                            spice.number(entry[3])))
                 if capacitors[-1].value < 0:
                     raise ValueError("the value is negative")
                 nets.update(entry[1:3])
             elif kind == "r":
                 if len(entry) != 4:
                     raise ValueError("a resistor is written as name, two nets and a value")
-                spice_number(entry[3])
+                spice.number(entry[3])
                 nets.update(entry[1:3])
             elif kind == "x":
                 devices.append(device_of(entry))
@@ -428,7 +409,7 @@ def size(params, key):
     if key not in params:
         return None
     try:
-        return round(spice_number(params[key]) * 1e9)
+        return round(spice.number(params[key]) * 1e9)
     except ValueError:
         raise CompareError(f"{key}={params[key]} cannot be read") from None
 
@@ -474,12 +455,8 @@ def definitions(texts):
 
 
 def flatten(defined, cell=CELL):
-    """Devices of cell with their nets named from its top, and the pin names of its nets.
-
-    An inner net of an instance is named path/net, and a net of the top that
-    reaches a pin of an instance is known by path/pin as well.
-    """
-    devices, pins = [], {}
+    """Devices of cell with their nets named from its top, an inner net as path/net."""
+    devices = []
 
     def expand(name, prefix, outside):
         ports, body = defined[name]
@@ -499,14 +476,12 @@ def flatten(defined, cell=CELL):
             if len(inner) != len(nets):
                 raise CompareError(f"{name}: {device.name} gives {len(nets)} nets to "
                                    f"{device.model}, which has {len(inner)} ports")
-            for pin, net in zip(inner, nets):
-                pins.setdefault(net, set()).add(f"{prefix}{device.name}/{pin}")
             expand(device.model, f"{prefix}{device.name}/", dict(zip(inner, nets)))
 
     if cell not in defined:
         raise CompareError(f"{cell}: not among the schematic cells")
     expand(cell, "", {port: port for port in defined[cell][0]})
-    return devices, pins
+    return devices
 
 
 # ----------------------------------------------------------------------------
@@ -523,27 +498,6 @@ class Wiring:
     rails:      float
     others:     float
     total:      float
-
-
-def extracted_name(pin):
-    # The extraction writes the schematic's x1/n as x1_n
-    return pin.replace("/", "_")
-
-
-def find_net(net, groups, found, wanted, pins, claimed):
-    """The extracted base name of a schematic net, and how it was found."""
-    if net in groups:
-        return net, "label"
-    named = sorted({extracted_name(pin) for pin in pins.get(net, ())} & set(groups))
-    if len(named) == 1:
-        return named[0], f"pin {named[0]}"
-    if named:
-        raise CompareError(f"{net}: pins {', '.join(named)} all name extracted nets")
-    matches = [name for name in groups if name not in claimed and found.get(name) == wanted]
-    if len(matches) != 1:
-        raise CompareError(f"{net}: no extracted net carries its label or a pin name, and "
-                           f"{len(matches)} unnamed nets reach its devices")
-    return matches[0], f"devices of {matches[0]}"
 
 
 def differences(wanted, got):
@@ -571,20 +525,20 @@ def wiring(text, schematic, nets=STAGE_NETS + INNER_NETS, cell=CELL):
     schematic holds the netlist texts of the cell and of the cells below it.
     """
     extracted = parse_cell(text, cell)
-    devices, pins = flatten(definitions(schematic), cell)
-    wanted = signatures(devices, base=lambda net: net)
+    wanted = signatures(flatten(definitions(schematic), cell), base=lambda net: net)
     found = signatures(extracted.devices)
     groups = {}
     for name in extracted.nets:
         groups.setdefault(base_name(name), set()).add(name)
-    claimed = {extracted_name(name) for name in wanted} | \
-        {extracted_name(pin) for names in pins.values() for pin in names}
 
+    # Each net is found by the label that names it in the layout
     rows = []
     for net in nets:
         if net not in wanted:
             raise CompareError(f"{net}: not a net of the schematic {cell}")
-        name, mapping = find_net(net, groups, found, wanted[net], pins, claimed)
+        if net not in groups:
+            raise CompareError(f"{net}: no extracted net carries its label")
+        name, mapping = net, "label"
         if found.get(name) != wanted[net]:
             raise CompareError(f"{net}: extracted net {name} reaches other devices than the "
                                f"schematic, "
@@ -678,16 +632,7 @@ def parser():
                                               "macro")
     top.add_argument("extracted", nargs="?", default=str(EXTRACTED),
                      help="extracted ring, by default the sign-off run's netlist")
-    top.add_argument("--corners", type=corner_names, default=list(CORNERS),
-                     help="corners of the run bench, comma-separated")
-    top.add_argument("--workers", type=whole_number, default=WORKERS,
-                     help="ngspice runs at once")
-    top.add_argument("--design", default=str(DESIGN), help="sized design file")
-    top.add_argument("--limits", default=str(tables.LIMITS), help="limits file")
-    top.add_argument("--folder", default=str(FOLDER), help="folder of the runs")
-    top.add_argument("--markdown", action="store_true",
-                     help="print the tables in Markdown for the documents")
-    return top
+    return compare_options(top, CORNERS, WORKERS, FOLDER)
 
 
 def main(argv=None):

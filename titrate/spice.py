@@ -29,6 +29,23 @@ class SpiceError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Numbers in netlists
+# ----------------------------------------------------------------------------
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def number(text):
+    """A SPICE number with its scale letter, such as 1.5f or 2meg."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+# ----------------------------------------------------------------------------
 # Output parsing
 # ----------------------------------------------------------------------------
 

@@ -228,7 +228,7 @@ def widest(columns, row):
                 if column.devices[row] is not None), default=0.0)
 
 
-def route(name, table, sizes, ports, external=(), apart=()):
+def route(name, table, sizes, ports, external=(), apart=(), min_width=0.0):
     """Columns, tracks and rows of a channel, before anything is drawn."""
     columns = place_columns(name, table, sizes)
     groups = diffusion_groups(columns)
@@ -244,6 +244,7 @@ def route(name, table, sizes, ports, external=(), apart=()):
     vdd_y = on_grid(pmos_y + widest(columns, "p") + RAIL_GAP)
     width = on_grid(max(columns[-1].gate_lane + PAD / 2,
                         *(high for _, high in spans.values())) + MARGIN)
+    width = max(width, min_width)
     return Channel(name, columns, groups, terminals, spans, track_y, pmos_y, vdd_y, width)
 
 
@@ -349,10 +350,13 @@ def port_pins(draw, channel, ports):
         track_pin(draw, port, channel.track_y[port], low, high)
 
 
-def logic_cell(db, layout, name, table, sizes, ports):
-    channel = route(name, table, sizes, ports)
-    cell = layout.create_cell(name)
+def channel_cell(db, layout, channel, ports):
+    cell = layout.create_cell(channel.name)
     draw = Canvas(db, layout, cell)
     draw_channel(draw, channel)
     port_pins(draw, channel, ports)
     return cell
+
+
+def logic_cell(db, layout, name, table, sizes, ports):
+    return channel_cell(db, layout, route(name, table, sizes, ports), ports)

@@ -2,15 +2,13 @@
 # ring.py    ring column of banks and stages, with its tap buffer
 # ============================================================================
 
-import dataclasses
 from types import SimpleNamespace
 
 from titrate import netlist
 from titrate.layout import floorplan
 from titrate.layout.cells import bank, nand_stage, ring_stage, tap_buffer
-from titrate.layout.channel import route, draw_channel, port_pins
-from titrate.layout.primitives import (ISLAND, PIN_LAYERS, RAIL, TRACK, Canvas, LayoutError,
-                                       guard_ring, on_grid)
+from titrate.layout.channel import channel_cell, route
+from titrate.layout.primitives import PIN_LAYERS, RAIL, TRACK, Canvas, guard_ring, on_grid
 
 RING_GAP   = 1.00    # guard ring inner edge from the column
 OUTSIDE    = 1.20    # cells outside the ring from its outer edge
@@ -41,6 +39,7 @@ ENABLE = (
     # gate        pmos    left    right        nmos    left    right
     ("ring_en",   "pmos", "vdd",  "ring_en_b", "nmos", "vss",  "ring_en_b"),
 )
+ENABLE_PORTS = ("ring_en", "ring_en_b")
 
 # ----------------------------------------------------------------------------
 # Cells
@@ -102,7 +101,7 @@ def side_pin(draw, x_edge, x_stack, y):
 # Column
 # ----------------------------------------------------------------------------
 
-def column_plan(design, pinned, cells, layout):
+def column_plan(design, pinned, cells):
     columns = floorplan.stage_columns(design)
     plan = SimpleNamespace(stage_x=columns.stage_x, reference_x=columns.reference_x,
                            width=columns.width)
@@ -172,7 +171,7 @@ def column_ring(draw, plan):
 def ring_column(db, layout, design, cells, pinned):
     cell = layout.create_cell("ring_column")
     draw = Canvas(db, layout, cell)
-    plan = column_plan(design, pinned, cells, layout)
+    plan = column_plan(design, pinned, cells)
 
     place(draw, cells["nmos_bank"], 0, 0)
     place(draw, cells["pmos_bank"], 0, plan.pmos_y)
@@ -200,10 +199,9 @@ def stage_risers(draw, plan):
             y = plan.row_y + stage.pins[port][1]
             if port == "en":
                 x = stage.right + SIDE_STACK
-                side_pin(draw, stage.x + stage.pins[port][0], x, y)
             else:
                 x = stage.x - (FAR_STACK if port == "en_b" else SIDE_STACK)
-                side_pin(draw, stage.x + stage.pins[port][0], x, y)
+            side_pin(draw, stage.x + stage.pins[port][0], x, y)
             riser(draw, x, y, plan.row_y + LINES[net])
             ends[net].append(x)
 
@@ -230,12 +228,8 @@ def lines(draw, plan, ends):
 
 def enable_inverter(db, layout, design):
     sizes = netlist.logic_sizes(design)
-    channel = route("ring_enable", ENABLE, sizes, ("ring_en", "ring_en_b"))
-    channel = dataclasses.replace(channel, width=max(channel.width, ENABLE_WIDE))
-    cell = layout.create_cell("ring_enable")
-    draw = Canvas(db, layout, cell)
-    draw_channel(draw, channel)
-    port_pins(draw, channel, ("ring_en", "ring_en_b"))
+    channel = route("ring_enable", ENABLE, sizes, ENABLE_PORTS, min_width=ENABLE_WIDE)
+    cell = channel_cell(db, layout, channel, ENABLE_PORTS)
 
     # risers at the far ends of the two spans, clear of each other
     found = pins(cell, layout)
@@ -272,11 +266,11 @@ def outside(draw, plan, cells, pinned, enable):
 def outside_risers(draw, plan, pinned, where, ends):
     tap, enable = pinned["tap_buffer"], where["enable_pins"]
     found = {}
-    for net, x0, port_pins_, port in (("n5", where["tap"], tap, "tap"),
-                                      ("ring_en", where["tap"], tap, "ring_en"),
-                                      ("ring_en", where["enable"], enable, "ring_en"),
-                                      ("ring_en_b", where["enable"], enable, "ring_en_b")):
-        x, y = x0 + port_pins_[port][0], plan.row_y + port_pins_[port][1]
+    for net, x0, labels, port in (("n5", where["tap"], tap, "tap"),
+                                  ("ring_en", where["tap"], tap, "ring_en"),
+                                  ("ring_en", where["enable"], enable, "ring_en"),
+                                  ("ring_en_b", where["enable"], enable, "ring_en_b")):
+        x, y = x0 + labels[port][0], plan.row_y + labels[port][1]
         riser(draw, x, y, plan.row_y + LINES[net])
         ends[net].append(x)
         found.setdefault(net, (x, y))

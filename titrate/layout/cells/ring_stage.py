@@ -7,10 +7,10 @@ from types import SimpleNamespace
 from titrate import netlist
 from titrate.layout.primitives import (GAP, MARGIN, NMOS_Y, Canvas, active_length, drain,
                                        gate_centre, gate_contact, gate_line, on_grid, size,
-                                       source, stage_cap, stage_input, stage_inverter,
-                                       stage_io, stage_nodes, stage_plate, stage_rails,
-                                       stage_rows, stage_top_plate, track, track_pin,
-                                       vdd_strap, vss_strap)
+                                       source, track, track_pin, vdd_strap, vss_strap)
+from titrate.layout.stage_frame import (stage_cap, stage_input, stage_inverter, stage_io,
+                                        stage_nodes, stage_plate, stage_rails, stage_rows,
+                                        stage_top_plate)
 
 # ----------------------------------------------------------------------------
 # Floorplan

@@ -299,18 +299,18 @@ margin will then be near 0 again. The extracted ring already shows the scale: in
 to 63.9 s of one core with the extracted ring against 22.8 to 28.3 s on the schematic, and one of
 `drift` 61.3 to 79.8 s against 26.7 to 33.7 s.
 
-Two comparisons are run by hand and not by CI, and their costs are listed in the following
+Two comparisons are run outside CI, and their costs are listed in the following
 table, each from the run that the layout document names.
 
 | Run | Runs of ngspice | Wall time | Cost |
 |---|---|---|---|
-| `python -m titrate.bias_compare`, three corners | 12 | about 3 min on 4 cores | start-up 4.3 to 21.8 s, step 48.0 to 102.6 s of wall time each, four at once |
+| `python -m titrate.bias_compare`, three corners | 12 | not timed as a whole, 4 runs at once | start-up 4.3 to 21.8 s and step 48.0 to 102.6 s of wall time each |
 | `python -m titrate.ring_compare`, run at three corners, drift at seven | 20 | 3 min 12 s on 6 cores | 15.7 core-minutes |
 
 ## 6 Runs not made
 
 The jitter bench is not built. The macro has no layout, so sign-off runs no bench on an
 extracted netlist and every row stays in signoff/pending with its schematic figure. The run and
-drift benches were run once by hand with the extracted ring in the schematic macro (section 5
+drift benches were run once outside CI with the extracted ring in the schematic macro (section 5
 and "Layout of the wake-up clock", section 3.3), and the modes and sleep benches were not. The
 costs of the bench-cost table were taken on the schematic alone.

@@ -11,7 +11,8 @@ channel router to 50 lines.
 
 | Layer | Module | Contents |
 |---|---|---|
-| 0 | `primitives` | canvas, PCell placement, rails, taps, vias, tracks, the guard ring, the resistor pair and the stage frame |
+| 0 | `primitives` | canvas, PCell placement, rails, taps, vias, tracks, the guard ring and the resistor pair |
+| 0 | `stage_frame` | the rows, inverter, input, np and nn pins and timing capacitor that the three stage cells share, built on `primitives` |
 | 0 | `channel` | logic rows routed through a Metal2 channel, built on `primitives` |
 | 0 | `floorplan` | the ring's unit order and the stage columns that both banks and the stage row share |
 | 1 | `cells/ring_stage`, `cells/nand_stage`, `cells/bank`, `cells/tap_buffer`, `cells/clock_gate`, `cells/bias_core` | one cell each |

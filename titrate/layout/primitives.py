@@ -173,22 +173,6 @@ def drain(x, entry):
     return x + active_length(entry) - CONTACT
 
 
-def unit_columns(x, entry):
-    """Left edges of a device's unit devices, side by side from x."""
-    pitch = active_length(entry) + GAP
-    return [on_grid(x + unit * pitch) for unit in range(entry["units"])]
-
-
-def join_units(draw, columns, entry, via_x, y):
-    """Metal2 from the drain of every unit but the last to the strap's via."""
-    if len(columns) < 2:
-        return
-    for x in columns[:-1]:
-        draw.via1(drain(x, entry), y)
-    draw.via1(via_x, y)
-    track(draw, y, drain(columns[0], entry), via_x)
-
-
 # ----------------------------------------------------------------------------
 # Wires
 # ----------------------------------------------------------------------------

@@ -373,7 +373,8 @@ architecture and the run that covers each.
 3 Smaller corrections
 ---------------------
 
-The smaller corrections of the design review are listed in the following table, in the same form.
+The smaller corrections of the design review, with one later finding on the extracted cells, are
+listed in the following table, in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -405,6 +406,12 @@ The smaller corrections of the design review are listed in the following table, 
      - titrate.kit sets PDK to ihp-sg13g2 itself (the architecture, section 3).
      - Covered by ``tests/test_kit.py``, which checks that the run environment sets PDK to
        ihp-sg13g2 and that another kit name is refused.
+   * - extracted cells
+     - With the extracted cells, a re-enable after an unsampled early drop of en fails
+       ready_every at ss_hot, and ff with wcs passives at 125 C fails freq_corners.
+     - medium
+     - Stated in the README and pending list.
+     - Not yet covered.
 
 ------------------
 4 Controller cases

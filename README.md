@@ -102,13 +102,15 @@ listed in the following table.
 clock runs cuts a `clk_out` pulse short.
 
 A fall of `en` during the count ends it in STOP, even when `en` has risen again before the 16th
-rising edge of `clk_ring`, and the next enable then starts from OFF. `clk_ready` rises on the
-fall of `clk_ring` that follows the 16th rising edge, because the flop that decides between RUN
-and STOP at that edge samples an asynchronous flag and needs half a period to settle. A fall of
-`en` just after the 16th edge comes too late to stop the count, so `clk_ready` can still rise
-after it, but only within t_w of the fall. t_w is half a ring period plus the controller's
-clock-to-output time of 3 ns, and it is longest at the lowest ring frequency, as the following
-table shows.
+rising edge of `clk_ring`, and the next enable then starts from OFF. When no rising edge of
+`clk_ring` samples the drop, the enable raised again waits for the rest of the count and a whole
+new start, which fails the 1 us of the ready_every row at ss_hot with the extracted cells.
+`clk_ready` rises on the fall of `clk_ring` that follows the 16th rising edge, because the flop
+that decides between RUN and STOP at that edge samples an asynchronous flag and needs half a
+period to settle. A fall of `en` just after the 16th edge comes too late to stop the count, so
+`clk_ready` can still rise after it, but only within t_w of the fall. t_w is half a ring period
+plus the controller's clock-to-output time of 3 ns, and it is longest at the lowest ring
+frequency, as the following table shows.
 
 | Case                                | Ring frequency | Period   | t_w     |
 |-------------------------------------|----------------|----------|---------|
@@ -116,3 +118,8 @@ table shows.
 | lower end of the freq_corners row   | 28 MHz         | 35.71 ns | 20.9 ns |
 
 The ss_hot figures come from the sign-off run of the re-sized design on the schematic.
+
+A rise of `en` while `clk_ready` is still high from the last enable does not cancel the stop.
+`clk_ready` falls once the gate has closed and rises again after a new start from OFF, so after
+such a rise of `en` the system must wait for `clk_ready` to fall before it reads the level as
+ready.
